@@ -1,0 +1,14 @@
+* Bench supply, references and bias current of the stage
+.param vcmi=0.3
+
+Vvdd vdd 0 {vdd}
+Vvss vss 0 0
+Vvcm vcm_src 0 {vcm}
+Rvcm vcm_src vcm 5
+Vvcmi vcmi_src 0 {vcmi}
+Rvcmi vcmi_src vcmi 5
+Vvrefp vrefp_src 0 {vrefp}
+Rvrefp vrefp_src vrefp 5
+Vvrefn vrefn_src 0 {vrefn}
+Rvrefn vrefn_src vrefn 5
+Iibias vdd ibias 20u

@@ -1,0 +1,103 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -300 0 0 0 {name=p1 lab=vin_p}
+C {devices/iopin.sym} -300 40 0 0 {name=p2 lab=vin_n}
+C {devices/ipin.sym} -300 80 0 0 {name=p3 lab=gate_p}
+C {devices/ipin.sym} -300 120 0 0 {name=p4 lab=gate_n}
+C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=vtap_p}
+C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=vtap_n}
+C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=g_p}
+C {devices/iopin.sym} -300 280 0 0 {name=p8 lab=g_n}
+C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=vcmi}
+C {devices/ipin.sym} -300 360 0 0 {name=p10 lab=phi1e_t}
+C {devices/ipin.sym} -300 400 0 0 {name=p11 lab=phi1e_n}
+C {devices/ipin.sym} -300 440 0 0 {name=p12 lab=phi2_t}
+C {devices/ipin.sym} -300 480 0 0 {name=p13 lab=phi2_n}
+C {devices/iopin.sym} -300 520 0 0 {name=p14 lab=vdd}
+C {devices/iopin.sym} -300 560 0 0 {name=p15 lab=vss}
+T {SIDE P} -40 70 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 140 0 0 {name=Min_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 110 0 1 {name=l1 sig_type=std_logic lab=vin_p}
+C {devices/lab_pin.sym} 40 140 0 0 {name=l2 sig_type=std_logic lab=gate_p}
+C {devices/lab_pin.sym} 80 170 0 1 {name=l3 sig_type=std_logic lab=plate_p}
+C {devices/lab_pin.sym} 80 140 0 1 {name=l4 sig_type=std_logic lab=vss}
+T {0.4 x the MDAC switch for 0.4 x its capacitance, equal Ron C} 90 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 140 0 0 {name=Csig_p model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 110 0 1 {name=l5 sig_type=std_logic lab=bottom_p}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l6 sig_type=std_logic lab=plate_p}
+T {C_S,signal 100 fF, top plate on the floating node} 450 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 140 0 0 {name=Mbottom_p l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 110 0 1 {name=l7 sig_type=std_logic lab=bottom_p}
+C {devices/lab_pin.sym} 760 140 0 0 {name=l8 sig_type=std_logic lab=phi1e_t}
+C {devices/lab_pin.sym} 800 170 0 1 {name=l9 sig_type=std_logic lab=vcmi}
+C {devices/lab_pin.sym} 800 140 0 1 {name=l10 sig_type=std_logic lab=vss}
+T {its edge sets the sampling instant; kept at 12u because its junctions load the divider k} 810 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1140 140 0 0 {name=Coff_p model=cap_cmim w=9.95u l=9.95u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 110 0 1 {name=l11 sig_type=std_logic lab=g_p}
+C {devices/lab_pin.sym} 1140 170 0 1 {name=l12 sig_type=std_logic lab=bottom_p}
+T {C_S,offset 150 fF against about 14 fF at the preamp gate} 1170 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 300 0 0 {name=Mtap_np l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 270 0 1 {name=l13 sig_type=std_logic lab=vtap_p}
+C {devices/lab_pin.sym} 40 300 0 0 {name=l14 sig_type=std_logic lab=phi2_t}
+C {devices/lab_pin.sym} 80 330 0 1 {name=l15 sig_type=std_logic lab=plate_p}
+C {devices/lab_pin.sym} 80 300 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {taps 0.35 to 0.85 V, nmos covers the low end} 90 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 300 0 0 {name=Mtap_pp l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 270 0 1 {name=l17 sig_type=std_logic lab=vtap_p}
+C {devices/lab_pin.sym} 400 300 0 0 {name=l18 sig_type=std_logic lab=phi2_n}
+C {devices/lab_pin.sym} 440 330 0 1 {name=l19 sig_type=std_logic lab=plate_p}
+C {devices/lab_pin.sym} 440 300 0 1 {name=l20 sig_type=std_logic lab=vdd}
+T {pmos covers the high end} 450 340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 780 300 0 0 {name=Cwbottom_p m=1 value=2f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 780 270 0 1 {name=l21 sig_type=std_logic lab=bottom_p}
+C {devices/lab_pin.sym} 780 330 0 1 {name=l22 sig_type=std_logic lab=vss}
+T {wire estimate} 810 340 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1140 300 0 0 {name=Cwplate_p m=1 value=2f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1140 270 0 1 {name=l23 sig_type=std_logic lab=plate_p}
+C {devices/lab_pin.sym} 1140 330 0 1 {name=l24 sig_type=std_logic lab=vss}
+T {wire estimate} 1170 340 0 0 0.2 0.2 {}
+T {SIDE N} -40 370 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 440 0 0 {name=Min_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 410 0 1 {name=l25 sig_type=std_logic lab=vin_n}
+C {devices/lab_pin.sym} 40 440 0 0 {name=l26 sig_type=std_logic lab=gate_n}
+C {devices/lab_pin.sym} 80 470 0 1 {name=l27 sig_type=std_logic lab=plate_n}
+C {devices/lab_pin.sym} 80 440 0 1 {name=l28 sig_type=std_logic lab=vss}
+T {as Min_p} 90 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 440 0 0 {name=Csig_n model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 420 410 0 1 {name=l29 sig_type=std_logic lab=bottom_n}
+C {devices/lab_pin.sym} 420 470 0 1 {name=l30 sig_type=std_logic lab=plate_n}
+T {as Csig_p} 450 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=Mbottom_n l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 410 0 1 {name=l31 sig_type=std_logic lab=bottom_n}
+C {devices/lab_pin.sym} 760 440 0 0 {name=l32 sig_type=std_logic lab=phi1e_t}
+C {devices/lab_pin.sym} 800 470 0 1 {name=l33 sig_type=std_logic lab=vcmi}
+C {devices/lab_pin.sym} 800 440 0 1 {name=l34 sig_type=std_logic lab=vss}
+T {as Mbottom_p} 810 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1140 440 0 0 {name=Coff_n model=cap_cmim w=9.95u l=9.95u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1140 410 0 1 {name=l35 sig_type=std_logic lab=g_n}
+C {devices/lab_pin.sym} 1140 470 0 1 {name=l36 sig_type=std_logic lab=bottom_n}
+T {as Coff_p} 1170 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 600 0 0 {name=Mtap_nn l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 80 570 0 1 {name=l37 sig_type=std_logic lab=vtap_n}
+C {devices/lab_pin.sym} 40 600 0 0 {name=l38 sig_type=std_logic lab=phi2_t}
+C {devices/lab_pin.sym} 80 630 0 1 {name=l39 sig_type=std_logic lab=plate_n}
+C {devices/lab_pin.sym} 80 600 0 1 {name=l40 sig_type=std_logic lab=vss}
+T {as Mtap_np} 90 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 600 0 0 {name=Mtap_pn l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 440 570 0 1 {name=l41 sig_type=std_logic lab=vtap_n}
+C {devices/lab_pin.sym} 400 600 0 0 {name=l42 sig_type=std_logic lab=phi2_n}
+C {devices/lab_pin.sym} 440 630 0 1 {name=l43 sig_type=std_logic lab=plate_n}
+C {devices/lab_pin.sym} 440 600 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {as Mtap_pp} 450 640 0 0 0.2 0.2 {}
+C {devices/capa.sym} 780 600 0 0 {name=Cwbottom_n m=1 value=2f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 780 570 0 1 {name=l45 sig_type=std_logic lab=bottom_n}
+C {devices/lab_pin.sym} 780 630 0 1 {name=l46 sig_type=std_logic lab=vss}
+T {wire estimate} 810 640 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1140 600 0 0 {name=Cwplate_n m=1 value=2f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1140 570 0 1 {name=l47 sig_type=std_logic lab=plate_n}
+C {devices/lab_pin.sym} 1140 630 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {wire estimate} 1170 640 0 0 0.2 0.2 {}

@@ -1,0 +1,70 @@
+# cruet-stage
+
+The first stage of a 10-bit, 20 MS/s pipeline ADC on IHP SG13G2, at transistor level. It is a SHA-less 2.5-bit stage: it takes a 1.0 Vpp differential input, resolves it into seven levels with six comparators, and hands the decision D (-3 to +3) and the residue Vres = 4 vin - D Vref (Vref = vrefp - vrefn = 0.5 V) to the back end. Only the 1.2 V devices are used, at 1.08 to 1.32 V and -40 to 105 C.
+
+A SHA-less front end normally has two faults: the MDAC and the sub-ADC sample different values, and the comparators keep their offsets. Both are removed with one sampling network in each comparator ("A low power 12-bit 30 MSPS CMOS pipeline ADC with on-chip voltage reference buffer", section 3.1). The comparator samples the input on C_S,signal exactly as the MDAC samples it on its unit capacitors, through a bootstrapped switch of the same style and a bottom-plate switch on the same early clock (phi1e). C_S,offset joins that bottom plate to the preamp input, and the preamp sits in unity feedback while the input is sampled (phi1a), so its offset is stored on C_S,offset and subtracted when the comparator decides.
+
+```
+            phi1: one boosted gate per path and side, one switch device per capacitor
+ vin_p/n --+--[bootstrap_switch x2]--> 4 Cu per side --+ sum_p/n --[mdac_amp]--+--> res_p/n
+           |                          hold: Cf to res,   |                      |
+           |                          3 Cu to vrefp/vcm/vrefn <-- [dac_logic] <-+-- t1..t6
+           |                                   phi1e: sum to vcmi
+           +--[bootstrap_switch x2]--> 6 x [cmp_sampling]--[preamp]--[latch]--> t1..t6
+                                        C_S,signal, C_S,offset  auto-zero  phil
+                                        phi2: plates to [ladder] taps   phi1a
+ ibias --> [bias] --> amplifier, preamps            bench clocks --> [clock_buffers]
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure above comes from the schematic netlists (xschem leaves with estimated wire loads, hand-written SPICE above them), simulated by `signoff` with the kit's models. Nothing is drawn or extracted yet, so the sampled difference, whose row is judged on the extracted layout, is for now the schematic's. Rows not yet met and parts not yet built are listed in `signoff/pending`.
+
+## Interface
+
+| port | direction | use |
+|---|---|---|
+| vin_p, vin_n | in | input, vcm +- vin/2, vin from -0.5 to +0.5 V |
+| res_p, res_n | out | residue, vcm +- Vres/2, valid at the end of phi2 |
+| t1 .. t6 | out | thermometer decisions, 1 when vin is above threshold k (-312.5, -187.5, -62.5, +62.5, +187.5, +312.5 mV) |
+| phi1, phi1a, phi1e, phi2, phil | in | clocks, see below |
+| vrefp, vrefn | in | 0.85 V and 0.35 V |
+| vcm | in | 0.6 V, input and output common mode and the DAC's zero level |
+| vcmi | in | 0.3 V, bottom-plate and amplifier input common mode |
+| ibias | in | 20 uA into a diode-connected nmos |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+| clock | high from | to | use |
+|---|---|---|---|
+| phi1 | 0 ns | 23.5 ns | bootstrapped input switches track |
+| phi1a | 0 ns | 22.5 ns | preamp auto-zero, opens before phi1e |
+| phi1e | 0 ns | 23.0 ns | bottom-plate switches of MDAC and comparators, its fall is the sampling instant |
+| phi2 | 25.0 ns | 48.5 ns | hold: Cf to the output, taps onto C_S,signal |
+| phil | 26.5 ns | 48.5 ns | StrongARM strobe |
+
+## Tools
+
+The project needs ngspice 45 with the kit's OSDI models, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with NumPy and pytest (`requirements.txt`). Sign-off is done by `signoff`, the sign-off command installed on the design machines. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` a run ends with `SIGNOFF OPEN` at best.
+
+Two commands do all the set-up on a fresh machine:
+
+| command | what it does |
+|---|---|
+| `make stage-typ` | netlists the leaves and runs the stage bench at the typical corner |
+| `make test` | netlists the leaves, runs the pytest tests, runs `signoff run signoff/stage.toml` whole and prints `signoff/pending` |
+
+CI runs `.ci/run`, which calls `make test`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| xschem/ | leaf cells (schematic and symbol), netlisted into build/xschem/ |
+| spice/ | hand-written levels: sampling_front, comparator, sub_adc, stage |
+| benches/ | ngspice decks: sampling, offset, settling, stage, stability, with shared bench sources and the next-stage load |
+| measure/ | Python measurement scripts run after the decks |
+| tests/ | pytest tests of the scripts and of the DAC selection logic |
+| signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | design review, run records and notes on design failures |
