@@ -6,7 +6,7 @@ PYTHON ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists pytest test stage-typ signoff clean
+.PHONY: all setup netlists pytest test stage-typ stage-reverse signoff clean
 all: netlists
 
 # xschem wants a .xschem folder in HOME, which a fresh machine lacks
@@ -34,6 +34,10 @@ test: pytest
 
 stage-typ: setup netlists
 	signoff sim signoff/stage.toml stage --corner typ
+
+# the sixteen levels backwards, to compare level by level with stage-typ
+stage-reverse: setup netlists
+	signoff sim signoff/stage.toml stage --corner typ --at reverse=1 --out build/signoff/stage-reverse
 
 signoff: netlists
 	signoff run signoff/stage.toml

@@ -37,9 +37,12 @@ Xnext res_p res_n phi2 phi2_bar phi2e vcm vcmi vdd vss next_stage
 set num_threads=1
 save v(res_p) v(res_n)
 
+* Both runs start from every node at zero, because the operating point of the whole stage
+* does not converge at slow_cold. The warm-up conversions cover the start.
+
 * NORMAL HOLD
 * residue taken 47.9 ns into conversions 3, 4 and 5, just ahead of the phi2e edge
-tran 100p 301n
+tran 100p 301n uic
 let vres = v(res_p) - v(res_n)
 meas tran short3 find vres at=198.9n
 meas tran short4 find vres at=248.9n
@@ -53,7 +56,7 @@ set short5 = $&short5
 * the period grows to 125 ns and phi2e falls 123 ns into each conversion
 alterparam stretch=4
 reset
-tran 100p 751n
+tran 100p 751n uic
 let vres = v(res_p) - v(res_n)
 meas tran long3 find vres at=498.9n
 meas tran long4 find vres at=623.9n

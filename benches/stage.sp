@@ -90,7 +90,9 @@ Xnext res_p res_n phi2 phi2_bar phi2e vcm vcmi vdd vss next_stage
 set num_threads=1
 save v(vin_p_src) v(vin_n_src) v(res_p) v(res_n) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(vrefp) v(vrefn) v(vdd) v(vcm_src) v(vcmi_src) v(vrefp_src) v(vrefn_src) i(vvdd) i(vvcm) i(vvcmi) i(vvrefp) i(vvrefn)
 * nineteen conversions of 50 ns after tstart
-tran 100p 951n
+* The run starts from every node at zero, because the operating point of the whole stage
+* does not converge at slow_cold. The warm-up conversions cover the start.
+tran 100p 951n uic
 let p_vdd = -v(vdd)*i(vvdd)
 let p_vcm = -v(vcm_src)*i(vvcm)
 let p_vcmi = -v(vcmi_src)*i(vvcmi)

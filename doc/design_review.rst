@@ -50,8 +50,11 @@ so and the item stands in ``signoff/pending``.
      - Warm-up conversions ahead of every record, and scripts that refuse a
        record starting inside them.
      - ``tests/test_stage.py`` and the sampling tests refuse such a record.
-       The stage levels run in reverse order (``make stage-reverse``) are
-       compared in ``doc/runs.rst``.
+       The stage levels run in reverse order (``make stage-reverse``) differ
+       from the forward order by up to 0.17 mV at typ, against 0.05 mV
+       (``doc/runs.rst``), and stand in ``signoff/pending`` as
+       ``stage_memory``. The sampling record shifted by one period is not run
+       yet.
    * - 5
      - In the AC run the summing nodes and the CMFB node had no DC path, and
        with auto-zero held off the preamp gates had none either.
@@ -59,9 +62,11 @@ so and the item stands in ``signoff/pending``.
      - The stability bench closes each loop at DC through a large inductor at
        levels taken from a transient. The raw offset ties both preamp gates
        to one replica bias. A search that ends at its range limit fails.
-     - Stability bench prints ``loop_gain_lf_db`` beside ``a0_db`` and
+     - Stability bench prints ``loop_gain_lf_db`` beside ``a0_mid_db`` and
        ``beta``. Offset bench (rows comparator_offset and
-       comparator_offset_raw).
+       comparator_offset_raw). A scratch copy with a 10 mV shift in the
+       preamp pair moved before_mv by -13.9 mV and after_mv by -2.6 mV
+       (``doc/runs.rst``).
    * - 6
      - The ladder drew 147 uA, and its drop across the 5 ohm reference
        sources alone gave 1.1 mV of rebuilt error at vin = +0.33 V.
@@ -89,7 +94,9 @@ so and the item stands in ``signoff/pending``.
      - minor
      - vcmi is its own reference at 0.3 V, set with the pmos input pair of
        the amplifier, so plain nmos switches reach their resistance.
-     - Sampling bench at slow_cold in the CI run.
+     - Sampling bench at slow_cold prints ``tau_mdac_ps`` and
+       ``tau_sub_ps``. The comparator path reads 105 ps there, over its
+       100 ps budget (``doc/runs.rst``).
    * - 10
      - The residue range was given as +-0.25 V. At vin = 0.5 V it is 0.5 V.
      - minor

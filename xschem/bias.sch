@@ -88,3 +88,24 @@ C {devices/lab_pin.sym} 380 1840 0 1 {name=l44 sig_type=std_logic lab=vbn_cmp}
 C {devices/lab_pin.sym} 420 1870 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 1840 0 0 {name=l46 sig_type=std_logic lab=vss}
 T {preamp tail reference, 2u/1u at 10 uA} 440 1880 0 0 0.18 0.18 {}
+T {WIRE ESTIMATES} -40 4900 0 0 0.4 0.4 {}
+C {devices/capa.sym} 0 5000 0 0 {name=Cw_vbn_cmp m=1 value=10f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 0 4970 0 0 {name=lw0a sig_type=std_logic lab=vbn_cmp}
+C {devices/lab_pin.sym} 0 5030 0 0 {name=lw0b sig_type=std_logic lab=vss}
+T {to six preamps} 20 5040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 5000 0 0 {name=Cw_vbp m=1 value=5f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 200 4970 0 0 {name=lw1a sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 200 5030 0 0 {name=lw1b sig_type=std_logic lab=vss}
+T {to the amplifier} 220 5040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 400 5000 0 0 {name=Cw_vbn m=1 value=5f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 400 4970 0 0 {name=lw2a sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 400 5030 0 0 {name=lw2b sig_type=std_logic lab=vss}
+T {to the amplifier} 420 5040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 5000 0 0 {name=Cw_vcasp m=1 value=3f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 600 4970 0 0 {name=lw3a sig_type=std_logic lab=vcasp}
+C {devices/lab_pin.sym} 600 5030 0 0 {name=lw3b sig_type=std_logic lab=vss}
+T {to the amplifier} 620 5040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 5000 0 0 {name=Cw_vcasn m=1 value=3f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 800 4970 0 0 {name=lw4a sig_type=std_logic lab=vcasn}
+C {devices/lab_pin.sym} 800 5030 0 0 {name=lw4b sig_type=std_logic lab=vss}
+T {to the amplifier} 820 5040 0 0 0.2 0.2 {}

@@ -78,3 +78,28 @@ C {sg13g2_pr/rppd.sym} 2580 300 0 0 {name=Runit16 w=2e-6 l=5.47e-6 model=rppd bo
 C {devices/lab_pin.sym} 2580 270 0 1 {name=l31 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 2580 330 0 1 {name=l32 sig_type=std_logic lab=tap15}
 T {as Runit1} 2610 340 0 0 0.2 0.2 {}
+T {WIRE ESTIMATES} -40 4900 0 0 0.4 0.4 {}
+C {devices/capa.sym} 0 5000 0 0 {name=Cw_tap3 m=1 value=3f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 0 4970 0 0 {name=lw0a sig_type=std_logic lab=tap3}
+C {devices/lab_pin.sym} 0 5030 0 0 {name=lw0b sig_type=std_logic lab=vss}
+T {to two sampling networks} 20 5040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 5000 0 0 {name=Cw_tap5 m=1 value=3f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 200 4970 0 0 {name=lw1a sig_type=std_logic lab=tap5}
+C {devices/lab_pin.sym} 200 5030 0 0 {name=lw1b sig_type=std_logic lab=vss}
+T {as tap3} 220 5040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 400 5000 0 0 {name=Cw_tap7 m=1 value=3f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 400 4970 0 0 {name=lw2a sig_type=std_logic lab=tap7}
+C {devices/lab_pin.sym} 400 5030 0 0 {name=lw2b sig_type=std_logic lab=vss}
+T {as tap3} 420 5040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 5000 0 0 {name=Cw_tap9 m=1 value=3f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 600 4970 0 0 {name=lw3a sig_type=std_logic lab=tap9}
+C {devices/lab_pin.sym} 600 5030 0 0 {name=lw3b sig_type=std_logic lab=vss}
+T {as tap3} 620 5040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 800 5000 0 0 {name=Cw_tap11 m=1 value=3f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 800 4970 0 0 {name=lw4a sig_type=std_logic lab=tap11}
+C {devices/lab_pin.sym} 800 5030 0 0 {name=lw4b sig_type=std_logic lab=vss}
+T {as tap3} 820 5040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1000 5000 0 0 {name=Cw_tap13 m=1 value=3f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1000 4970 0 0 {name=lw5a sig_type=std_logic lab=tap13}
+C {devices/lab_pin.sym} 1000 5030 0 0 {name=lw5b sig_type=std_logic lab=vss}
+T {as tap3} 1020 5040 0 0 0.2 0.2 {}

@@ -191,3 +191,16 @@ C {devices/lab_pin.sym} 400 1340 0 0 {name=l114 sig_type=std_logic lab=ready_n}
 C {devices/lab_pin.sym} 440 1370 0 1 {name=l115 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 1340 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {sets the trip point with Mpready} 450 1380 0 0 0.2 0.2 {}
+T {WIRE ESTIMATES} -40 4900 0 0 0.4 0.4 {}
+C {devices/capa.sym} 0 5000 0 0 {name=Cw_q m=1 value=2f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 0 4970 0 0 {name=lw0a sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 0 5030 0 0 {name=lw0b sig_type=std_logic lab=vss}
+T {to the DAC logic} 20 5040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 200 5000 0 0 {name=Cw_qb m=1 value=2f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 200 4970 0 0 {name=lw1a sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 200 5030 0 0 {name=lw1b sig_type=std_logic lab=vss}
+T {as q} 220 5040 0 0 0.2 0.2 {}
+C {devices/capa.sym} 400 5000 0 0 {name=Cw_ready m=1 value=3f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 400 4970 0 0 {name=lw2a sig_type=std_logic lab=ready}
+C {devices/lab_pin.sym} 400 5030 0 0 {name=lw2b sig_type=std_logic lab=vss}
+T {to the DAC logic} 420 5040 0 0 0.2 0.2 {}

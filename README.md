@@ -18,9 +18,26 @@ A SHA-less front end normally has two faults: the MDAC and the sub-ADC sample di
 
 ## Results
 
-RESULTS_TABLE
+All figures come from one whole run, `signoff run signoff/stage.toml` (also what `make test` runs), on the schematic netlists. Per-corner values are in `doc/runs.rst`.
 
-Every figure above comes from the schematic netlists (xschem leaves with estimated wire loads, hand-written SPICE above them), simulated by `signoff` with the kit's models. Nothing is drawn or extracted yet, so the sampled difference, whose row is judged on the extracted layout, is for now the schematic's. Rows not yet met and parts not yet built are listed in `signoff/pending`.
+| row | figure | limit | worst corner | value | from |
+|---|---|---|---|---|---|
+| rebuilt_error_typ | stage.error_mv | 1.0 mV at typ | typ | 0.594 mV | schematic |
+| rebuilt_error | stage.error_mv | 1.5 mV | slow_cold | 3.29 mV, unmet (typ 0.59, slow_hot 0.78, fast_cold 0.55) | schematic |
+| power | stage.power_mw | 3.5 mW at typ | typ | 1.99 mW | schematic |
+| settling_error | settling.error_mv | 2 mV | slow_hot | 0.23 mV | schematic |
+| sampled_difference | sampling.difference_mv | 6 mV, extracted | fast_cold | 7.48 mV, unmet (typ 5.17) | schematic, the front is not drawn yet |
+| sampled_sfdr | sampling.sfdr_db | 66 dB min | fast_cold | 68.0 dB | schematic |
+| comparator_offset | offset.after_mv, sigma of 30 | 3 mV | slow_hot | 2.97 mV; unmet at slow_cold, where the search ends at its limit | schematic |
+| comparator_offset_raw | offset.before_mv, sigma of 30 | reported | fast_cold | 10.2 mV | schematic |
+| amp_phase_margin | stability.amp_pm_deg | 60 deg min | slow_cold | 63.8 deg | schematic |
+| cmfb_phase_margin | stability.cmfb_pm_deg | 45 deg min | fast_cold | 61.6 deg | schematic |
+| preamp_phase_margin | stability.preamp_pm_deg | 60 deg min | fast_cold | 101.7 deg | schematic |
+| startup_conversions | startup.conversions | 10 max | | not built yet | |
+| model_agreement, model_sndr | model.* | 1 mV rms, 60 dB | | not built yet | |
+| logic and flow rows | logic.*, flow.* | | | not built yet | |
+
+The schematic netlists are the xschem leaves with estimated wire loads and the kit's junction areas, with the hand-written SPICE above them. Nothing is drawn or extracted yet, so the sampled difference, whose row is judged on the extracted layout, is for now the schematic's. Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
 
 ## Interface
 
