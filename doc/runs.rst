@@ -9,7 +9,9 @@ Whole sign-off run
 ------------------
 
 ``signoff run signoff/stage.toml`` on 8 cores took 1909 s of wall time
-(32 minutes), against the 30 minutes aimed at. The offset bench's 120 seeded
+(32 minutes), against the 30 minutes aimed at. The whole of ``.ci/run`` on a
+fresh clone, with an empty HOME, took 1882 s (31 minutes), of which the
+sign-off run was 1854 s. It gave the same figures. The offset bench's 120 seeded
 runs take the largest share. The stage and settling benches start from every
 node at zero (``uic``), because the operating point of the whole stage does not
 converge at slow_cold.

@@ -1,4 +1,3 @@
-"""Loop gains and margins from the AC data that benches/stability.sp writes."""
 import math
 import os
 import sys

@@ -1,4 +1,3 @@
-"""Writes the synthetic AC records that tests/test_stability.py reads."""
 import os
 
 import numpy as np
