@@ -34,7 +34,7 @@ Rtapn vtapn_src vtap_n 5
 * SAMPLING NETWORK
 xbootp vin_p gate_p phi1 phi1_n vdd vss bootstrap_switch
 xbootn vin_n gate_n phi1 phi1_n vdd vss bootstrap_switch
-xsampling vin_p vin_n gate_p gate_n vtap_p vtap_n g_p g_n vcmi phi1e phi1e_n phi2 phi2_n vdd vss cmp_sampling
+xsampling vin_p vin_n gate_p gate_n vtap_p vtap_n g_p g_n vcmi phi1a phi1a_n phi1e phi1e_n phi2 phi2_n vdd vss cmp_sampling
 
 * COMPARATOR
 * Wired from its two leaves as in the comparator level, so that the auto-zero ports can be switched.

@@ -18,7 +18,7 @@ Vphi1n phi1n_src 0 PULSE({vdd} 0 {25n-tedge/2} {tedge} {tedge} {23.5n-tedge} {tp
 Rphi1n phi1n_src phi1_n 50
 
 * AMPLIFIER
-Xamp ainp ainn outp outn vcm phi1_t phi1_n phi2_t phi2_n vcmi vbp vcasp vcasn vbn vdd vss mdac_amp
+Xamp ainp ainn outp outn vcm phi1_t phi1_n phi1a_t phi1a_n phi1r_t phi1r_n phi2_t phi2_n vcmi vbp vcasp vcasn vbn vdd vss mdac_amp
 
 * HOLD NETWORK, P SIDE
 * Cf from outn, three DAC capacitors to a reference, bottom-plate switch to vcmi

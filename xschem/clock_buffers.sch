@@ -19,6 +19,8 @@ C {devices/opin.sym} 100 440 0 0 {name=p12 lab=phi2_t}
 C {devices/opin.sym} 100 480 0 0 {name=p13 lab=phi2_n}
 C {devices/opin.sym} 100 520 0 0 {name=p14 lab=phil_t}
 C {devices/opin.sym} 100 560 0 0 {name=p15 lab=phil_n}
+C {devices/opin.sym} 100 680 0 0 {name=p18 lab=phi1r_t}
+C {devices/opin.sym} 100 720 0 0 {name=p19 lab=phi1r_n}
 C {devices/iopin.sym} 100 600 0 0 {name=p16 lab=vdd}
 C {devices/iopin.sym} 100 640 0 0 {name=p17 lab=vss}
 T {PHI1 CHAIN} 360 -90 0 0 0.4 0.4 {}

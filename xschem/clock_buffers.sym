@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 240 -100 240 -100 -20 {}
+P 4 5 -100 -20 100 -20 100 280 -100 280 -100 -20 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=phi1 dir=in}
 L 4 -120 0 -100 0 {}
 T {phi1} -95 -6 0 0 0.2 0.2 {}
@@ -53,6 +53,12 @@ T {phil_t} 95 154 0 1 0.2 0.2 {}
 B 5 117.5 177.5 122.5 182.5 {name=phil_n dir=out}
 L 4 100 180 120 180 {}
 T {phil_n} 95 174 0 1 0.2 0.2 {}
+B 5 117.5 237.5 122.5 242.5 {name=phi1r_t dir=out}
+L 4 100 240 120 240 {}
+T {phi1r_t} 95 234 0 1 0.2 0.2 {}
+B 5 117.5 257.5 122.5 262.5 {name=phi1r_n dir=out}
+L 4 100 260 120 260 {}
+T {phi1r_n} 95 254 0 1 0.2 0.2 {}
 B 5 117.5 197.5 122.5 202.5 {name=vdd dir=inout}
 L 4 100 200 120 200 {}
 T {vdd} 95 194 0 1 0.2 0.2 {}
@@ -60,4 +66,4 @@ B 5 117.5 217.5 122.5 222.5 {name=vss dir=inout}
 L 4 100 220 120 220 {}
 T {vss} 95 214 0 1 0.2 0.2 {}
 T {@symname} -40 -40 0 0 0.3 0.3 {}
-T {@name} -40 245 0 0 0.25 0.25 {}
+T {@name} -40 285 0 0 0.25 0.25 {}

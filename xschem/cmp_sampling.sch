@@ -13,6 +13,8 @@ C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=vtap_n}
 C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=g_p}
 C {devices/iopin.sym} -300 280 0 0 {name=p8 lab=g_n}
 C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=vcmi}
+C {devices/ipin.sym} -300 600 0 0 {name=p16 lab=phi1a_t}
+C {devices/ipin.sym} -300 640 0 0 {name=p17 lab=phi1a_n}
 C {devices/ipin.sym} -300 360 0 0 {name=p10 lab=phi1e_t}
 C {devices/ipin.sym} -300 400 0 0 {name=p11 lab=phi1e_n}
 C {devices/ipin.sym} -300 440 0 0 {name=p12 lab=phi2_t}

@@ -35,6 +35,12 @@ T {g_n} 95 94 0 1 0.2 0.2 {}
 B 5 117.5 117.5 122.5 122.5 {name=vcmi dir=inout}
 L 4 100 120 120 120 {}
 T {vcmi} 95 114 0 1 0.2 0.2 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=phi1a_t dir=in}
+L 4 -120 120 -100 120 {}
+T {phi1a_t} -95 114 0 0 0.2 0.2 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=phi1a_n dir=in}
+L 4 -120 140 -100 140 {}
+T {phi1a_n} -95 134 0 0 0.2 0.2 {}
 B 5 -122.5 37.5 -117.5 42.5 {name=phi1e_t dir=in}
 L 4 -120 40 -100 40 {}
 T {phi1e_t} -95 34 0 0 0.2 0.2 {}

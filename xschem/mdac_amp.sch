@@ -12,6 +12,10 @@ C {devices/opin.sym} -400 120 0 0 {name=p4 lab=outn}
 C {devices/ipin.sym} -400 160 0 0 {name=p5 lab=vcm}
 C {devices/ipin.sym} -400 200 0 0 {name=p6 lab=phi1_t}
 C {devices/ipin.sym} -400 240 0 0 {name=p7 lab=phi1_n}
+C {devices/ipin.sym} -400 640 0 0 {name=p17 lab=phi1a_t}
+C {devices/ipin.sym} -400 680 0 0 {name=p18 lab=phi1a_n}
+C {devices/ipin.sym} -400 720 0 0 {name=p19 lab=phi1r_t}
+C {devices/ipin.sym} -400 760 0 0 {name=p20 lab=phi1r_n}
 C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=phi2_t}
 C {devices/ipin.sym} -400 320 0 0 {name=p9 lab=phi2_n}
 C {devices/ipin.sym} -400 360 0 0 {name=p10 lab=vcmi}

@@ -8,9 +8,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -120 -20 120 -20 120 260 -120 260 -120 -20 {}
+P 4 5 -120 -20 120 -20 120 320 -120 320 -120 -20 {}
 T {@symname} -60 265 0 0 0.3 0.3 {}
-T {@name} -60 -40 0 0 0.3 0.3 {}
+T {@name} -60 325 0 0 0.3 0.3 {}
 B 5 -142.5 -2.5 -137.5 2.5 {name=inp dir=in}
 L 4 -140 0 -120 0 {}
 T {inp} -115 -6 0 0 0.2 0.2 {}
@@ -32,6 +32,18 @@ T {phi1_t} -115 54 0 0 0.2 0.2 {}
 B 5 -142.5 77.5 -137.5 82.5 {name=phi1_n dir=in}
 L 4 -140 80 -120 80 {}
 T {phi1_n} -115 74 0 0 0.2 0.2 {}
+B 5 -142.5 237.5 -137.5 242.5 {name=phi1a_t dir=in}
+L 4 -140 240 -120 240 {}
+T {phi1a_t} -115 234 0 0 0.2 0.2 {}
+B 5 -142.5 257.5 -137.5 262.5 {name=phi1a_n dir=in}
+L 4 -140 260 -120 260 {}
+T {phi1a_n} -115 254 0 0 0.2 0.2 {}
+B 5 -142.5 277.5 -137.5 282.5 {name=phi1r_t dir=in}
+L 4 -140 280 -120 280 {}
+T {phi1r_t} -115 274 0 0 0.2 0.2 {}
+B 5 -142.5 297.5 -137.5 302.5 {name=phi1r_n dir=in}
+L 4 -140 300 -120 300 {}
+T {phi1r_n} -115 294 0 0 0.2 0.2 {}
 B 5 -142.5 97.5 -137.5 102.5 {name=phi2_t dir=in}
 L 4 -140 100 -120 100 {}
 T {phi2_t} -115 94 0 0 0.2 0.2 {}

@@ -7,6 +7,7 @@ E {}
 C {devices/iopin.sym} 100 0 0 0 {name=p1 lab=vin}
 C {devices/ipin.sym} 100 40 0 0 {name=p2 lab=gate}
 C {devices/iopin.sym} 100 80 0 0 {name=p3 lab=sum}
+C {devices/iopin.sym} 100 1280 0 0 {name=p33 lab=sum_x}
 C {devices/iopin.sym} 100 120 0 0 {name=p4 lab=res}
 C {devices/iopin.sym} 100 160 0 0 {name=p5 lab=vrefp}
 C {devices/iopin.sym} 100 200 0 0 {name=p6 lab=vcm}
@@ -30,6 +31,8 @@ C {devices/ipin.sym} 100 880 0 0 {name=p23 lab=mid3}
 C {devices/ipin.sym} 100 920 0 0 {name=p24 lab=mid3_n}
 C {devices/ipin.sym} 100 960 0 0 {name=p25 lab=lo3}
 C {devices/ipin.sym} 100 1000 0 0 {name=p26 lab=lo3_n}
+C {devices/ipin.sym} 100 1320 0 0 {name=p34 lab=phi1a_t}
+C {devices/ipin.sym} 100 1360 0 0 {name=p35 lab=phi1a_n}
 C {devices/ipin.sym} 100 1040 0 0 {name=p27 lab=phi1e_t}
 C {devices/ipin.sym} 100 1080 0 0 {name=p28 lab=phi1e_n}
 C {devices/ipin.sym} 100 1120 0 0 {name=p29 lab=phi2_t}

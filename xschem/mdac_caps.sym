@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 460 -100 460 -100 -20 {}
+P 4 5 -100 -20 100 -20 100 500 -100 500 -100 -20 {}
 B 5 117.5 -2.5 122.5 2.5 {name=vin dir=inout}
 L 4 100 0 120 0 {}
 T {vin} 95 -6 0 1 0.2 0.2 {}
@@ -17,6 +17,9 @@ T {gate} -95 -6 0 0 0.2 0.2 {}
 B 5 117.5 17.5 122.5 22.5 {name=sum dir=inout}
 L 4 100 20 120 20 {}
 T {sum} 95 14 0 1 0.2 0.2 {}
+B 5 117.5 177.5 122.5 182.5 {name=sum_x dir=inout}
+L 4 100 180 120 180 {}
+T {sum_x} 95 174 0 1 0.2 0.2 {}
 B 5 117.5 37.5 122.5 42.5 {name=res dir=inout}
 L 4 100 40 120 40 {}
 T {res} 95 34 0 1 0.2 0.2 {}
@@ -86,6 +89,12 @@ T {lo3} -95 334 0 0 0.2 0.2 {}
 B 5 -122.5 357.5 -117.5 362.5 {name=lo3_n dir=in}
 L 4 -120 360 -100 360 {}
 T {lo3_n} -95 354 0 0 0.2 0.2 {}
+B 5 -122.5 457.5 -117.5 462.5 {name=phi1a_t dir=in}
+L 4 -120 460 -100 460 {}
+T {phi1a_t} -95 454 0 0 0.2 0.2 {}
+B 5 -122.5 477.5 -117.5 482.5 {name=phi1a_n dir=in}
+L 4 -120 480 -100 480 {}
+T {phi1a_n} -95 474 0 0 0.2 0.2 {}
 B 5 -122.5 377.5 -117.5 382.5 {name=phi1e_t dir=in}
 L 4 -120 380 -100 380 {}
 T {phi1e_t} -95 374 0 0 0.2 0.2 {}
@@ -105,4 +114,4 @@ B 5 117.5 157.5 122.5 162.5 {name=vss dir=inout}
 L 4 100 160 120 160 {}
 T {vss} 95 154 0 1 0.2 0.2 {}
 T {@symname} -40 -40 0 0 0.3 0.3 {}
-T {@name} -40 465 0 0 0.25 0.25 {}
+T {@name} -40 505 0 0 0.25 0.25 {}
