@@ -6,7 +6,7 @@ PYTHON ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists pytest test stage-typ stage-reverse signoff clean
+.PHONY: all setup netlists pytest test stage-typ stage-reverse signoff mismatch-corners crossings clean
 all: netlists
 
 # xschem wants a .xschem folder in HOME, which a fresh machine lacks
@@ -26,10 +26,13 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 pytest: setup netlists
 	$(PYTHON) -m pytest -q tests
 
-# the pending list is printed whatever the verdict
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# every configuration runs whole, and the pending list is printed whatever the verdicts
 test: pytest
-	@status=0; start=$$(date +%s); signoff run signoff/stage.toml || status=$$?; \
-	echo "signoff run signoff/stage.toml: $$(( $$(date +%s) - start )) s wall"; \
+	@status=0; for config in $(CONFIGS); do start=$$(date +%s); \
+	  signoff run $$config || status=$$?; \
+	  echo "signoff run $$config: $$(( $$(date +%s) - start )) s wall"; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 stage-typ: setup netlists
@@ -40,7 +43,23 @@ stage-reverse: setup netlists
 	signoff sim signoff/stage.toml stage --corner typ --at reverse=1 --out build/signoff/stage-reverse
 
 signoff: netlists
-	signoff run signoff/stage.toml
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# 30 seeded samples of the mismatch bench at each sign-off corner, outside CI
+SIGNOFF_CORNERS := typ slow_hot slow_cold fast_cold
+mismatch-corners: setup netlists
+	for corner in $(SIGNOFF_CORNERS); do \
+	  signoff sim signoff/stage.toml mismatch --corner $$corner --samples 30 --out build/signoff/mismatch-$$corner || exit 1; done
+
+# each block's shortest bench once at the crossings of the specification's ranges, outside CI (make -j8 crossings)
+CROSSINGS := slow_cold fast_hot_low slow_passives_fast fast_passives_slow
+CROSSING_BENCHES := stability offset sampling stage
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(bench).$(corner)))
+crossings: $(CROSSING_RUNS:%=crossing-%)
+crossing-%: setup netlists
+	@mkdir -p build/crossings
+	signoff sim crossings/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
+	  --out build/crossings/$* > build/crossings/$*.log 2>&1
 
 clean:
 	rm -rf build

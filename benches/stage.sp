@@ -3,6 +3,7 @@
 .include $ROOT/benches/supplies.spice
 .include $ROOT/benches/clocks.spice
 .include $ROOT/benches/next_stage.spice
+.include $ROOT/benches/levels.spice
 
 * LEVELS
 * Three warm-up conversions, then sixteen held levels: both sides of every threshold,
@@ -46,60 +47,9 @@
 .param vin0 = {warm0}
 .param vin1 = {warm1}
 .param vin2 = {warm2}
-.param tramp=1n tmove=30n
 
-Vvin_p vin_p_src 0 PWL(
-+ 0 {vcm+vin0/2} {tstart+0*tper+tmove} {vcm+vin0/2} {tstart+0*tper+tmove+tramp} {vcm+vin1/2}
-+ {tstart+1*tper+tmove} {vcm+vin1/2} {tstart+1*tper+tmove+tramp} {vcm+vin2/2} {tstart+2*tper+tmove} {vcm+vin2/2}
-+ {tstart+2*tper+tmove+tramp} {vcm+vin3/2} {tstart+3*tper+tmove} {vcm+vin3/2} {tstart+3*tper+tmove+tramp} {vcm+vin4/2}
-+ {tstart+4*tper+tmove} {vcm+vin4/2} {tstart+4*tper+tmove+tramp} {vcm+vin5/2} {tstart+5*tper+tmove} {vcm+vin5/2}
-+ {tstart+5*tper+tmove+tramp} {vcm+vin6/2} {tstart+6*tper+tmove} {vcm+vin6/2} {tstart+6*tper+tmove+tramp} {vcm+vin7/2}
-+ {tstart+7*tper+tmove} {vcm+vin7/2} {tstart+7*tper+tmove+tramp} {vcm+vin8/2} {tstart+8*tper+tmove} {vcm+vin8/2}
-+ {tstart+8*tper+tmove+tramp} {vcm+vin9/2} {tstart+9*tper+tmove} {vcm+vin9/2} {tstart+9*tper+tmove+tramp} {vcm+vin10/2}
-+ {tstart+10*tper+tmove} {vcm+vin10/2} {tstart+10*tper+tmove+tramp} {vcm+vin11/2} {tstart+11*tper+tmove} {vcm+vin11/2}
-+ {tstart+11*tper+tmove+tramp} {vcm+vin12/2} {tstart+12*tper+tmove} {vcm+vin12/2} {tstart+12*tper+tmove+tramp} {vcm+vin13/2}
-+ {tstart+13*tper+tmove} {vcm+vin13/2} {tstart+13*tper+tmove+tramp} {vcm+vin14/2} {tstart+14*tper+tmove} {vcm+vin14/2}
-+ {tstart+14*tper+tmove+tramp} {vcm+vin15/2} {tstart+15*tper+tmove} {vcm+vin15/2} {tstart+15*tper+tmove+tramp} {vcm+vin16/2}
-+ {tstart+16*tper+tmove} {vcm+vin16/2} {tstart+16*tper+tmove+tramp} {vcm+vin17/2} {tstart+17*tper+tmove} {vcm+vin17/2}
-+ {tstart+17*tper+tmove+tramp} {vcm+vin18/2}
-+ )
-Rvin_p vin_p_src vin_p 25
-Vvin_n vin_n_src 0 PWL(
-+ 0 {vcm-vin0/2} {tstart+0*tper+tmove} {vcm-vin0/2} {tstart+0*tper+tmove+tramp} {vcm-vin1/2}
-+ {tstart+1*tper+tmove} {vcm-vin1/2} {tstart+1*tper+tmove+tramp} {vcm-vin2/2} {tstart+2*tper+tmove} {vcm-vin2/2}
-+ {tstart+2*tper+tmove+tramp} {vcm-vin3/2} {tstart+3*tper+tmove} {vcm-vin3/2} {tstart+3*tper+tmove+tramp} {vcm-vin4/2}
-+ {tstart+4*tper+tmove} {vcm-vin4/2} {tstart+4*tper+tmove+tramp} {vcm-vin5/2} {tstart+5*tper+tmove} {vcm-vin5/2}
-+ {tstart+5*tper+tmove+tramp} {vcm-vin6/2} {tstart+6*tper+tmove} {vcm-vin6/2} {tstart+6*tper+tmove+tramp} {vcm-vin7/2}
-+ {tstart+7*tper+tmove} {vcm-vin7/2} {tstart+7*tper+tmove+tramp} {vcm-vin8/2} {tstart+8*tper+tmove} {vcm-vin8/2}
-+ {tstart+8*tper+tmove+tramp} {vcm-vin9/2} {tstart+9*tper+tmove} {vcm-vin9/2} {tstart+9*tper+tmove+tramp} {vcm-vin10/2}
-+ {tstart+10*tper+tmove} {vcm-vin10/2} {tstart+10*tper+tmove+tramp} {vcm-vin11/2} {tstart+11*tper+tmove} {vcm-vin11/2}
-+ {tstart+11*tper+tmove+tramp} {vcm-vin12/2} {tstart+12*tper+tmove} {vcm-vin12/2} {tstart+12*tper+tmove+tramp} {vcm-vin13/2}
-+ {tstart+13*tper+tmove} {vcm-vin13/2} {tstart+13*tper+tmove+tramp} {vcm-vin14/2} {tstart+14*tper+tmove} {vcm-vin14/2}
-+ {tstart+14*tper+tmove+tramp} {vcm-vin15/2} {tstart+15*tper+tmove} {vcm-vin15/2} {tstart+15*tper+tmove+tramp} {vcm-vin16/2}
-+ {tstart+16*tper+tmove} {vcm-vin16/2} {tstart+16*tper+tmove+tramp} {vcm-vin17/2} {tstart+17*tper+tmove} {vcm-vin17/2}
-+ {tstart+17*tper+tmove+tramp} {vcm-vin18/2}
-+ )
-Rvin_n vin_n_src vin_n 25
-
-* STAGE AND ITS LOAD
-Xstage vin_p vin_n res_p res_n t1 t2 t3 t4 t5 t6 phi1 phi1a phi1e phi2 phil
-+ vrefp vrefn vcm vcmi ibias vdd vss stage
-Xnext res_p res_n phi2 phi2_bar phi2e vcm vcmi vdd vss next_stage
-
-.control
-set num_threads=1
-save v(vin_p_src) v(vin_n_src) v(res_p) v(res_n) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(vrefp) v(vrefn) v(vdd) v(vcm_src) v(vcmi_src) v(vrefp_src) v(vrefn_src) i(vvdd) i(vvcm) i(vvcmi) i(vvrefp) i(vvrefn)
+* RECORD
 * nineteen conversions of 50 ns after tstart
-* The run starts from every node at zero, because the operating point of the whole stage
-* does not converge at slow_cold. The warm-up conversions cover the start.
-tran 100p 951n uic
-let p_vdd = -v(vdd)*i(vvdd)
-let p_vcm = -v(vcm_src)*i(vvcm)
-let p_vcmi = -v(vcmi_src)*i(vvcmi)
-let p_vrefp = -v(vrefp_src)*i(vvrefp)
-let p_vrefn = -v(vrefn_src)*i(vvrefn)
-set wr_singlescale
-set wr_vecnames
-wrdata stage.txt v(vdd) v(vin_p_src) v(vin_n_src) v(res_p) v(res_n) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(vrefp) v(vrefn) p_vdd p_vcm p_vcmi p_vrefp p_vrefn
-.endc
+.param nconv=19
+.include $ROOT/benches/stage_record.spice
 .end

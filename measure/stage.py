@@ -18,6 +18,10 @@ class MeasureError(Exception):
     pass
 
 
+class UndecidedError(MeasureError):
+    pass
+
+
 def read_table(path):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     if not os.path.isfile(path):
@@ -63,7 +67,7 @@ def logic_level(voltage, vdd):
         return 1
     if voltage < 0.2 * vdd:
         return 0
-    raise MeasureError(f"decision at {voltage:.3f} V is no logic level (vdd {vdd:.3f} V)")
+    raise UndecidedError(f"decision at {voltage:.3f} V is no logic level (vdd {vdd:.3f} V)")
 
 
 def dac_level(bits):
@@ -81,25 +85,33 @@ def rebuild(level, residue, vref):
     return (level * vref + residue) / 4.0
 
 
+def conversion(table, index):
+    start = TSTART + index * TPERIOD
+    vin = value_at(table, "v(vin_p_src)", start + T_SAMPLE) - value_at(table, "v(vin_n_src)", start + T_SAMPLE)
+    when = start + T_RESIDUE
+    vdd = value_at(table, "v(vdd)", when)
+    residue = value_at(table, "v(res_p)", when) - value_at(table, "v(res_n)", when)
+    vref = value_at(table, "v(vrefp)", when) - value_at(table, "v(vrefn)", when)
+    bits = [logic_level(value_at(table, f"v(t{k})", when), vdd) for k in range(1, 7)]
+    level = dac_level(bits)
+    rebuilt = rebuild(level, residue, vref)
+    return {"index": index, "vin": vin, "bits": bits, "level": level,
+            "residue": residue, "vref": vref, "error": rebuilt - vin}
+
+
 def conversions(table, warmup, count):
     if warmup < MIN_WARMUP:
         raise MeasureError(f"record starts inside the {MIN_WARMUP} warm-up conversions")
     if count < 1:
         raise MeasureError("empty record")
-    records = []
-    for index in range(warmup, warmup + count):
-        start = TSTART + index * TPERIOD
-        vin = value_at(table, "v(vin_p_src)", start + T_SAMPLE) - value_at(table, "v(vin_n_src)", start + T_SAMPLE)
-        when = start + T_RESIDUE
-        vdd = value_at(table, "v(vdd)", when)
-        bits = [logic_level(value_at(table, f"v(t{k})", when), vdd) for k in range(1, 7)]
-        residue = value_at(table, "v(res_p)", when) - value_at(table, "v(res_n)", when)
-        vref = value_at(table, "v(vrefp)", when) - value_at(table, "v(vrefn)", when)
-        level = dac_level(bits)
-        rebuilt = rebuild(level, residue, vref)
-        records.append({"index": index, "vin": vin, "bits": bits, "level": level,
-                        "residue": residue, "vref": vref, "error": rebuilt - vin})
-    return records
+    return [conversion(table, index) for index in range(warmup, warmup + count)]
+
+
+def print_record(record):
+    code = "".join(str(bit) for bit in record["bits"])
+    print(f"conversion {record['index']}: vin {record['vin'] * 1e3:8.2f} mV  code {code}  D {record['level']:+d}"
+          f"  residue {record['residue'] * 1e3:8.2f} mV  vref {record['vref'] * 1e3:7.2f} mV"
+          f"  error {record['error'] * 1e3:+7.3f} mV")
 
 
 def worst_error(records):
@@ -140,10 +152,7 @@ def main(argv=None):
         print(f"stage measurement failed: {error}", file=sys.stderr)
         return 1
     for record in records:
-        code = "".join(str(bit) for bit in record["bits"])
-        print(f"conversion {record['index']}: vin {record['vin'] * 1e3:8.2f} mV  code {code}  D {record['level']:+d}"
-              f"  residue {record['residue'] * 1e3:8.2f} mV  vref {record['vref'] * 1e3:7.2f} mV"
-              f"  error {record['error'] * 1e3:+7.3f} mV")
+        print_record(record)
     print(f"error_mv = {abs(worst_error(records)['error']) * 1e3:.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
     return 0

@@ -1,44 +1,11 @@
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 import stage
+from records import ideal, write_table
 
 CASES = Path(__file__).parent / "cases"
-NAMES = ["time", "v(vdd)", "v(vin_p_src)", "v(vin_n_src)", "v(res_p)", "v(res_n)"] + \
-        [f"v(t{k})" for k in range(1, 7)] + \
-        ["v(vrefp)", "v(vrefn)", "p_vdd", "p_vcm", "p_vcmi", "p_vrefp", "p_vrefn"]
-THRESHOLDS = [-0.3125, -0.1875, -0.0625, 0.0625, 0.1875, 0.3125]
-
-
-def ideal(vin, vref=0.5):
-    bits = [int(vin > threshold) for threshold in THRESHOLDS]
-    level = sum(bits) - 3
-    return bits, 4 * vin - level * vref
-
-
-def write_table(path, levels, residue_shift=0.0, residue_sign=1.0, power=None, vdd=1.2, end=None):
-    power = power or {"p_vdd": 2e-3}
-    times, rows = [], []
-    count = len(levels)
-    stop = end if end is not None else stage.TSTART + count * stage.TPERIOD
-    for time in np.arange(0.0, stop + 1e-12, 1e-9):
-        index = min(int(max(time - stage.TSTART, 0) // stage.TPERIOD), count - 1)
-        vin = levels[index]
-        bits, residue = ideal(vin)
-        residue = residue_sign * residue + residue_shift[index] if isinstance(residue_shift, list) \
-            else residue_sign * residue + residue_shift
-        row = [time, vdd, 0.6 + vin / 2, 0.6 - vin / 2, 0.6 + residue / 2, 0.6 - residue / 2]
-        row += [vdd * bit for bit in bits]
-        row += [0.85, 0.35]
-        row += [power.get(name, 0.0) for name in ("p_vdd", "p_vcm", "p_vcmi", "p_vrefp", "p_vrefn")]
-        rows.append(row)
-    with open(path, "w") as handle:
-        handle.write(" ".join(NAMES) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
-    return path
 
 
 LEVELS = [0.5, -0.5, 0.0, 0.2, -0.2, 0.05, -0.33, 0.5]
@@ -49,6 +16,19 @@ def test_ideal_stage_rebuilds_exactly(tmp_path):
     records = stage.conversions(table, 3, 5)
     assert [record["level"] for record in records] == [2, -2, 0, -3, 3]
     assert abs(stage.worst_error(records)["error"]) < 1e-6
+
+
+@pytest.mark.parametrize("sample, residue", [
+    (stage.T_RESIDUE, stage.T_SAMPLE),      # instants swapped
+    (stage.T_SAMPLE, 24.0e-9),              # residue read before hold
+    (33.0e-9, stage.T_RESIDUE),             # sample read after the input moved
+    (stage.T_SAMPLE, 27.0e-9),              # decisions read before phil
+])
+def test_wrong_instants_are_caught(tmp_path, monkeypatch, sample, residue):
+    table = stage.read_table(write_table(tmp_path / "s.txt", LEVELS))
+    monkeypatch.setattr(stage, "T_SAMPLE", sample)
+    monkeypatch.setattr(stage, "T_RESIDUE", residue)
+    assert abs(stage.worst_error(stage.conversions(table, 3, 5))["error"]) > 0.01
 
 
 def test_codes_at_plus_and_minus_200_mv(tmp_path):
