@@ -81,27 +81,33 @@ C {devices/lab_pin.sym} 1400 220 0 0 {name=l22 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1440 250 0 1 {name=l23 sig_type=std_logic lab=top3}
 C {devices/lab_pin.sym} 1440 220 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {Ron about 80 ohm at slow_cold, 20 ps with Cu} 1460 260 0 0 0.2 0.2 {}
-T {BOTTOM-PLATE SWITCH} 360 350 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 440 0 0 {name=Mbottom l=0.13u w=300u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {BOTTOM-PLATE SWITCHES} 360 350 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 440 0 0 {name=Mdiff l=0.13u w=50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 410 0 1 {name=l25 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 380 440 0 0 {name=l26 sig_type=std_logic lab=phi1e_t}
-C {devices/lab_pin.sym} 420 470 0 1 {name=l27 sig_type=std_logic lab=vcmi}
+C {devices/lab_pin.sym} 420 470 0 1 {name=l27 sig_type=std_logic lab=sum_x}
 C {devices/lab_pin.sym} 420 440 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {Vgs is only 0.68 V at slow_cold with body effect, 300u gives about 16 ohm} 440 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=Mdummy l=0.13u w=150u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half of the switch between the summing nodes; the other side holds the other half, 20 ohm together at slow_cold, 10 ps with 0.5 pF} 440 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=Mdummy l=0.13u w=50u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 410 0 1 {name=ld1 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 760 440 0 0 {name=ld2 sig_type=std_logic lab=phi1e_n}
 C {devices/lab_pin.sym} 800 470 0 1 {name=ld3 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 800 440 0 1 {name=ld4 sig_type=std_logic lab=vss}
-T {half of Mbottom, shorted, on the complement: takes back the charge Mbottom dumps on sum, which would pull the hold common mode 0.15 V below vcmi} 820 480 0 0 0.2 0.2 {}
+T {as wide as Mdiff, shorted, on the complement: each summing node gets half the channel charge of both halves, and without it the hold common mode falls below vcmi} 820 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 440 0 0 {name=Mcm l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1140 410 0 1 {name=l115 sig_type=std_logic lab=sum}
+C {devices/lab_pin.sym} 1100 440 0 0 {name=l116 sig_type=std_logic lab=phi1a_t}
+C {devices/lab_pin.sym} 1140 470 0 1 {name=l117 sig_type=std_logic lab=vcmi}
+C {devices/lab_pin.sym} 1140 440 0 1 {name=l118 sig_type=std_logic lab=vss}
+T {sets the common mode; opens 0.5 ns before Mdiff, which shares its charge between the sides} 1160 480 0 0 0.2 0.2 {}
 T {FEEDBACK CAPACITOR TO OUTPUT} 360 570 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 660 0 0 {name=Mfb_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 660 0 0 {name=Mfb_n l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 630 0 1 {name=l29 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 380 660 0 0 {name=l30 sig_type=std_logic lab=phi2_t}
 C {devices/lab_pin.sym} 420 690 0 1 {name=l31 sig_type=std_logic lab=res}
 C {devices/lab_pin.sym} 420 660 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {300 ohm with Cu, inside the loop} 440 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 740 660 0 0 {name=Mfb_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.1 kohm at 0.6 V at slow_cold with the pmos, a pole near 300 MHz inside the loop} 440 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 660 0 0 {name=Mfb_p l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 760 690 0 1 {name=l33 sig_type=std_logic lab=top0}
 C {devices/lab_pin.sym} 720 660 0 0 {name=l34 sig_type=std_logic lab=phi2_n}
 C {devices/lab_pin.sym} 760 630 0 1 {name=l35 sig_type=std_logic lab=res}
@@ -120,18 +126,18 @@ C {devices/lab_pin.sym} 720 880 0 0 {name=l42 sig_type=std_logic lab=hi1_n}
 C {devices/lab_pin.sym} 760 850 0 1 {name=l43 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 760 880 0 1 {name=l44 sig_type=std_logic lab=vdd}
 T {twice the nmos, needed at vrefp} 780 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 880 0 0 {name=Mmid1_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 880 0 0 {name=Mmid1_n l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 850 0 1 {name=l45 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 1060 880 0 0 {name=l46 sig_type=std_logic lab=mid1}
 C {devices/lab_pin.sym} 1100 910 0 1 {name=l47 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1100 880 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {settles Cu in far under 1 ns} 1120 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 880 0 0 {name=Mmid1_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.8 kohm at 0.6 V at slow_cold with the pmos, 0.7 ns with Cu} 1120 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 880 0 0 {name=Mmid1_p l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1440 910 0 1 {name=l49 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 1400 880 0 0 {name=l50 sig_type=std_logic lab=mid1_n}
 C {devices/lab_pin.sym} 1440 850 0 1 {name=l51 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1440 880 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {twice the nmos, needed at vrefp} 1460 920 0 0 0.2 0.2 {}
+T {twice the nmos, the pair is in its dead zone at vcm} 1460 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1100 0 0 {name=Mlo1_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1070 0 1 {name=l53 sig_type=std_logic lab=top1}
 C {devices/lab_pin.sym} 380 1100 0 0 {name=l54 sig_type=std_logic lab=lo1}
@@ -157,18 +163,18 @@ C {devices/lab_pin.sym} 720 1320 0 0 {name=l66 sig_type=std_logic lab=hi2_n}
 C {devices/lab_pin.sym} 760 1290 0 1 {name=l67 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 760 1320 0 1 {name=l68 sig_type=std_logic lab=vdd}
 T {twice the nmos, needed at vrefp} 780 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1320 0 0 {name=Mmid2_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1320 0 0 {name=Mmid2_n l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1290 0 1 {name=l69 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 1060 1320 0 0 {name=l70 sig_type=std_logic lab=mid2}
 C {devices/lab_pin.sym} 1100 1350 0 1 {name=l71 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1100 1320 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {settles Cu in far under 1 ns} 1120 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 1320 0 0 {name=Mmid2_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.8 kohm at 0.6 V at slow_cold with the pmos, 0.7 ns with Cu} 1120 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 1320 0 0 {name=Mmid2_p l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1440 1350 0 1 {name=l73 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 1400 1320 0 0 {name=l74 sig_type=std_logic lab=mid2_n}
 C {devices/lab_pin.sym} 1440 1290 0 1 {name=l75 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1440 1320 0 1 {name=l76 sig_type=std_logic lab=vdd}
-T {twice the nmos, needed at vrefp} 1460 1360 0 0 0.2 0.2 {}
+T {twice the nmos, the pair is in its dead zone at vcm} 1460 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1540 0 0 {name=Mlo2_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1510 0 1 {name=l77 sig_type=std_logic lab=top2}
 C {devices/lab_pin.sym} 380 1540 0 0 {name=l78 sig_type=std_logic lab=lo2}
@@ -194,18 +200,18 @@ C {devices/lab_pin.sym} 720 1760 0 0 {name=l90 sig_type=std_logic lab=hi3_n}
 C {devices/lab_pin.sym} 760 1730 0 1 {name=l91 sig_type=std_logic lab=vrefp}
 C {devices/lab_pin.sym} 760 1760 0 1 {name=l92 sig_type=std_logic lab=vdd}
 T {twice the nmos, needed at vrefp} 780 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1760 0 0 {name=Mmid3_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1760 0 0 {name=Mmid3_n l=0.13u w=12u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1730 0 1 {name=l93 sig_type=std_logic lab=top3}
 C {devices/lab_pin.sym} 1060 1760 0 0 {name=l94 sig_type=std_logic lab=mid3}
 C {devices/lab_pin.sym} 1100 1790 0 1 {name=l95 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1100 1760 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {settles Cu in far under 1 ns} 1120 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1420 1760 0 0 {name=Mmid3_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.8 kohm at 0.6 V at slow_cold with the pmos, 0.7 ns with Cu} 1120 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 1760 0 0 {name=Mmid3_p l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1440 1790 0 1 {name=l97 sig_type=std_logic lab=top3}
 C {devices/lab_pin.sym} 1400 1760 0 0 {name=l98 sig_type=std_logic lab=mid3_n}
 C {devices/lab_pin.sym} 1440 1730 0 1 {name=l99 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1440 1760 0 1 {name=l100 sig_type=std_logic lab=vdd}
-T {twice the nmos, needed at vrefp} 1460 1800 0 0 0.2 0.2 {}
+T {twice the nmos, the pair is in its dead zone at vcm} 1460 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1980 0 0 {name=Mlo3_n l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1950 0 1 {name=l101 sig_type=std_logic lab=top3}
 C {devices/lab_pin.sym} 380 1980 0 0 {name=l102 sig_type=std_logic lab=lo3}
@@ -231,3 +237,7 @@ C {devices/capa.sym} 1080 2200 0 0 {name=Cw3 m=1 value=2f footprint=1206 device=
 C {devices/lab_pin.sym} 1080 2170 0 0 {name=l113 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1080 2230 0 0 {name=l114 sig_type=std_logic lab=vss}
 T {wire estimate} 1100 2240 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1420 2200 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1420 2170 0 0 {name=l119 sig_type=std_logic lab=sum_x}
+C {devices/lab_pin.sym} 1420 2230 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {wire estimate, to the other side} 1440 2240 0 0 0.2 0.2 {}
