@@ -1,97 +1,86 @@
-* Stability bench: residue amplifier in hold, CMFB loop, preamp auto-zero loop
+* Stability bench: residue amplifier in hold and in its null loop, CMFB loop, preamp auto-zero loop
 .include $ROOT/benches/supplies.spice
-.include $ROOT/benches/clocks.spice
 .include $ROOT/benches/next_stage.spice
+
+* BENCH CLOCKS
+* With phase1 = 0 the cycle starts in hold, so the operating point of the AC runs is the
+* hold state; with phase1 = 1 it is the auto-zero state of phi1, after phi1r has ended.
+.param tedge=100p tstart=1n thold=25n tper=50n phase1=0
+.param on1={vdd*phase1} off1={vdd*(1-phase1)}
+Vphi1 phi1_src 0 PULSE({on1} {off1} {25n-tedge/2} {tedge} {tedge} {23.5n-tedge} {tper})
+Rphi1 phi1_src phi1 50
+Vphi1a phi1a_src 0 PULSE({on1} {off1} {25n-tedge/2} {tedge} {tedge} {22.5n-tedge} {tper})
+Rphi1a phi1a_src phi1a 50
+Vphi1e phi1e_src 0 PULSE({on1} {off1} {25n-tedge/2} {tedge} {tedge} {23.0n-tedge} {tper})
+Rphi1e phi1e_src phi1e 50
+Vphi2 phi2_src 0 PULSE({off1} {on1} {23.5n-tedge/2} {tedge} {tedge} {26.5n-tedge} {tper})
+Rphi2 phi2_src phi2 50
+* The latch stays in reset, as the preamp's load in auto-zero.
+Vphil phil_src 0 DC 0
+Rphil phil_src phil 50
+Xclocks phi1 phi1a phi1e phi2 phil phi1_t phi1_n phi1a_t phi1a_n phi1e_t phi1e_n
++ phi2_t phi2_n phil_t phil_n phi1r_t phi1r_n vdd vss clock_buffers
 
 * BIAS
 Xbias ibias vbp vcasp vcasn vbn vbn_cmp vdd vss bias
 
-* CLOCKS
-* The cycle starts in hold, so the operating point of the AC runs is the hold state.
-Vphi2t phi2t_src 0 PULSE({vdd} 0 {23.5n-tedge/2} {tedge} {tedge} {26.5n-tedge} {tper})
-Rphi2t phi2t_src phi2_t 50
-Vphi2n phi2n_src 0 PULSE(0 {vdd} {23.5n-tedge/2} {tedge} {tedge} {26.5n-tedge} {tper})
-Rphi2n phi2n_src phi2_n 50
-Vphi1t phi1t_src 0 PULSE(0 {vdd} {25n-tedge/2} {tedge} {tedge} {23.5n-tedge} {tper})
-Rphi1t phi1t_src phi1_t 50
-Vphi1n phi1n_src 0 PULSE({vdd} 0 {25n-tedge/2} {tedge} {tedge} {23.5n-tedge} {tper})
-Rphi1n phi1n_src phi1_n 50
+* INPUT
+Vvin_p vin_p_src 0 {vcm}
+Rvin_p vin_p_src vin_p 25
+Vvin_n vin_n_src 0 {vcm}
+Rvin_n vin_n_src vin_n 25
+
+* MDAC WITHOUT THE COMPARATOR
+* Wired as in the sampling front. The DAC is held at D = 0: every capacitor goes to vcm
+* in phi2, as the DAC logic gated by phi2 would select it.
+xboot_mdac_p vin_p gmdac_p phi1_t phi1_n vdd vss bootstrap_switch
+xboot_mdac_n vin_n gmdac_n phi1_t phi1_n vdd vss bootstrap_switch
+xcaps_p vin_p gmdac_p sum_p sum_n res_p vrefp vcm vrefn vcmi
++ vss vdd phi2_t phi2_n vss vdd vss vdd phi2_t phi2_n vss vdd vss vdd phi2_t phi2_n vss vdd
++ phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss mdac_caps
+xcaps_n vin_n gmdac_n sum_n sum_p res_n vrefn vcm vrefp vcmi
++ vss vdd phi2_t phi2_n vss vdd vss vdd phi2_t phi2_n vss vdd vss vdd phi2_t phi2_n vss vdd
++ phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss mdac_caps
 
 * AMPLIFIER
-Xamp ainp ainn outp outn vcm phi1_t phi1_n phi1a_t phi1a_n phi1r_t phi1r_n phi2_t phi2_n vcmi vbp vcasp vcasn vbn vdd vss mdac_amp
-
-* HOLD NETWORK, P SIDE
-* Cf from outn, three DAC capacitors to a reference, bottom-plate switch to vcmi
-Xcf_p topf_p netp cap_cmim w=12.85u l=12.85u
-Xtgf_np outn phi2_t topf_p vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xtgf_pp outn phi2_n topf_p vdd sg13_lv_pmos w=8u l=0.13u ng=2
-Xsmp_np vcm phi1_t topf_p vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xsmp_pp vcm phi1_n topf_p vdd sg13_lv_pmos w=8u l=0.13u ng=2
-Xdac1_p dtop1_p netp cap_cmim w=12.85u l=12.85u
-Xdac2_p dtop2_p netp cap_cmim w=12.85u l=12.85u
-Xdac3_p dtop3_p netp cap_cmim w=12.85u l=12.85u
-Xtg1_np vcm vdd dtop1_p vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xtg1_pp vcm vss dtop1_p vdd sg13_lv_pmos w=8u l=0.13u ng=2
-Xtg2_np vrefp vdd dtop2_p vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xtg2_pp vrefp vss dtop2_p vdd sg13_lv_pmos w=8u l=0.13u ng=2
-Xtg3_np vrefn vdd dtop3_p vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xtg3_pp vrefn vss dtop3_p vdd sg13_lv_pmos w=8u l=0.13u ng=2
-Xbot_p netp phi1_t vcmi vss sg13_lv_nmos w=10u l=0.13u ng=2
-Cw_sump netp 0 5f
-
-* HOLD NETWORK, N SIDE
-Xcf_n topf_n netn cap_cmim w=12.85u l=12.85u
-Xtgf_nn outp phi2_t topf_n vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xtgf_pn outp phi2_n topf_n vdd sg13_lv_pmos w=8u l=0.13u ng=2
-Xsmp_nn vcm phi1_t topf_n vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xsmp_pn vcm phi1_n topf_n vdd sg13_lv_pmos w=8u l=0.13u ng=2
-Xdac1_n dtop1_n netn cap_cmim w=12.85u l=12.85u
-Xdac2_n dtop2_n netn cap_cmim w=12.85u l=12.85u
-Xdac3_n dtop3_n netn cap_cmim w=12.85u l=12.85u
-Xtg1_nn vcm vdd dtop1_n vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xtg1_pn vcm vss dtop1_n vdd sg13_lv_pmos w=8u l=0.13u ng=2
-Xtg2_nn vrefn vdd dtop2_n vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xtg2_pn vrefn vss dtop2_n vdd sg13_lv_pmos w=8u l=0.13u ng=2
-Xtg3_nn vrefp vdd dtop3_n vss sg13_lv_nmos w=4u l=0.13u ng=1
-Xtg3_pn vrefp vss dtop3_n vdd sg13_lv_pmos w=8u l=0.13u ng=2
-Xbot_n netn phi1_t vcmi vss sg13_lv_nmos w=10u l=0.13u ng=2
-Cw_sumn netn 0 5f
+* As in the stage: the p-side feedback capacitor hangs on res_p, so sum_n drives inp.
+Xamp ainp ainn res_p res_n vcm phi1_t phi1_n phi1a_t phi1a_n phi1r_t phi1r_n phi2_t phi2_n
++ vcmi vbp vcasp vcasn vbn vdd vss mdac_amp
 
 * NEXT STAGE
-* It tracks for the whole run, as it does in hold.
-Xnext outp outn phi2_t phi2_n phi2_t vcm vcmi vdd vss next_stage
+Xnext res_p res_n phi2_t phi2_n phi2_t vcm vcmi vdd vss next_stage
 
 * LOOP PROBES
 * A zero-volt source in series with each amplifier input and a current source on the
 * network side give the double-injection loop gain, loading included.
 .param dm_v=0 dm_i=0
-Vprobe_p ainp netp DC 0 AC {dm_v}
-Vprobe_n ainn netn DC 0 AC {-dm_v}
-Iprobe_p 0 netp DC 0 AC {dm_i}
-Iprobe_n 0 netn DC 0 AC {-dm_i}
+Vprobe_p ainp sum_n DC 0 AC {dm_v}
+Vprobe_n ainn sum_p DC 0 AC {-dm_v}
+Iprobe_p 0 sum_n DC 0 AC {dm_i}
+Iprobe_n 0 sum_p DC 0 AC {-dm_i}
 
 * DC CLOSURE
-* The summing nodes and the CMFB node see only capacitors and gates. Large inductors
+* In hold the summing nodes and the CMFB node see only capacitors and gates. Large inductors
 * close both loops at DC at the levels the switched capacitors hold, and are open at
 * every frequency of the AC runs. Each input takes a tenth of the opposite output, so
 * the input common mode barely follows the output and cannot starve the tail.
 * The transient runs with 1 MH because 1 TH stops its first time point, and over
-* 222 ns a 1 MH inductor passes too little charge to move any level.
+* 72 ns a 1 MH inductor passes too little charge to move any level.
 .param lclose=1e6
 .param in_level={vcmi} out_level={vcm} cmfb_level={vcmi} swing=0
 Vfix_p fix_p 0 DC {(10*in_level-out_level)/9+swing/18}
 Vfix_n fix_n 0 DC {(10*in_level-out_level)/9-swing/18}
-Lopen_p outn tenth_op {lclose}
+Lopen_p res_n tenth_op {lclose}
 Rtenth_op tenth_op tenth_p 9e6
 Rfix_p fix_p tenth_p 1e6
 Lclose_p tenth_p ainp {lclose}
-Lopen_n outp tenth_on {lclose}
+Lopen_n res_p tenth_on {lclose}
 Rtenth_on tenth_on tenth_n 9e6
 Rfix_n fix_n tenth_n 1e6
 Lclose_n tenth_n ainn {lclose}
-Lsense_p outp sense_p {lclose}
+Lsense_p res_p sense_p {lclose}
 Rsense_p sense_p sense_cm 1e6
-Lsense_n outn sense_n {lclose}
+Lsense_n res_n sense_n {lclose}
 Rsense_n sense_n sense_cm 1e6
 Vshift_cm shift_cm sense_cm DC {cmfb_level-out_level}
 Lclose_cm shift_cm xamp.cmfb {lclose}
@@ -102,52 +91,75 @@ Lclose_cm shift_cm xamp.cmfb {lclose}
 * comes from the common-mode output impedance as it is, and with the CMFB node and both
 * inputs held by large capacitors, which kills both paths.
 .param cm_out=0 hold=1e-18
-Icm_p 0 outp DC 0 AC {cm_out}
-Icm_n 0 outn DC 0 AC {cm_out}
+Icm_p 0 res_p DC 0 AC {cm_out}
+Icm_n 0 res_n DC 0 AC {cm_out}
 Chold_cmfb xamp.cmfb 0 {hold}
 Chold_p ainp 0 {hold}
 Chold_n ainn 0 {hold}
-.nodeset v(outp)={vcm} v(outn)={vcm} v(ainp)={vcmi} v(ainn)={vcmi} v(xamp.cmfb)={vcmi}
+
+* NULL-LOOP INJECTION
+* The null loop closes inside the amplifier, from each output through its switch onto the
+* gate of the null pair, so it has no pin to break. Its loop gain comes from the differential
+* output impedance as it is and with both null gates held by large capacitors. Holding the
+* gates hangs the switches from the outputs to ground, so the script takes that load back
+* out with the current through each holding capacitor and the gate-to-output ratio of the
+* closed run.
+.param null_out=0 null_hold=1e-18
+Inull_p 0 res_p DC 0 AC {null_out}
+Inull_n 0 res_n DC 0 AC {-null_out}
+Cnull_p xamp.null_p null_sense_p {null_hold}
+Vnull_sense_p null_sense_p 0 DC 0
+Cnull_n xamp.null_n null_sense_n {null_hold}
+Vnull_sense_n null_sense_n 0 DC 0
+
+* NULL GATES IN HOLD
+* In hold the null gates see only their capacitors and gates. Each is closed at DC, as the
+* summing nodes are, at the level the transient left on it. The closure is opened for the
+* runs in phi1, where the switches drive the gates.
+.param null_p_level={vcm} null_n_level={vcm} null_close=1
+Vnull_level_p null_level_p 0 DC {null_p_level}
+Rnull_close_p null_level_p null_close_p {null_close}
+Lnull_close_p null_close_p xamp.null_p {lclose}
+Vnull_level_n null_level_n 0 DC {null_n_level}
+Rnull_close_n null_level_n null_close_n {null_close}
+Lnull_close_n null_close_n xamp.null_n {lclose}
 
 * PREAMP IN AUTO-ZERO
-* Each auto-zero port is tied to its own drain through a probe, with the latch in reset
-* as the output load. Each gate carries C_S,offset to the bottom plate of C_S,signal, which
-* its bottom-plate switch holds at vcmi during auto-zero.
+* Comparator 4's sampling network and preamp, wired as in the comparator, with a probe
+* between each auto-zero port and the drain it returns to. The input switches are held on
+* from vdd in place of their boosted gates.
 .param pre_v=0 pre_i=0
-Vphi1a_t phi1a_t_src 0 DC {vdd}
-Rphi1a_t phi1a_t_src phi1a_t 50
-Vphi1a_n phi1a_n_src 0 DC 0
-Rphi1a_n phi1a_n_src phi1a_n 50
-Vphil_t phil_t_src 0 DC 0
-Rphil_t phil_t_src phil_t 50
-Xpreamp gate_p gate_n pre_p pre_n az_p az_n phi1a_t phi1a_n vbn_cmp vdd vss preamp
+xcmp vin_p vin_n vdd vdd vtap9 vtap7 g_p g_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
+Xladder vrefp vrefn tap3 tap5 vtap7 vtap9 tap11 tap13 vss ladder
+Xpreamp g_n g_p pre_p pre_n az_p az_n phi1a_t phi1a_n vbn_cmp vdd vss preamp
 Xlatch pre_p pre_n phil_t q qb ready vdd vss latch
-.nodeset v(q)={vdd} v(qb)=0
-Xoffset_p gate_p bottom_p cap_cmim w=9.95u l=9.95u
-Xsignal_p bottom_p vcmi cap_cmim w=8.11u l=8.11u
-Xoffset_n gate_n bottom_n cap_cmim w=9.95u l=9.95u
-Xsignal_n bottom_n vcmi cap_cmim w=8.11u l=8.11u
-Xbottom_p bottom_p vdd vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xbottom_n bottom_n vdd vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1
 Vaz_p az_p pre_n DC 0 AC {pre_v}
 Vaz_n az_n pre_p DC 0 AC {-pre_v}
 Iaz_p 0 pre_n DC 0 AC {pre_i}
 Iaz_n 0 pre_p DC 0 AC {-pre_i}
 
+* The comparator's plates and preamp gates float in hold, where only the amplifier is measured.
+.option rshunt=1e12
+.nodeset v(res_p)={vcm} v(res_n)={vcm} v(ainp)={vcmi} v(ainn)={vcmi} v(xamp.cmfb)={vcmi} v(q)={vdd} v(qb)=0
+
 .control
 set num_threads=1
-save v(outp) v(outn) v(ainp) v(ainn) v(netp) v(netn) v(xamp.cmfb) i(vvdd) i(vprobe_p) i(vprobe_n) v(pre_p) v(pre_n) v(az_p) v(az_n) i(vaz_p) i(vaz_n)
+save v(res_p) v(res_n) v(ainp) v(ainn) v(sum_p) v(sum_n) v(xamp.cmfb) i(vvdd) i(vprobe_p) i(vprobe_n)
++ v(pre_p) v(pre_n) v(az_p) v(az_n) i(vaz_p) i(vaz_n) v(xamp.null_p) v(xamp.null_n)
++ i(vnull_sense_p) i(vnull_sense_n)
 
 * SETTLED LEVELS FROM A SHORT TRANSIENT
-tran 50p 222n
-let out_mid = (v(outp)+v(outn))/2
+tran 50p 72n
+let out_mid = (v(res_p)+v(res_n))/2
 let in_mid = (v(ainp)+v(ainn))/2
-let out_dm = v(outp)-v(outn)
-meas tran out_cm avg out_mid from=215n to=222n
-meas tran in_cm avg in_mid from=215n to=222n
-meas tran cmfb_cm avg v(xamp.cmfb) from=215n to=222n
-meas tran out_diff avg out_dm from=215n to=222n
-meas tran idd avg i(vvdd) from=215n to=222n
+let out_dm = v(res_p)-v(res_n)
+meas tran out_cm avg out_mid from=65n to=72n
+meas tran in_cm avg in_mid from=65n to=72n
+meas tran cmfb_cm avg v(xamp.cmfb) from=65n to=72n
+meas tran out_diff avg out_dm from=65n to=72n
+meas tran null_p_held avg v(xamp.null_p) from=65n to=72n
+meas tran null_n_held avg v(xamp.null_n) from=65n to=72n
+meas tran idd avg i(vvdd) from=22n to=72n
 echo "tran_out_cm_v = $&out_cm"
 echo "tran_in_cm_v = $&in_cm"
 echo "tran_cmfb_v = $&cmfb_cm"
@@ -157,15 +169,17 @@ echo "supply_ma = $&supply"
 alterparam in_level = $&in_cm
 alterparam out_level = $&out_cm
 alterparam cmfb_level = $&cmfb_cm
+alterparam null_p_level = $&null_p_held
+alterparam null_n_level = $&null_n_held
 
 * DIFFERENTIAL LOOP, VOLTAGE THEN CURRENT INJECTION
 alterparam lclose = 1e12
 alterparam dm_v = 1
 reset
 ac dec 40 1k 10G
-let vx = v(netp)-v(netn)
+let vx = v(sum_n)-v(sum_p)
 let vy = v(ainp)-v(ainn)
-let vo = v(outp)-v(outn)
+let vo = v(res_p)-v(res_n)
 let iyv = -(i(vprobe_p)-i(vprobe_n))
 alterparam dm_v = 0
 alterparam dm_i = 1
@@ -174,35 +188,59 @@ ac dec 40 1k 10G
 let iy = -(i(vprobe_p)-i(vprobe_n))
 let ix = 2-iy
 let vyi = v(ainp)-v(ainn)
-let voi = v(outp)-v(outn)
+let voi = v(res_p)-v(res_n)
 set wr_singlescale
 set wr_vecnames
 wrdata stability_dm.txt ac1.vx ac1.vy ac1.vo ac1.iyv iy ix vyi voi
 
 * GAIN AT +-0.25 V PER SIDE
+* The null gates are held by large capacitors here. At 105 C the leakage of the open null
+* switches lets the held gates follow the outputs below about 10 kHz, which pulls the gain
+* at 1 kHz down by 17 dB, while within one hold phase they move by a fraction of a millivolt.
 alterparam dm_i = 0
 alterparam dm_v = 1
 alterparam swing = 0.5
+alterparam null_hold = 1
 reset
 ac dec 10 1k 10k
-wrdata stability_a0.txt v(ainp)-v(ainn) v(outp)-v(outn)
+wrdata stability_a0.txt v(ainp)-v(ainn) v(res_p)-v(res_n)
 alterparam dm_v = 0
 alterparam swing = 0
+alterparam null_hold = 1e-18
 
 * COMMON-MODE LOOP, OUTPUT IMPEDANCE AS IT IS AND WITH THE LOOP HELD
 alterparam cm_out = 1
 reset
 ac dec 40 1k 10G
-let zclosed = (v(outp)+v(outn))/2
+let zclosed = (v(res_p)+v(res_n))/2
 alterparam hold = 1
 reset
 ac dec 40 1k 10G
-let zheld = (v(outp)+v(outn))/2
+let zheld = (v(res_p)+v(res_n))/2
 wrdata stability_cm.txt ac4.zclosed zheld
 
-* PREAMP AUTO-ZERO LOOP
+* PHI1 STATE
 alterparam cm_out = 0
 alterparam hold = 1e-18
+alterparam phase1 = 1
+alterparam null_close = 1e15
+
+* NULL LOOP, OUTPUT IMPEDANCE AS IT IS AND WITH THE NULL GATES HELD
+alterparam null_out = 1
+reset
+ac dec 40 1k 10G
+let znull = (v(res_p)-v(res_n))/2
+let gnull = (v(xamp.null_n)-v(xamp.null_p))/2
+alterparam null_hold = 1
+reset
+ac dec 40 1k 10G
+let znull_held = (v(res_p)-v(res_n))/2
+let ynull = (i(vnull_sense_n)-i(vnull_sense_p))/(v(res_p)-v(res_n))
+wrdata stability_null.txt ac6.znull ac6.gnull znull_held ynull
+
+* PREAMP AUTO-ZERO LOOP
+alterparam null_out = 0
+alterparam null_hold = 1e-18
 alterparam pre_v = 1
 reset
 ac dec 40 1k 10G
@@ -214,5 +252,5 @@ reset
 ac dec 40 1k 10G
 let iy = -(i(vaz_p)-i(vaz_n))
 let ix = 2-iy
-wrdata stability_preamp.txt ac6.vx ac6.vy iy ix
+wrdata stability_preamp.txt ac8.vx ac8.vy iy ix
 .endc

@@ -89,7 +89,7 @@ def differential(folder):
 
 def swing_gain(folder):
     frequency, (vin, vout) = read_complex(os.path.join(folder, 'stability_a0.txt'),
-                                          ['v(ainp)-v(ainn)', 'v(outp)-v(outn)'])
+                                          ['v(ainp)-v(ainn)', 'v(res_p)-v(res_n)'])
     return {'a0_db': 20 * math.log10(abs(at_frequency(frequency, vout / vin, LOW_FREQUENCY_HZ)))}
 
 
@@ -101,9 +101,20 @@ def common_mode(folder):
     return {'cmfb_pm_deg': phase_margin, 'cmfb_crossover_mhz': crossover / 1e6}
 
 
+def null_loop(folder):
+    frequency, (closed, gate, held, switch) = read_complex(
+        os.path.join(folder, 'stability_null.txt'), ['ac6.znull', 'ac6.gnull', 'znull_held', 'ynull'])
+    # the held run loads each output with its switch to ground; put back the gate network instead
+    open_loop = 1 / (1 / held - switch * gate / closed)
+    loop = open_loop / closed - 1
+    crossover, phase_margin = margin(frequency, loop)
+    return {'null_pm_deg': phase_margin, 'null_crossover_mhz': crossover / 1e6,
+            'null_loop_gain_lf_db': 20 * math.log10(abs(loop[0]))}
+
+
 def preamp(folder):
     path = os.path.join(folder, 'stability_preamp.txt')
-    names = ['ac6.vx', 'ac6.vy', 'iy', 'ix']
+    names = ['ac8.vx', 'ac8.vy', 'iy', 'ix']
     frequency, (vx, vy, iy, ix) = read_complex(path, names)
     loop = double_injection(-vx / vy, ix / iy)
     crossover, phase_margin = margin(frequency, loop)
@@ -116,6 +127,7 @@ def main(folder='.'):
     figures.update(differential(folder))
     figures.update(swing_gain(folder))
     figures.update(common_mode(folder))
+    figures.update(null_loop(folder))
     figures.update(preamp(folder))
     for name, value in figures.items():
         if not math.isfinite(value):

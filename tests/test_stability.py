@@ -11,6 +11,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, 'measure'))
 import stability  # noqa: E402
 
+sys.path.insert(0, os.path.join(ROOT, 'tests', 'cases', 'stability'))
+import make_cases  # noqa: E402
+
 CASES = os.path.join(ROOT, 'tests', 'cases', 'stability')
 SCRIPT = os.path.join(ROOT, 'measure', 'stability.py')
 
@@ -33,8 +36,9 @@ def two_pole(frequency, t0, f1, f2):
 # CASE FILES
 # The files in tests/cases/stability hold these loops: amplifier 4000 with poles at
 # 100 kHz and 300 MHz behind beta = 0.25, a flat 70 dB at the swing, a common-mode
-# loop of 300 with poles at 200 kHz and 50 MHz, and a preamp loop of 5 with poles
-# at 30 MHz and 3 GHz.
+# loop of 300 with poles at 200 kHz and 50 MHz, a null loop of 400 with poles at
+# 200 kHz and 100 MHz seen through a loaded held impedance, and a preamp loop of 5
+# with poles at 30 MHz and 3 GHz.
 
 def test_case_figures():
     figures = stability.main(CASES)
@@ -48,8 +52,36 @@ def test_case_figures():
     crossover, margin = two_pole_margin(300.0, 2e5, 5e7)
     assert figures['cmfb_pm_deg'] == pytest.approx(margin, abs=0.3)
     assert figures['cmfb_crossover_mhz'] == pytest.approx(crossover / 1e6, rel=0.01)
+    crossover, margin = two_pole_margin(400.0, 2e5, 1e8)
+    assert figures['null_pm_deg'] == pytest.approx(margin, abs=0.3)
+    assert figures['null_crossover_mhz'] == pytest.approx(crossover / 1e6, rel=0.01)
+    assert figures['null_loop_gain_lf_db'] == pytest.approx(20 * math.log10(400.0), abs=0.05)
     crossover, margin = two_pole_margin(5.0, 3e7, 3e9)
     assert figures['preamp_pm_deg'] == pytest.approx(margin, abs=0.3)
+
+
+@pytest.mark.parametrize('switch', [0.0, 0.5, 5.0])
+def test_null_loop_takes_out_switch_load(tmp_path, switch):
+    make_cases.write_null('stability_null.txt', make_cases.two_pole(400.0, 2e5, 1e8), switch, str(tmp_path))
+    figures = stability.null_loop(str(tmp_path))
+    crossover, margin = two_pole_margin(400.0, 2e5, 1e8)
+    assert figures['null_pm_deg'] == pytest.approx(margin, abs=0.3)
+    assert figures['null_crossover_mhz'] == pytest.approx(crossover / 1e6, rel=0.01)
+
+
+def test_null_loop_ignoring_switch_load_reads_low(tmp_path):
+    # the held impedance alone, with the switch load left in, gives a loop gain far below 400
+    make_cases.write_null('stability_null.txt', make_cases.two_pole(400.0, 2e5, 1e8), 0.5, str(tmp_path))
+    frequency, (closed, gate, held, switch) = stability.read_complex(
+        str(tmp_path / 'stability_null.txt'), ['ac6.znull', 'ac6.gnull', 'znull_held', 'ynull'])
+    assert abs(held[0] / closed[0] - 1) < 2
+    assert stability.null_loop(str(tmp_path))['null_loop_gain_lf_db'] == pytest.approx(52.04, abs=0.05)
+
+
+def test_null_loop_rejects_positive_feedback(tmp_path):
+    make_cases.write_null('stability_null.txt', -make_cases.two_pole(400.0, 2e5, 1e8) - 2, 0.5, str(tmp_path))
+    with pytest.raises(stability.MeasureError):
+        stability.null_loop(str(tmp_path))
 
 
 def test_double_injection_known_loop():
@@ -78,9 +110,11 @@ def test_margin_rejects_loop_below_one():
         stability.margin(frequency, two_pole(frequency, 0.5, 1e4, 1e8))
 
 
-def test_missing_file_exits_nonzero(tmp_path):
-    for name in ('stability_dm.txt', 'stability_a0.txt'):
-        shutil.copy(os.path.join(CASES, name), tmp_path)
+@pytest.mark.parametrize('missing', ['stability_cm.txt', 'stability_null.txt', 'stability_preamp.txt'])
+def test_missing_file_exits_nonzero(tmp_path, missing):
+    for name in os.listdir(CASES):
+        if name.endswith('.txt') and name != missing:
+            shutil.copy(os.path.join(CASES, name), tmp_path)
     result = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
     assert result.returncode != 0
     assert ' = ' not in result.stdout

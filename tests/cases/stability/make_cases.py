@@ -12,13 +12,13 @@ def two_pole(t0, f1, f2):
     return t0 / ((1 + s / f1) * (1 + s / f2))
 
 
-def write(name, columns):
+def write(name, columns, folder=HERE):
     header = " frequency " + " ".join(f"{key} {key}" for key, _ in columns)
     rows = [FREQUENCY]
     for _, values in columns:
         values = np.broadcast_to(np.asarray(values, dtype=complex), FREQUENCY.shape)
         rows += [values.real, values.imag]
-    with open(os.path.join(HERE, name), "w") as handle:
+    with open(os.path.join(folder, name), "w") as handle:
         handle.write(header + "\n")
         for row in np.array(rows).T:
             handle.write(" " + " ".join(f"{value:.8e}" for value in row) + "\n")
@@ -32,14 +32,27 @@ def main():
                                ("iy", 1e-15), ("ix", 2.0), ("vyi", 1.0), ("voi", 0.0)])
 
     # a flat 70 dB at the swing
-    write("stability_a0.txt", [("v(ainp)-v(ainn)", 1e-3), ("v(outp)-v(outn)", 1e-3 * 10 ** 3.5)])
+    write("stability_a0.txt", [("v(ainp)-v(ainn)", 1e-3), ("v(res_p)-v(res_n)", 1e-3 * 10 ** 3.5)])
 
     # common-mode loop of 300: the held impedance is 1 + T times the closed one
     write("stability_cm.txt", [("ac4.zclosed", 1.0), ("zheld", 1.0 + two_pole(300.0, 2e5, 5e7))])
 
+    # null loop of 400, with each switch loading the held outputs by 2 ohm against a
+    # closed impedance of 1 ohm, and a gate network pole at 200 MHz
+    write_null("stability_null.txt", two_pole(400.0, 2e5, 1e8), 0.5)
+
     # preamp auto-zero loop of 5
-    write("stability_preamp.txt", [("ac6.vx", -two_pole(5.0, 3e7, 3e9)), ("ac6.vy", 1.0),
+    write("stability_preamp.txt", [("ac8.vx", -two_pole(5.0, 3e7, 3e9)), ("ac8.vy", 1.0),
                                    ("iy", 1e-15), ("ix", 2.0)])
+
+
+def write_null(name, loop, switch, folder=HERE):
+    closed = np.ones_like(FREQUENCY, dtype=complex)
+    gate = closed / (1 + 1j * FREQUENCY / 2e8)
+    open_loop = (1 + loop) * closed
+    held = 1 / (1 / open_loop + switch * gate / closed)
+    write(name, [("ac6.znull", closed), ("ac6.gnull", gate), ("znull_held", held),
+                 ("ynull", switch)], folder)
 
 
 if __name__ == "__main__":
