@@ -64,9 +64,9 @@ XMrepn_n azn mode_n replica vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XMrepn_p azn mode replica vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 
 * REPLICA HALF
-XRreplica vdd replica vss rppd w=0.5e-6 l=19e-6 m=1 b=0
+XRreplica vdd replica vss rppd w=0.5e-6 l=22.2e-6 m=1 b=0
 XMreplica replica replica replica_tail vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-XMreplica_tail replica_tail vbn_cmp vss vss sg13_lv_nmos w=6u l=1u ng=3 m=1
+XMreplica_tail replica_tail vbn_cmp vss vss sg13_lv_nmos w=12u l=1u ng=6 m=1
 
 .control
 set num_threads=1

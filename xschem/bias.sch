@@ -82,12 +82,12 @@ C {devices/lab_pin.sym} -20 1840 0 1 {name=l40 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 1810 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1840 0 0 {name=l42 sig_type=std_logic lab=vdd}
 T {10 uA} 40 1880 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1840 0 0 {name=Mvbn_cmp l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1840 0 0 {name=Mvbn_cmp l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1810 0 0 {name=l43 sig_type=std_logic lab=vbn_cmp}
 C {devices/lab_pin.sym} 380 1840 0 1 {name=l44 sig_type=std_logic lab=vbn_cmp}
 C {devices/lab_pin.sym} 420 1870 0 0 {name=l45 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 1840 0 0 {name=l46 sig_type=std_logic lab=vss}
-T {preamp tail reference, 2u/1u at 10 uA} 440 1880 0 0 0.18 0.18 {}
+T {preamp tail reference, 4u/1u at 10 uA: the low current density keeps the tails saturated at slow_cold} 440 1880 0 0 0.18 0.18 {}
 T {WIRE ESTIMATES} -40 4900 0 0 0.4 0.4 {}
 C {devices/capa.sym} 0 5000 0 0 {name=Cw_vbn_cmp m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 0 4970 0 0 {name=lw0a sig_type=std_logic lab=vbn_cmp}

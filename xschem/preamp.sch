@@ -21,25 +21,25 @@ C {devices/lab_pin.sym} 80 110 0 1 {name=l1 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 40 140 0 0 {name=l2 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 80 170 0 1 {name=l3 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 80 140 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {gm/ID about 12 at 30 uA, gain 3.5 to 4.2 with 0.3 V of load drop; a wider pair adds gate capacitance faster than gain and pulls k under 0.7 at fast_cold} 90 180 0 0 0.2 0.2 {}
+T {gm/ID about 12 at 30 uA, gain 3.9 to 4.7 with 0.35 V of load drop; a wider pair adds gate capacitance faster than gain and pulls k under 0.7 at fast_cold} 90 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 140 0 0 {name=Minn l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 110 0 1 {name=l5 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 400 140 0 0 {name=l6 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 440 170 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 440 140 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {matched to Minp} 450 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 140 0 0 {name=Mtail l=1u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 140 0 0 {name=Mtail l=1u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 110 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 760 140 0 0 {name=l10 sig_type=std_logic lab=vbn_cmp}
 C {devices/lab_pin.sym} 800 170 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 800 140 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {6 x the 10 uA bias device, 60 uA; 0.23 V across it at slow_cold} 810 180 0 0 0.2 0.2 {}
+T {6 x the 10 uA bias device, 60 uA; 0.18 V across it at slow_cold, 60 mV above its saturation voltage} 810 180 0 0 0.2 0.2 {}
 T {LOADS} -40 210 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 60 280 0 0 {name=Rloadp w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 60 280 0 0 {name=Rloadp w=0.5e-6 l=22.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 60 250 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 60 310 0 1 {name=l14 sig_type=std_logic lab=outp}
-T {about 10 kohm, 0.3 V at 30 uA: the auto-zero level vdd - 0.3 V leaves the tail in saturation at slow_cold} 90 320 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 420 280 0 0 {name=Rloadn w=0.5e-6 l=19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 11.7 kohm, 0.35 V at 30 uA: the auto-zero level vdd - 0.35 V still leaves the tail in saturation at slow_cold} 90 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 420 280 0 0 {name=Rloadn w=0.5e-6 l=22.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 420 250 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 420 310 0 1 {name=l16 sig_type=std_logic lab=outn}
 T {matched to Rloadp} 450 320 0 0 0.2 0.2 {}
