@@ -6,7 +6,7 @@ PYTHON ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists pytest test stage-typ stage-reverse signoff clean
+.PHONY: all setup netlists pytest test stage-typ stage-reverse stress signoff clean
 all: netlists
 
 # xschem wants a .xschem folder in HOME, which a fresh machine lacks
@@ -38,6 +38,16 @@ stage-typ: setup netlists
 # the sixteen levels backwards, to compare level by level with stage-typ
 stage-reverse: setup netlists
 	signoff sim signoff/stage.toml stage --corner typ --at reverse=1 --out build/signoff/stage-reverse
+
+# terminal voltages of the bootstrap generators at fast_cold, outside CI
+stress: netlists
+	@mkdir -p build/stress
+	sed -e 's|$$ROOT|$(CURDIR)|g' -e 's|$$PDK_ROOT|$(PDK_ROOT)|g' benches/stress.sp > build/stress/stress.sp
+	printf 'set ng_nomodcheck\n' > build/stress/.spiceinit
+	for model in mosvar psp103 psp103_nqs r3_cmc; do \
+	  echo "osdi $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/osdi/$$model.osdi" >> build/stress/.spiceinit; done
+	cd build/stress && ngspice -b stress.sp > stress.log 2>&1 || { tail -20 stress.log; exit 1; }
+	@grep '^stress_' build/stress/stress.log || { echo "no stress figures in build/stress/stress.log"; exit 1; }
 
 signoff: netlists
 	signoff run signoff/stage.toml
