@@ -22,12 +22,12 @@ C {devices/ipin.sym} -300 480 0 0 {name=p13 lab=phi2_n}
 C {devices/iopin.sym} -300 520 0 0 {name=p14 lab=vdd}
 C {devices/iopin.sym} -300 560 0 0 {name=p15 lab=vss}
 T {SIDE P} -40 70 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 140 0 0 {name=Min_p l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 140 0 0 {name=Min_p l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 110 0 1 {name=l1 sig_type=std_logic lab=vin_p}
 C {devices/lab_pin.sym} 40 140 0 0 {name=l2 sig_type=std_logic lab=gate_p}
 C {devices/lab_pin.sym} 80 170 0 1 {name=l3 sig_type=std_logic lab=plate_p}
 C {devices/lab_pin.sym} 80 140 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {0.4 x the MDAC switch for 0.4 x its capacitance, equal Ron C} 90 180 0 0 0.2 0.2 {}
+T {0.6 x the MDAC switch for 0.4 x its capacitance: it makes up for the slower bottom-plate path, tau 94 ps at slow_hot} 90 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 140 0 0 {name=Csig_p model=cap_cmim w=8.11u l=8.11u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 420 110 0 1 {name=l5 sig_type=std_logic lab=bottom_p}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l6 sig_type=std_logic lab=plate_p}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 1140 270 0 1 {name=l23 sig_type=std_logic lab=plate_p}
 C {devices/lab_pin.sym} 1140 330 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {wire estimate} 1170 340 0 0 0.2 0.2 {}
 T {SIDE N} -40 370 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 60 440 0 0 {name=Min_n l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 60 440 0 0 {name=Min_n l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 410 0 1 {name=l25 sig_type=std_logic lab=vin_n}
 C {devices/lab_pin.sym} 40 440 0 0 {name=l26 sig_type=std_logic lab=gate_n}
 C {devices/lab_pin.sym} 80 470 0 1 {name=l27 sig_type=std_logic lab=plate_n}
