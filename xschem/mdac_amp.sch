@@ -281,19 +281,19 @@ C {devices/lab_pin.sym} 20 3370 0 0 {name=l163 sig_type=std_logic lab=top_p}
 C {devices/lab_pin.sym} -20 3400 0 1 {name=l164 sig_type=std_logic lab=null_p}
 C {devices/lab_pin.sym} 20 3430 0 0 {name=l165 sig_type=std_logic lab=aux_tail}
 C {devices/lab_pin.sym} 20 3400 0 0 {name=l166 sig_type=std_logic lab=vss}
-T {null pair, gm near gm/8 of the main pair} 40 3440 0 0 0.18 0.18 {}
+T {null pair, gm about a seventh of the main pair: null crossover 65 MHz against 90 MHz for the main loop at typ} 40 3440 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 3400 0 0 {name=Maux_n l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 3370 0 0 {name=l167 sig_type=std_logic lab=top_n}
 C {devices/lab_pin.sym} 380 3400 0 1 {name=l168 sig_type=std_logic lab=null_n}
 C {devices/lab_pin.sym} 420 3430 0 0 {name=l169 sig_type=std_logic lab=aux_tail}
 C {devices/lab_pin.sym} 420 3400 0 0 {name=l170 sig_type=std_logic lab=vss}
-T {null pair, gm near gm/8 of the main pair} 440 3440 0 0 0.18 0.18 {}
+T {null pair, gm about a seventh of the main pair: null crossover 65 MHz against 90 MHz for the main loop at typ} 440 3440 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 3400 0 0 {name=Maux_tail l=0.8u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 3370 0 0 {name=l171 sig_type=std_logic lab=aux_tail}
 C {devices/lab_pin.sym} 780 3400 0 1 {name=l172 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 820 3430 0 0 {name=l173 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 3400 0 0 {name=l174 sig_type=std_logic lab=vss}
-T {15 uA at the sink density, tail near 0.2 V} 840 3440 0 0 0.18 0.18 {}
+T {15 uA at the sink density, tail near 0.3 V} 840 3440 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 3400 0 0 {name=Chold_p model=cap_cmim w=12.85u l=12.85u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 3370 0 0 {name=l175 sig_type=std_logic lab=null_p}
 C {devices/lab_pin.sym} 1200 3430 0 0 {name=l176 sig_type=std_logic lab=vss}

@@ -1,0 +1,15 @@
+# Null gates caught the residue before the clear
+
+## What failed
+
+The first null switches ran on phi1a itself. After a residue of 0.5 V at typ the null gates jumped by about 0.1 V in the first 0.3 ns of phi1, the null pair switched fully, and the second stage drove the outputs against the clear switches. At slow_cold the outputs were still 0.12 V apart when phi1r ended, and the null at the fall of phi1a differed by 0.3 mV at the gates between a positive and a negative previous residue.
+
+## Cause
+
+phi1r rises two gate delays after phi1a, because it passes the NOR and one more inverter in the clock buffers. A NOR of phi1a_n and phi1r_t inside the amplifier still let a glitch of about 100 ps through at the rise of phi1, long enough for the 2.8 kohm switches to pull the 250 fF null capacitors a good part of the way to the old residue.
+
+## Fix
+
+The null switches now run on their own clock, a NOR of phi1a_n and phi1r_t whose pull-up is a pair of 1u pmos devices. The weak pull-up delays the closing edge by about 0.4 ns, past the rise of phi1r, while the opening edge at the fall of phi1a stays sharp through the 2u nmos devices. During the clear the null gates keep the previous null, so the loop starts from zero difference and the held null and stays linear. The outputs are cleared by a 32u/64u pair, and both the Miller capacitor plates (z) and the first-stage outputs (x) are shorted, because shorting x alone left the Miller capacitors charged through Rz.
+
+With the fix, a transient of the stability bench's network at typ with residues of +-0.5 V in turn left the null at the fall of phi1a within 0.4 uV at the gates of its value after a zero residue. At slow_cold the spread was 55 uV at the gates, about 8 uV at the input. Residues of +-0.75 V gave 0.5 uV at typ and 1.5 uV at slow_cold.
