@@ -99,18 +99,18 @@ C {devices/lab_pin.sym} 2020 230 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2020 260 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {53 uA from vbp, 44 uA for the cascode plus half the null pair} 2040 300 0 0 0.18 0.18 {}
 T {OUTPUT STAGE} 0 640 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=Mout_p l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=Mout_p l=0.5u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l49 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 720 0 1 {name=l50 sig_type=std_logic lab=x_p}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 720 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {second stage; 32u keeps x high enough for Mcasn at +0.25 V swing at slow_hot} 40 760 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 720 0 0 {name=Mout_n l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second stage; 24u keeps x high enough for Mcasn at +0.25 V swing at slow_hot} 40 760 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 720 0 0 {name=Mout_n l=0.5u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 690 0 0 {name=l53 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 380 720 0 1 {name=l54 sig_type=std_logic lab=x_n}
 C {devices/lab_pin.sym} 420 750 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 720 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {second stage; 32u keeps x high enough for Mcasn at +0.25 V swing at slow_hot} 440 760 0 0 0.18 0.18 {}
+T {second stage; 24u keeps x high enough for Mcasn at +0.25 V swing at slow_hot} 440 760 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 720 0 0 {name=Mload_p l=0.5u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 750 0 0 {name=l57 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 780 720 0 1 {name=l58 sig_type=std_logic lab=vbl}
