@@ -352,7 +352,7 @@ C {devices/lab_pin.sym} 820 3930 0 0 {name=l207 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 3960 0 1 {name=l208 sig_type=std_logic lab=phi1a_n}
 C {devices/lab_pin.sym} 820 3990 0 0 {name=l209 sig_type=std_logic lab=nor_mid}
 C {devices/lab_pin.sym} 820 3960 0 0 {name=l210 sig_type=std_logic lab=vdd}
-T {weak on purpose: phi1r rises two gates after phi1a, so the null switches close about 0.4 ns late and never see the residue} 840 4000 0 0 0.18 0.18 {}
+T {weak on purpose: phi1r rises two gates after phi1a, so the slow rise keeps the null switches open until the clear has begun} 840 4000 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3960 0 0 {name=Mnor_pb l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 3930 0 0 {name=l211 sig_type=std_logic lab=nor_mid}
 C {devices/lab_pin.sym} 1180 3960 0 1 {name=l212 sig_type=std_logic lab=phi1r_t}
