@@ -99,18 +99,18 @@ C {devices/lab_pin.sym} 2020 230 0 0 {name=l47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 2020 260 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {53 uA from vbp, 44 uA for the cascode plus half the null pair} 2040 300 0 0 0.18 0.18 {}
 T {OUTPUT STAGE} 0 640 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=Mout_p l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 720 0 0 {name=Mout_p l=0.5u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 690 0 0 {name=l49 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 720 0 1 {name=l50 sig_type=std_logic lab=x_p}
 C {devices/lab_pin.sym} 20 750 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 720 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {second stage; 32u keeps x high enough for Mcasn at +0.25 V swing at slow_hot} 40 760 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 720 0 0 {name=Mout_n l=0.5u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {second stage; 24u keeps x high enough for Mcasn at +0.25 V swing at slow_hot} 40 760 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 720 0 0 {name=Mout_n l=0.5u w=24u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 690 0 0 {name=l53 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 380 720 0 1 {name=l54 sig_type=std_logic lab=x_n}
 C {devices/lab_pin.sym} 420 750 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 420 720 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {second stage; 32u keeps x high enough for Mcasn at +0.25 V swing at slow_hot} 440 760 0 0 0.18 0.18 {}
+T {second stage; 24u keeps x high enough for Mcasn at +0.25 V swing at slow_hot} 440 760 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 720 0 0 {name=Mload_p l=0.5u w=300u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 750 0 0 {name=l57 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 780 720 0 1 {name=l58 sig_type=std_logic lab=vbl}
@@ -281,19 +281,19 @@ C {devices/lab_pin.sym} 20 3370 0 0 {name=l163 sig_type=std_logic lab=top_p}
 C {devices/lab_pin.sym} -20 3400 0 1 {name=l164 sig_type=std_logic lab=null_p}
 C {devices/lab_pin.sym} 20 3430 0 0 {name=l165 sig_type=std_logic lab=aux_tail}
 C {devices/lab_pin.sym} 20 3400 0 0 {name=l166 sig_type=std_logic lab=vss}
-T {null pair, gm near gm/8 of the main pair} 40 3440 0 0 0.18 0.18 {}
+T {null pair, gm about a seventh of the main pair: null crossover 65 MHz against 90 MHz for the main loop at typ} 40 3440 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 3400 0 0 {name=Maux_n l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 3370 0 0 {name=l167 sig_type=std_logic lab=top_n}
 C {devices/lab_pin.sym} 380 3400 0 1 {name=l168 sig_type=std_logic lab=null_n}
 C {devices/lab_pin.sym} 420 3430 0 0 {name=l169 sig_type=std_logic lab=aux_tail}
 C {devices/lab_pin.sym} 420 3400 0 0 {name=l170 sig_type=std_logic lab=vss}
-T {null pair, gm near gm/8 of the main pair} 440 3440 0 0 0.18 0.18 {}
+T {null pair, gm about a seventh of the main pair: null crossover 65 MHz against 90 MHz for the main loop at typ} 440 3440 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 3400 0 0 {name=Maux_tail l=0.8u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 3370 0 0 {name=l171 sig_type=std_logic lab=aux_tail}
 C {devices/lab_pin.sym} 780 3400 0 1 {name=l172 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 820 3430 0 0 {name=l173 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 3400 0 0 {name=l174 sig_type=std_logic lab=vss}
-T {15 uA at the sink density, tail near 0.2 V} 840 3440 0 0 0.18 0.18 {}
+T {15 uA at the sink density, tail near 0.3 V} 840 3440 0 0 0.18 0.18 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 3400 0 0 {name=Chold_p model=cap_cmim w=12.85u l=12.85u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 3370 0 0 {name=l175 sig_type=std_logic lab=null_p}
 C {devices/lab_pin.sym} 1200 3430 0 0 {name=l176 sig_type=std_logic lab=vss}
@@ -352,7 +352,7 @@ C {devices/lab_pin.sym} 820 3930 0 0 {name=l207 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 780 3960 0 1 {name=l208 sig_type=std_logic lab=phi1a_n}
 C {devices/lab_pin.sym} 820 3990 0 0 {name=l209 sig_type=std_logic lab=nor_mid}
 C {devices/lab_pin.sym} 820 3960 0 0 {name=l210 sig_type=std_logic lab=vdd}
-T {weak on purpose: phi1r rises two gates after phi1a, so the null switches close about 0.4 ns late and never see the residue} 840 4000 0 0 0.18 0.18 {}
+T {weak on purpose: phi1r rises two gates after phi1a, so the slow rise keeps the null switches open until the clear has begun} 840 4000 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 3960 0 0 {name=Mnor_pb l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 3930 0 0 {name=l211 sig_type=std_logic lab=nor_mid}
 C {devices/lab_pin.sym} 1180 3960 0 1 {name=l212 sig_type=std_logic lab=phi1r_t}
