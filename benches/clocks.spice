@@ -25,3 +25,9 @@ Rphil phil_src phil 50
 Vphi2e phi2e_early 0 PULSE(0 {vdd} {tstart+25n-tedge/2} {tedge} {tedge} {23n-tedge} 50n {nplain})
 Vphi2e_late phi2e_src phi2e_early PULSE(0 {vdd} {tlate+25n-tedge/2} {tedge} {tedge} {thold-2n-tedge} {tper})
 Rphi2e phi2e_src phi2e 50
+
+* NEXT STAGE
+* The next stage tracks on the complement of phi2, which it makes itself.
+Vnext_phi2 next_phi2_early 0 PULSE({vdd} 0 {tstart+25n-tedge/2} {tedge} {tedge} {23.5n-tedge} 50n {nplain})
+Vnext_phi2_late next_phi2_src next_phi2_early PULSE(0 {-vdd} {tlate+25n-tedge/2} {tedge} {tedge} {thold-1.5n-tedge} {tper})
+Rnext_phi2 next_phi2_src phi2_bar 50

@@ -1,9 +1,7 @@
 * Next stage's sampling load, per side: its MDAC (0.5 pF) and its six comparator branches (0.3 pF)
 * The plates track the residue while phi2 is high and are held at vcm otherwise, as the next
 * stage's own DAC would hold them. Its bottom plates open on phi2e, which sets its sampling instant.
-Vnext_phi2 next_phi2_early 0 PULSE({vdd} 0 {tstart+25n-tedge/2} {tedge} {tedge} {23.5n-tedge} 50n {nplain})
-Vnext_phi2_late next_phi2_src next_phi2_early PULSE(0 {-vdd} {tlate+25n-tedge/2} {tedge} {tedge} {thold-1.5n-tedge} {tper})
-Rnext_phi2 next_phi2_src phi2_bar 50
+* Its track clocks are phi2 and phi2_bar of benches/clocks.spice.
 
 .subckt next_stage res_p res_n track track_n sample vcm vcmi vdd vss
 * TRACK

@@ -2,10 +2,12 @@ Design review of the stage plan
 ===============================
 
 The plan was reviewed before the first schematic by reading and arithmetic
-only. A second reading of the plan later added two cases (R1 and R2). Each
-case below held for the plan. We give the fix that the design carries now and
-the test or run that covers it. Where the cover is not built yet, the row says
-so and the item stands in ``signoff/pending``.
+only. A second reading of the plan later added two cases (R1 and R2). The
+first cut was then reviewed as a design, with small runs of single leaves,
+and the revised plan read again; rows 13 to 26 come from that. Each case below
+held for the plan or the first cut. We give the fix that the design carries
+now and the test or run that covers it. Where the cover is not built yet, the
+row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
