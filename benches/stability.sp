@@ -5,8 +5,7 @@
 * BENCH CLOCKS
 * With phase1 = 0 the cycle starts in hold, so the operating point of the AC runs is the
 * hold state; with phase1 = 1 it is the auto-zero state of phi1, after phi1r has ended.
-* tstart and thold only feed the next stage's own phi2 source, which is left unused here.
-.param tedge=100p tstart=1n thold=25n tper=50n phase1=0
+.param tedge=100p tper=50n phase1=0
 .param on1={vdd*phase1} off1={vdd*(1-phase1)}
 Vphi1 phi1_src 0 PULSE({on1} {off1} {25n-tedge/2} {tedge} {tedge} {23.5n-tedge} {tper})
 Rphi1 phi1_src phi1 50
