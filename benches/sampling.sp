@@ -1,12 +1,13 @@
-* Sampling bench: MDAC against the six comparator sampling networks on a coherent full-scale tone
+* Sampling bench: charge held by the MDAC and the six comparator sampling networks on a coherent full-scale tone
 .include $ROOT/spice/sampling_front.spice
 .include $ROOT/benches/supplies.spice
 .include $ROOT/benches/clocks.spice
+.include $ROOT/benches/next_stage.spice
 
 * TONE
-* M = 12 cycles in N = 49 conversions at 20 MS/s, 1.0 Vpp differential. The step source is
-* zero here and is used by the second run, which measures the time constants.
-.param fin={12/49/tper} amp=0.25 step=0 tstep_at={tstart+tper+10n}
+* M = 4 cycles in N = 17 conversions at 20 MS/s (4.71 MHz), 1.0 Vpp differential. The step
+* source is zero here and is used by the second run, which measures the time constants.
+.param fin={4/17/tper} amp=0.25 step=0 tstep_at={tstart+tper+10n}
 Vtone_p tone_p 0 SIN({vcm} {amp} {fin})
 Vstep_p vin_p_src tone_p PWL(0 0 {tstep_at} 0 {tstep_at+10p} {step/2})
 Rvin_p vin_p_src vin_p 25
@@ -14,16 +15,70 @@ Vtone_n tone_n 0 SIN({vcm} {-amp} {fin})
 Vstep_n vin_n_src tone_n PWL(0 0 {tstep_at} 0 {tstep_at+10p} {-step/2})
 Rvin_n vin_n_src vin_n 25
 
-* CLOCKS AND BIAS
+* CLOCKS, BIAS AND LADDER
 Xclocks phi1 phi1a phi1e phi2 phil phi1_t phi1_n phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n phil_t phil_n
 + phi1r_t phi1r_n vdd vss clock_buffers
 Xbias ibias vbp vcasp vcasn vbn vbn_cmp vdd vss bias
 Xladder vrefp vrefn tap3 tap5 tap7 tap9 tap11 tap13 vss ladder
 
+* DECISIONS
+* The comparators' decisions are replaced by the thermometer code of the tone at each sampling
+* instant (23.1 ns into the conversion), so the residue stays inside the amplifier's range.
+* The code changes 10 ns into each conversion, while the DAC selects are idle. decide = 0
+* holds the mid code (D = 0) for the time-constant run. The steps below follow fin and tstart
+* and must be worked out again if the tone changes.
+.param decide=1
+Vt1 t1_src 0 PWL(
++ 0 {vdd} {tstart+3*tper+10n-50p} {vdd} {tstart+3*tper+10n+50p} {vdd*(1-decide)}
++ {tstart+4*tper+10n-50p} {vdd*(1-decide)} {tstart+4*tper+10n+50p} {vdd} {tstart+7*tper+10n-50p} {vdd} {tstart+7*tper+10n+50p} {vdd*(1-decide)}
++ {tstart+8*tper+10n-50p} {vdd*(1-decide)} {tstart+8*tper+10n+50p} {vdd} {tstart+11*tper+10n-50p} {vdd} {tstart+11*tper+10n+50p} {vdd*(1-decide)}
++ {tstart+12*tper+10n-50p} {vdd*(1-decide)} {tstart+12*tper+10n+50p} {vdd} {tstart+15*tper+10n-50p} {vdd} {tstart+15*tper+10n+50p} {vdd*(1-decide)}
++ {tstart+17*tper+10n-50p} {vdd*(1-decide)} {tstart+17*tper+10n+50p} {vdd}
++ )
+Rt1 t1_src t1 50
+Vt2 t2_src 0 PWL(
++ 0 {vdd} {tstart+2*tper+10n-50p} {vdd} {tstart+2*tper+10n+50p} {vdd*(1-decide)}
++ {tstart+4*tper+10n-50p} {vdd*(1-decide)} {tstart+4*tper+10n+50p} {vdd} {tstart+7*tper+10n-50p} {vdd} {tstart+7*tper+10n+50p} {vdd*(1-decide)}
++ {tstart+8*tper+10n-50p} {vdd*(1-decide)} {tstart+8*tper+10n+50p} {vdd} {tstart+11*tper+10n-50p} {vdd} {tstart+11*tper+10n+50p} {vdd*(1-decide)}
++ {tstart+13*tper+10n-50p} {vdd*(1-decide)} {tstart+13*tper+10n+50p} {vdd} {tstart+15*tper+10n-50p} {vdd} {tstart+15*tper+10n+50p} {vdd*(1-decide)}
++ {tstart+17*tper+10n-50p} {vdd*(1-decide)} {tstart+17*tper+10n+50p} {vdd} {tstart+19*tper+10n-50p} {vdd} {tstart+19*tper+10n+50p} {vdd*(1-decide)}
++ )
+Rt2 t2_src t2 50
+Vt3 t3_src 0 PWL(
++ 0 {vdd} {tstart+2*tper+10n-50p} {vdd} {tstart+2*tper+10n+50p} {vdd*(1-decide)}
++ {tstart+4*tper+10n-50p} {vdd*(1-decide)} {tstart+4*tper+10n+50p} {vdd} {tstart+6*tper+10n-50p} {vdd} {tstart+6*tper+10n+50p} {vdd*(1-decide)}
++ {tstart+8*tper+10n-50p} {vdd*(1-decide)} {tstart+8*tper+10n+50p} {vdd} {tstart+11*tper+10n-50p} {vdd} {tstart+11*tper+10n+50p} {vdd*(1-decide)}
++ {tstart+13*tper+10n-50p} {vdd*(1-decide)} {tstart+13*tper+10n+50p} {vdd} {tstart+15*tper+10n-50p} {vdd} {tstart+15*tper+10n+50p} {vdd*(1-decide)}
++ {tstart+17*tper+10n-50p} {vdd*(1-decide)} {tstart+17*tper+10n+50p} {vdd} {tstart+19*tper+10n-50p} {vdd} {tstart+19*tper+10n+50p} {vdd*(1-decide)}
++ )
+Rt3 t3_src t3 50
+Vt4 t4_src 0 PWL(
++ 0 {vdd*decide} {tstart+2*tper+10n-50p} {vdd*decide} {tstart+2*tper+10n+50p} 0
++ {tstart+4*tper+10n-50p} 0 {tstart+4*tper+10n+50p} {vdd*decide} {tstart+6*tper+10n-50p} {vdd*decide} {tstart+6*tper+10n+50p} 0
++ {tstart+9*tper+10n-50p} 0 {tstart+9*tper+10n+50p} {vdd*decide} {tstart+11*tper+10n-50p} {vdd*decide} {tstart+11*tper+10n+50p} 0
++ {tstart+13*tper+10n-50p} 0 {tstart+13*tper+10n+50p} {vdd*decide} {tstart+15*tper+10n-50p} {vdd*decide} {tstart+15*tper+10n+50p} 0
++ {tstart+17*tper+10n-50p} 0 {tstart+17*tper+10n+50p} {vdd*decide} {tstart+19*tper+10n-50p} {vdd*decide} {tstart+19*tper+10n+50p} 0
++ )
+Rt4 t4_src t4 50
+Vt5 t5_src 0 PWL(
++ 0 {vdd*decide} {tstart+2*tper+10n-50p} {vdd*decide} {tstart+2*tper+10n+50p} 0
++ {tstart+5*tper+10n-50p} 0 {tstart+5*tper+10n+50p} {vdd*decide} {tstart+6*tper+10n-50p} {vdd*decide} {tstart+6*tper+10n+50p} 0
++ {tstart+9*tper+10n-50p} 0 {tstart+9*tper+10n+50p} {vdd*decide} {tstart+10*tper+10n-50p} {vdd*decide} {tstart+10*tper+10n+50p} 0
++ {tstart+13*tper+10n-50p} 0 {tstart+13*tper+10n+50p} {vdd*decide} {tstart+15*tper+10n-50p} {vdd*decide} {tstart+15*tper+10n+50p} 0
++ {tstart+17*tper+10n-50p} 0 {tstart+17*tper+10n+50p} {vdd*decide} {tstart+19*tper+10n-50p} {vdd*decide} {tstart+19*tper+10n+50p} 0
++ )
+Rt5 t5_src t5 50
+Vt6 t6_src 0 PWL(
++ 0 {vdd*decide} {tstart+2*tper+10n-50p} {vdd*decide} {tstart+2*tper+10n+50p} 0
++ {tstart+5*tper+10n-50p} 0 {tstart+5*tper+10n+50p} {vdd*decide} {tstart+6*tper+10n-50p} {vdd*decide} {tstart+6*tper+10n+50p} 0
++ {tstart+9*tper+10n-50p} 0 {tstart+9*tper+10n+50p} {vdd*decide} {tstart+10*tper+10n-50p} {vdd*decide} {tstart+10*tper+10n+50p} 0
++ {tstart+13*tper+10n-50p} 0 {tstart+13*tper+10n+50p} {vdd*decide} {tstart+14*tper+10n-50p} {vdd*decide} {tstart+14*tper+10n+50p} 0
++ {tstart+17*tper+10n-50p} 0 {tstart+17*tper+10n+50p} {vdd*decide} {tstart+19*tper+10n-50p} {vdd*decide} {tstart+19*tper+10n+50p} 0
++ )
+Rt6 t6_src t6 50
+
 * DAC SELECTS
-* A fixed mid code (D = 0) puts every DAC capacitor on vcm in hold, so each track phase
-* starts from a plate at vcm as it would near mid-scale.
-Xdac vdd vdd vdd vss vss vss vdd vdd vdd vdd vdd vdd phi2_t
+Xdac t1 t2 t3 t4 t5 t6 vdd vdd vdd vdd vdd vdd phi2_t
 + hi1 hi1_n mid1 mid1_n lo1 lo1_n hi2 hi2_n mid2 mid2_n lo2 lo2_n hi3 hi3_n mid3 mid3_n lo3 lo3_n
 + vdd vss dac_logic
 
@@ -48,17 +103,18 @@ Xpreamp4 g4_n g4_p outp4 outn4 outn4 outp4 phi1a_t phi1a_n vbn_cmp vdd vss pream
 Xpreamp5 g5_n g5_p outp5 outn5 outn5 outp5 phi1a_t phi1a_n vbn_cmp vdd vss preamp
 Xpreamp6 g6_n g6_p outp6 outn6 outn6 outp6 phi1a_t phi1a_n vbn_cmp vdd vss preamp
 
-* RESIDUE LOAD
-* About 1 kohm to vcm stands for the amplifier output that Cf meets in hold.
-Xres_p res_p vcm vss rppd w=1e-6 l=3.6e-6 m=1 b=0
-Xres_n res_n vcm vss rppd w=1e-6 l=3.6e-6 m=1 b=0
+* RESIDUE AMPLIFIER AND NEXT STAGE
+* Connected as in the stage: the p-side feedback capacitor hangs on res_p.
+Xamp sum_n sum_p res_p res_n vcm phi1_t phi1_n phi1a_t phi1a_n phi1r_t phi1r_n phi2_t phi2_n vcmi vbp vcasp vcasn vbn vdd vss mdac_amp
+Xnext res_p res_n phi2 phi2_bar phi2e vcm vcmi vdd vss next_stage
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xfront.xcaps_p.top0) v(xfront.xcaps_p.top1) v(xfront.xcaps_p.top2) v(xfront.xcaps_p.top3) v(sum_p)
-+ v(xfront.xcaps_n.top0) v(xfront.xcaps_n.top1) v(xfront.xcaps_n.top2) v(xfront.xcaps_n.top3) v(sum_n)
+save v(phi1e_t) v(sum_p) v(sum_n) v(res_p) v(res_n)
++ v(xfront.xcaps_p.top0) v(xfront.xcaps_p.top1) v(xfront.xcaps_p.top2) v(xfront.xcaps_p.top3)
++ v(xfront.xcaps_n.top0) v(xfront.xcaps_n.top1) v(xfront.xcaps_n.top2) v(xfront.xcaps_n.top3)
 + v(xsampling1.plate_p) v(xsampling1.bottom_p) v(xsampling1.plate_n) v(xsampling1.bottom_n)
 + v(xsampling2.plate_p) v(xsampling2.bottom_p) v(xsampling2.plate_n) v(xsampling2.bottom_n)
 + v(xsampling3.plate_p) v(xsampling3.bottom_p) v(xsampling3.plate_n) v(xsampling3.bottom_n)
@@ -67,12 +123,13 @@ save v(xfront.xcaps_p.top0) v(xfront.xcaps_p.top1) v(xfront.xcaps_p.top2) v(xfro
 + v(xsampling6.plate_p) v(xsampling6.bottom_p) v(xsampling6.plate_n) v(xsampling6.bottom_n)
 
 * TONE RECORD
-* 3 warm-up conversions and 49 recorded, put on a 0.5 ns grid so every sampled value
-* (24.5 ns into its conversion) falls on a grid point.
-tran 0.5n 2601n
-linearize
-wrdata sampling.txt v(xfront.xcaps_p.top0) v(xfront.xcaps_p.top1) v(xfront.xcaps_p.top2) v(xfront.xcaps_p.top3) v(sum_p)
-+ v(xfront.xcaps_n.top0) v(xfront.xcaps_n.top1) v(xfront.xcaps_n.top2) v(xfront.xcaps_n.top3) v(sum_n)
+* 3 warm-up conversions and 17 recorded. Both runs start from every node at zero, because the
+* operating point with the amplifier in place does not converge at slow_cold. The table keeps
+* the simulator's own time points, because the sampling instant is found on the phi1e_t edge.
+tran 0.5n 1001n uic
+wrdata sampling.txt v(phi1e_t) v(sum_p) v(sum_n) v(res_p) v(res_n)
++ v(xfront.xcaps_p.top0) v(xfront.xcaps_p.top1) v(xfront.xcaps_p.top2) v(xfront.xcaps_p.top3)
++ v(xfront.xcaps_n.top0) v(xfront.xcaps_n.top1) v(xfront.xcaps_n.top2) v(xfront.xcaps_n.top3)
 + v(xsampling1.plate_p) v(xsampling1.bottom_p) v(xsampling1.plate_n) v(xsampling1.bottom_n)
 + v(xsampling2.plate_p) v(xsampling2.bottom_p) v(xsampling2.plate_n) v(xsampling2.bottom_n)
 + v(xsampling3.plate_p) v(xsampling3.bottom_p) v(xsampling3.plate_n) v(xsampling3.bottom_n)
@@ -85,8 +142,9 @@ wrdata sampling.txt v(xfront.xcaps_p.top0) v(xfront.xcaps_p.top1) v(xfront.xcaps
 * is the time to 63.2 % of the step across Cu1 and across comparator 1's C_S,signal.
 alterparam amp=0
 alterparam step=0.1
+alterparam decide=0
 reset
-tran 20p 71n
+tran 20p 71n uic
 let mdac = v(xfront.xcaps_p.top1) - v(sum_p) - v(xfront.xcaps_n.top1) + v(sum_n)
 let sub = v(xsampling1.plate_p) - v(xsampling1.bottom_p) - v(xsampling1.plate_n) + v(xsampling1.bottom_n)
 meas tran mdac_start find mdac at=60.9n

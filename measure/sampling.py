@@ -8,12 +8,16 @@ import numpy as np
 
 TSTART = 1e-9
 TPERIOD = 50e-9
-SAMPLE_AT = 24.5e-9
 WARMUP = 3
-RECORD = 49
-CYCLES = 12
+RECORD = 17
+CYCLES = 4
 
-MDAC_PLATES = [f"xfront.xcaps_{side}.top{j}" for side in ("p", "n") for j in range(4)]
+# phi1e falls 23.0 ns into a conversion. The residue is read 100 ps before phi2e crosses 50 %
+# at 48.0 ns, ahead of the next stage's charge injection.
+EDGE_WINDOW = (20e-9, 25e-9)
+EDGE_SHARE = 0.25
+RESIDUE_AT = 47.9e-9
+
 COMPARATORS = {1: "xsampling1", 2: "xsampling2", 3: "xsampling3", 4: "xfront.xcmp4",
                5: "xsampling5", 6: "xsampling6"}
 
@@ -34,13 +38,10 @@ def read_table(path):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds values that are not numbers")
     names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name for name in header]
-    return {name.lower(): data[:, index] for index, name in enumerate(names)}
-
-
-def sample_times(first=WARMUP, count=RECORD):
-    if first < WARMUP:
-        raise MeasureError(f"record starts at conversion {first}, inside the {WARMUP} warm-up conversions")
-    return TSTART + (first + np.arange(count)) * TPERIOD + SAMPLE_AT
+    table = {name.lower(): data[:, index] for index, name in enumerate(names)}
+    if "time" not in table or np.any(np.diff(table["time"]) <= 0):
+        raise MeasureError(f"{path} has no rising time column")
+    return table
 
 
 def column(table, name):
@@ -50,27 +51,73 @@ def column(table, name):
         raise MeasureError(f"no column {name}") from None
 
 
-def sampled(table, name, times):
+def conversions(first=WARMUP, count=RECORD):
+    if first < WARMUP:
+        raise MeasureError(f"record starts at conversion {first}, inside the {WARMUP} warm-up conversions")
+    return first + np.arange(count)
+
+
+def at(table, name, times):
     time = column(table, "time")
     if times[0] < time[0] or times[-1] > time[-1]:
         raise MeasureError("the table does not cover the record")
     return np.interp(times, time, column(table, name))
 
 
-def mdac_samples(table, times):
+# INSTANTS
+
+def sample_instants(table, first=WARMUP, count=RECORD):
+    """The fall of phi1e_t through a quarter of its high level, once in each conversion."""
+    time = column(table, "time")
+    clock = column(table, "phi1e_t")
+    instants = []
+    for number in conversions(first, count):
+        start = TSTART + number * TPERIOD
+        if start + EDGE_WINDOW[1] > time[-1]:
+            raise MeasureError("the table does not cover the record")
+        inside = (time >= start + EDGE_WINDOW[0]) & (time <= start + EDGE_WINDOW[1])
+        high = np.interp(start + EDGE_WINDOW[0], time, clock)
+        level = EDGE_SHARE * high
+        index = np.flatnonzero(inside)
+        above = clock[index] >= level
+        falls = np.flatnonzero(above[:-1] & ~above[1:])
+        if high < 0.5 or len(falls) != 1:
+            raise MeasureError(f"conversion {number}: no single fall of phi1e_t near 23 ns")
+        j = index[falls[0]]
+        share = (clock[j] - level) / (clock[j] - clock[j + 1])
+        instants.append(time[j] + share * (time[j + 1] - time[j]))
+    return np.array(instants)
+
+
+def residue_instants(table, first=WARMUP, count=RECORD):
+    times = TSTART + conversions(first, count) * TPERIOD + RESIDUE_AT
+    if np.any(at(table, "phi1e_t", times) > 0.1):
+        raise MeasureError("phi1e_t is not low at the residue instant")
+    return times
+
+
+# HELD VALUES
+# A path's held value is the differential voltage across its sampling capacitance where phi1e_t
+# falls through a quarter of its high level. The summing or bottom node has just been isolated
+# there and still sits with the other side, so the charge it holds is all on the sampling
+# capacitance. Later the tracking plates share it with the node's parasitics, and in hold the
+# amplifier's inputs and the DAC move those, so the MDAC read in hold is only reported.
+
+def mdac_held(table, times):
     total = 0.0
     for j in range(4):
-        plate_p = sampled(table, f"xfront.xcaps_p.top{j}", times)
-        plate_n = sampled(table, f"xfront.xcaps_n.top{j}", times)
-        total = total + (plate_p - sampled(table, "sum_p", times)) - (plate_n - sampled(table, "sum_n", times))
+        total = total + (at(table, f"xfront.xcaps_p.top{j}", times) - at(table, "sum_p", times)) \
+            - (at(table, f"xfront.xcaps_n.top{j}", times) - at(table, "sum_n", times))
     return total / 4
 
 
-def comparator_samples(table, times, prefix):
-    side_p = sampled(table, f"{prefix}.plate_p", times) - sampled(table, f"{prefix}.bottom_p", times)
-    side_n = sampled(table, f"{prefix}.plate_n", times) - sampled(table, f"{prefix}.bottom_n", times)
+def comparator_held(table, prefix, times):
+    side_p = at(table, f"{prefix}.plate_p", times) - at(table, f"{prefix}.bottom_p", times)
+    side_n = at(table, f"{prefix}.plate_n", times) - at(table, f"{prefix}.bottom_n", times)
     return side_p - side_n
 
+
+# SPECTRUM
 
 def sfdr_db(samples, cycles=CYCLES):
     spectrum = np.abs(np.fft.rfft(samples - np.mean(samples)))
@@ -87,13 +134,15 @@ def amplitude(samples, cycles=CYCLES):
 
 
 def measure(table, first=WARMUP, count=RECORD):
-    times = sample_times(first, count)
-    mdac = mdac_samples(table, times)
+    sampling = sample_instants(table, first, count)
+    mdac = mdac_held(table, sampling)
+    in_hold = mdac_held(table, residue_instants(table, first, count))
     figures = {"difference_mv": 0.0, "sfdr_db": sfdr_db(mdac),
-               "mdac_amplitude_mv": 1000 * amplitude(mdac)}
+               "mdac_amplitude_mv": 1000 * amplitude(mdac),
+               "mdac_hold_shift_mv": 1000 * float(np.max(np.abs(in_hold - mdac)))}
     worst_sfdr = None
     for number, prefix in COMPARATORS.items():
-        comparator = comparator_samples(table, times, prefix)
+        comparator = comparator_held(table, prefix, sampling)
         difference = 1000 * float(np.max(np.abs(mdac - comparator)))
         figures[f"difference{number}_mv"] = difference
         figures["difference_mv"] = max(figures["difference_mv"], difference)
