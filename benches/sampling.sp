@@ -4,15 +4,16 @@
 .include $ROOT/benches/clocks.spice
 .include $ROOT/benches/next_stage.spice
 
-* TONE
-* M = 4 cycles in N = 17 conversions at 20 MS/s (4.71 MHz), 1.0 Vpp differential. The step
-* source is zero here and is used by the second run, which measures the time constants.
-.param fin={4/17/tper} amp=0.25 step=0 tstep_at={tstart+tper+10n}
+* TONE AND STEP
+* M = 3 cycles in N = 13 conversions at 20 MS/s (4.62 MHz), 1.0 Vpp differential. A 100 mV
+* differential step is added for 6 ns inside the track phase of the last warm-up conversion,
+* where it measures each path's time constant and is gone 7 ns before the sampling instant.
+.param fin={3/13/tper} amp=0.25 step=0.1 tstep_at={tstart+2*tper+10n} tstep_off={tstep_at+6n}
 Vtone_p tone_p 0 SIN({vcm} {amp} {fin})
-Vstep_p vin_p_src tone_p PWL(0 0 {tstep_at} 0 {tstep_at+10p} {step/2})
+Vstep_p vin_p_src tone_p PWL(0 0 {tstep_at} 0 {tstep_at+10p} {step/2} {tstep_off} {step/2} {tstep_off+10p} 0)
 Rvin_p vin_p_src vin_p 25
 Vtone_n tone_n 0 SIN({vcm} {-amp} {fin})
-Vstep_n vin_n_src tone_n PWL(0 0 {tstep_at} 0 {tstep_at+10p} {-step/2})
+Vstep_n vin_n_src tone_n PWL(0 0 {tstep_at} 0 {tstep_at+10p} {-step/2} {tstep_off} {-step/2} {tstep_off+10p} 0)
 Rvin_n vin_n_src vin_n 25
 
 * CLOCKS, BIAS AND LADDER
@@ -24,56 +25,48 @@ Xladder vrefp vrefn tap3 tap5 tap7 tap9 tap11 tap13 vss ladder
 * DECISIONS
 * The comparators' decisions are replaced by the thermometer code of the tone at each sampling
 * instant (23.1 ns into the conversion), so the residue stays inside the amplifier's range.
-* The code changes 10 ns into each conversion, while the DAC selects are idle. decide = 0
-* holds the mid code (D = 0) for the time-constant run. The steps below follow fin and tstart
-* and must be worked out again if the tone changes.
-.param decide=1
+* The code changes 10 ns into each conversion, while the DAC selects are idle. The steps below
+* follow fin and tstart and must be worked out again if the tone changes.
 Vt1 t1_src 0 PWL(
-+ 0 {vdd} {tstart+3*tper+10n-50p} {vdd} {tstart+3*tper+10n+50p} {vdd*(1-decide)}
-+ {tstart+4*tper+10n-50p} {vdd*(1-decide)} {tstart+4*tper+10n+50p} {vdd} {tstart+7*tper+10n-50p} {vdd} {tstart+7*tper+10n+50p} {vdd*(1-decide)}
-+ {tstart+8*tper+10n-50p} {vdd*(1-decide)} {tstart+8*tper+10n+50p} {vdd} {tstart+11*tper+10n-50p} {vdd} {tstart+11*tper+10n+50p} {vdd*(1-decide)}
-+ {tstart+12*tper+10n-50p} {vdd*(1-decide)} {tstart+12*tper+10n+50p} {vdd} {tstart+15*tper+10n-50p} {vdd} {tstart+15*tper+10n+50p} {vdd*(1-decide)}
-+ {tstart+17*tper+10n-50p} {vdd*(1-decide)} {tstart+17*tper+10n+50p} {vdd}
++ 0 {vdd} {tstart+3*tper+10n-50p} {vdd} {tstart+3*tper+10n+50p} 0
++ {tstart+4*tper+10n-50p} 0 {tstart+4*tper+10n+50p} {vdd} {tstart+7*tper+10n-50p} {vdd} {tstart+7*tper+10n+50p} 0
++ {tstart+8*tper+10n-50p} 0 {tstart+8*tper+10n+50p} {vdd} {tstart+11*tper+10n-50p} {vdd} {tstart+11*tper+10n+50p} 0
++ {tstart+13*tper+10n-50p} 0 {tstart+13*tper+10n+50p} {vdd}
 + )
 Rt1 t1_src t1 50
 Vt2 t2_src 0 PWL(
-+ 0 {vdd} {tstart+2*tper+10n-50p} {vdd} {tstart+2*tper+10n+50p} {vdd*(1-decide)}
-+ {tstart+4*tper+10n-50p} {vdd*(1-decide)} {tstart+4*tper+10n+50p} {vdd} {tstart+7*tper+10n-50p} {vdd} {tstart+7*tper+10n+50p} {vdd*(1-decide)}
-+ {tstart+8*tper+10n-50p} {vdd*(1-decide)} {tstart+8*tper+10n+50p} {vdd} {tstart+11*tper+10n-50p} {vdd} {tstart+11*tper+10n+50p} {vdd*(1-decide)}
-+ {tstart+13*tper+10n-50p} {vdd*(1-decide)} {tstart+13*tper+10n+50p} {vdd} {tstart+15*tper+10n-50p} {vdd} {tstart+15*tper+10n+50p} {vdd*(1-decide)}
-+ {tstart+17*tper+10n-50p} {vdd*(1-decide)} {tstart+17*tper+10n+50p} {vdd} {tstart+19*tper+10n-50p} {vdd} {tstart+19*tper+10n+50p} {vdd*(1-decide)}
++ 0 {vdd} {tstart+2*tper+10n-50p} {vdd} {tstart+2*tper+10n+50p} 0
++ {tstart+4*tper+10n-50p} 0 {tstart+4*tper+10n+50p} {vdd} {tstart+7*tper+10n-50p} {vdd} {tstart+7*tper+10n+50p} 0
++ {tstart+8*tper+10n-50p} 0 {tstart+8*tper+10n+50p} {vdd} {tstart+11*tper+10n-50p} {vdd} {tstart+11*tper+10n+50p} 0
++ {tstart+13*tper+10n-50p} 0 {tstart+13*tper+10n+50p} {vdd} {tstart+15*tper+10n-50p} {vdd} {tstart+15*tper+10n+50p} 0
 + )
 Rt2 t2_src t2 50
 Vt3 t3_src 0 PWL(
-+ 0 {vdd} {tstart+2*tper+10n-50p} {vdd} {tstart+2*tper+10n+50p} {vdd*(1-decide)}
-+ {tstart+4*tper+10n-50p} {vdd*(1-decide)} {tstart+4*tper+10n+50p} {vdd} {tstart+6*tper+10n-50p} {vdd} {tstart+6*tper+10n+50p} {vdd*(1-decide)}
-+ {tstart+8*tper+10n-50p} {vdd*(1-decide)} {tstart+8*tper+10n+50p} {vdd} {tstart+11*tper+10n-50p} {vdd} {tstart+11*tper+10n+50p} {vdd*(1-decide)}
-+ {tstart+13*tper+10n-50p} {vdd*(1-decide)} {tstart+13*tper+10n+50p} {vdd} {tstart+15*tper+10n-50p} {vdd} {tstart+15*tper+10n+50p} {vdd*(1-decide)}
-+ {tstart+17*tper+10n-50p} {vdd*(1-decide)} {tstart+17*tper+10n+50p} {vdd} {tstart+19*tper+10n-50p} {vdd} {tstart+19*tper+10n+50p} {vdd*(1-decide)}
++ 0 {vdd} {tstart+2*tper+10n-50p} {vdd} {tstart+2*tper+10n+50p} 0
++ {tstart+4*tper+10n-50p} 0 {tstart+4*tper+10n+50p} {vdd} {tstart+7*tper+10n-50p} {vdd} {tstart+7*tper+10n+50p} 0
++ {tstart+9*tper+10n-50p} 0 {tstart+9*tper+10n+50p} {vdd} {tstart+11*tper+10n-50p} {vdd} {tstart+11*tper+10n+50p} 0
++ {tstart+13*tper+10n-50p} 0 {tstart+13*tper+10n+50p} {vdd} {tstart+15*tper+10n-50p} {vdd} {tstart+15*tper+10n+50p} 0
 + )
 Rt3 t3_src t3 50
 Vt4 t4_src 0 PWL(
-+ 0 {vdd*decide} {tstart+2*tper+10n-50p} {vdd*decide} {tstart+2*tper+10n+50p} 0
-+ {tstart+4*tper+10n-50p} 0 {tstart+4*tper+10n+50p} {vdd*decide} {tstart+6*tper+10n-50p} {vdd*decide} {tstart+6*tper+10n+50p} 0
-+ {tstart+9*tper+10n-50p} 0 {tstart+9*tper+10n+50p} {vdd*decide} {tstart+11*tper+10n-50p} {vdd*decide} {tstart+11*tper+10n+50p} 0
-+ {tstart+13*tper+10n-50p} 0 {tstart+13*tper+10n+50p} {vdd*decide} {tstart+15*tper+10n-50p} {vdd*decide} {tstart+15*tper+10n+50p} 0
-+ {tstart+17*tper+10n-50p} 0 {tstart+17*tper+10n+50p} {vdd*decide} {tstart+19*tper+10n-50p} {vdd*decide} {tstart+19*tper+10n+50p} 0
++ 0 {vdd} {tstart+2*tper+10n-50p} {vdd} {tstart+2*tper+10n+50p} 0
++ {tstart+4*tper+10n-50p} 0 {tstart+4*tper+10n+50p} {vdd} {tstart+6*tper+10n-50p} {vdd} {tstart+6*tper+10n+50p} 0
++ {tstart+9*tper+10n-50p} 0 {tstart+9*tper+10n+50p} {vdd} {tstart+11*tper+10n-50p} {vdd} {tstart+11*tper+10n+50p} 0
++ {tstart+13*tper+10n-50p} 0 {tstart+13*tper+10n+50p} {vdd} {tstart+15*tper+10n-50p} {vdd} {tstart+15*tper+10n+50p} 0
 + )
 Rt4 t4_src t4 50
 Vt5 t5_src 0 PWL(
-+ 0 {vdd*decide} {tstart+2*tper+10n-50p} {vdd*decide} {tstart+2*tper+10n+50p} 0
-+ {tstart+5*tper+10n-50p} 0 {tstart+5*tper+10n+50p} {vdd*decide} {tstart+6*tper+10n-50p} {vdd*decide} {tstart+6*tper+10n+50p} 0
-+ {tstart+9*tper+10n-50p} 0 {tstart+9*tper+10n+50p} {vdd*decide} {tstart+10*tper+10n-50p} {vdd*decide} {tstart+10*tper+10n+50p} 0
-+ {tstart+13*tper+10n-50p} 0 {tstart+13*tper+10n+50p} {vdd*decide} {tstart+15*tper+10n-50p} {vdd*decide} {tstart+15*tper+10n+50p} 0
-+ {tstart+17*tper+10n-50p} 0 {tstart+17*tper+10n+50p} {vdd*decide} {tstart+19*tper+10n-50p} {vdd*decide} {tstart+19*tper+10n+50p} 0
++ 0 {vdd} {tstart+2*tper+10n-50p} {vdd} {tstart+2*tper+10n+50p} 0
++ {tstart+5*tper+10n-50p} 0 {tstart+5*tper+10n+50p} {vdd} {tstart+6*tper+10n-50p} {vdd} {tstart+6*tper+10n+50p} 0
++ {tstart+9*tper+10n-50p} 0 {tstart+9*tper+10n+50p} {vdd} {tstart+11*tper+10n-50p} {vdd} {tstart+11*tper+10n+50p} 0
++ {tstart+13*tper+10n-50p} 0 {tstart+13*tper+10n+50p} {vdd} {tstart+15*tper+10n-50p} {vdd} {tstart+15*tper+10n+50p} 0
 + )
 Rt5 t5_src t5 50
 Vt6 t6_src 0 PWL(
-+ 0 {vdd*decide} {tstart+2*tper+10n-50p} {vdd*decide} {tstart+2*tper+10n+50p} 0
-+ {tstart+5*tper+10n-50p} 0 {tstart+5*tper+10n+50p} {vdd*decide} {tstart+6*tper+10n-50p} {vdd*decide} {tstart+6*tper+10n+50p} 0
-+ {tstart+9*tper+10n-50p} 0 {tstart+9*tper+10n+50p} {vdd*decide} {tstart+10*tper+10n-50p} {vdd*decide} {tstart+10*tper+10n+50p} 0
-+ {tstart+13*tper+10n-50p} 0 {tstart+13*tper+10n+50p} {vdd*decide} {tstart+14*tper+10n-50p} {vdd*decide} {tstart+14*tper+10n+50p} 0
-+ {tstart+17*tper+10n-50p} 0 {tstart+17*tper+10n+50p} {vdd*decide} {tstart+19*tper+10n-50p} {vdd*decide} {tstart+19*tper+10n+50p} 0
++ 0 {vdd} {tstart+2*tper+10n-50p} {vdd} {tstart+2*tper+10n+50p} 0
++ {tstart+5*tper+10n-50p} 0 {tstart+5*tper+10n+50p} {vdd} {tstart+6*tper+10n-50p} {vdd} {tstart+6*tper+10n+50p} 0
++ {tstart+9*tper+10n-50p} 0 {tstart+9*tper+10n+50p} {vdd} {tstart+10*tper+10n-50p} {vdd} {tstart+10*tper+10n+50p} 0
++ {tstart+13*tper+10n-50p} 0 {tstart+13*tper+10n+50p} {vdd} {tstart+15*tper+10n-50p} {vdd} {tstart+15*tper+10n+50p} 0
 + )
 Rt6 t6_src t6 50
 
@@ -112,7 +105,7 @@ Xnext res_p res_n phi2 phi2_bar phi2e vcm vcmi vdd vss next_stage
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(phi1e_t) v(sum_p) v(sum_n) v(res_p) v(res_n)
+save v(phi1e_t) v(vin_p_src) v(vin_n_src) v(sum_p) v(sum_n) v(res_p) v(res_n)
 + v(xfront.xcaps_p.top0) v(xfront.xcaps_p.top1) v(xfront.xcaps_p.top2) v(xfront.xcaps_p.top3)
 + v(xfront.xcaps_n.top0) v(xfront.xcaps_n.top1) v(xfront.xcaps_n.top2) v(xfront.xcaps_n.top3)
 + v(xsampling1.plate_p) v(xsampling1.bottom_p) v(xsampling1.plate_n) v(xsampling1.bottom_n)
@@ -123,11 +116,11 @@ save v(phi1e_t) v(sum_p) v(sum_n) v(res_p) v(res_n)
 + v(xsampling6.plate_p) v(xsampling6.bottom_p) v(xsampling6.plate_n) v(xsampling6.bottom_n)
 
 * TONE RECORD
-* 3 warm-up conversions and 17 recorded. Both runs start from every node at zero, because the
+* 3 warm-up conversions and 13 recorded. The run starts from every node at zero, because the
 * operating point with the amplifier in place does not converge at slow_cold. The table keeps
 * the simulator's own time points, because the sampling instant is found on the phi1e_t edge.
-tran 0.5n 1001n uic
-wrdata sampling.txt v(phi1e_t) v(sum_p) v(sum_n) v(res_p) v(res_n)
+tran 0.5n 801n uic
+wrdata sampling.txt v(phi1e_t) v(vin_p_src) v(vin_n_src) v(sum_p) v(sum_n) v(res_p) v(res_n)
 + v(xfront.xcaps_p.top0) v(xfront.xcaps_p.top1) v(xfront.xcaps_p.top2) v(xfront.xcaps_p.top3)
 + v(xfront.xcaps_n.top0) v(xfront.xcaps_n.top1) v(xfront.xcaps_n.top2) v(xfront.xcaps_n.top3)
 + v(xsampling1.plate_p) v(xsampling1.bottom_p) v(xsampling1.plate_n) v(xsampling1.bottom_n)
@@ -137,28 +130,5 @@ wrdata sampling.txt v(phi1e_t) v(sum_p) v(sum_n) v(res_p) v(res_n)
 + v(xsampling5.plate_p) v(xsampling5.bottom_p) v(xsampling5.plate_n) v(xsampling5.bottom_n)
 + v(xsampling6.plate_p) v(xsampling6.bottom_p) v(xsampling6.plate_n) v(xsampling6.bottom_n)
 
-* TIME CONSTANTS
-* A 100 mV differential step 10 ns into the second track phase, tone off. The time constant
-* is the time to 63.2 % of the step across Cu1 and across comparator 1's C_S,signal.
-alterparam amp=0
-alterparam step=0.1
-alterparam decide=0
-reset
-tran 20p 71n uic
-let mdac = v(xfront.xcaps_p.top1) - v(sum_p) - v(xfront.xcaps_n.top1) + v(sum_n)
-let sub = v(xsampling1.plate_p) - v(xsampling1.bottom_p) - v(xsampling1.plate_n) + v(xsampling1.bottom_n)
-meas tran mdac_start find mdac at=60.9n
-meas tran mdac_end find mdac at=71n
-meas tran sub_start find sub at=60.9n
-meas tran sub_end find sub at=71n
-let mdac_level = mdac_start + 0.632*(mdac_end - mdac_start)
-let sub_level = sub_start + 0.632*(sub_end - sub_start)
-meas tran mdac_cross when mdac=mdac_level cross=1 from=61n
-meas tran sub_cross when sub=sub_level cross=1 from=61n
-let tau_mdac_ps = 1e12*(mdac_cross - 61.005e-9)
-let tau_sub_ps = 1e12*(sub_cross - 61.005e-9)
-let mdac_step_mv = 1000*(mdac_end - mdac_start)
-let sub_step_mv = 1000*(sub_end - sub_start)
-print tau_mdac_ps tau_sub_ps mdac_step_mv sub_step_mv
 .endc
 .end

@@ -9,14 +9,19 @@ import numpy as np
 TSTART = 1e-9
 TPERIOD = 50e-9
 WARMUP = 3
-RECORD = 17
-CYCLES = 4
+RECORD = 13
+CYCLES = 3
 
 # phi1e falls 23.0 ns into a conversion. The residue is read 100 ps before phi2e crosses 50 %
 # at 48.0 ns, ahead of the next stage's charge injection.
 EDGE_WINDOW = (20e-9, 25e-9)
 EDGE_SHARE = 0.25
 RESIDUE_AT = 47.9e-9
+
+# differential step of the bench, 10 ps long, 10 ns into the track phase of conversion 2
+STEP = 0.1
+STEP_AT = TSTART + 2 * TPERIOD + 10e-9 + 5e-12
+STEP_SETTLED = 5e-9
 
 COMPARATORS = {1: "xsampling1", 2: "xsampling2", 3: "xsampling3", 4: "xfront.xcmp4",
                5: "xsampling5", 6: "xsampling6"}
@@ -117,6 +122,41 @@ def comparator_held(table, prefix, times):
     return side_p - side_n
 
 
+# TIME CONSTANTS
+# The tracking error (the voltage across the capacitance less the source) removes the tone, so
+# the step can be timed while the tone runs. The time constant is where 63.2 % of the step has
+# been taken up.
+
+def time_constant(table, across):
+    time = column(table, "time")
+    error = across - (column(table, "vin_p_src") - column(table, "vin_n_src"))
+    if STEP_AT + STEP_SETTLED > time[-1]:
+        raise MeasureError("the table does not cover the step")
+    before = np.interp(STEP_AT - 0.1e-9, time, error)
+    settled = np.interp(STEP_AT + STEP_SETTLED, time, error)
+    start = before - STEP
+    after = (time > STEP_AT) & (time < STEP_AT + STEP_SETTLED)
+    if abs(np.min(error[after]) - start) > 0.1 * STEP or abs(settled - before) > 0.1 * STEP:
+        raise MeasureError("no step of the bench in the tracking error")
+    level = settled + (start - settled) * math.exp(-1)
+    index = np.flatnonzero(after & (error >= level))
+    if len(index) == 0:
+        raise MeasureError("the tracking error does not settle after the step")
+    j = index[0]
+    share = (level - error[j - 1]) / (error[j] - error[j - 1])
+    return time[j - 1] + share * (time[j] - time[j - 1]) - STEP_AT
+
+
+def mdac_across(table):
+    return (column(table, "xfront.xcaps_p.top1") - column(table, "sum_p")) \
+        - (column(table, "xfront.xcaps_n.top1") - column(table, "sum_n"))
+
+
+def comparator_across(table, prefix):
+    return (column(table, f"{prefix}.plate_p") - column(table, f"{prefix}.bottom_p")) \
+        - (column(table, f"{prefix}.plate_n") - column(table, f"{prefix}.bottom_n"))
+
+
 # SPECTRUM
 
 def sfdr_db(samples, cycles=CYCLES):
@@ -149,6 +189,8 @@ def measure(table, first=WARMUP, count=RECORD):
         sfdr = sfdr_db(comparator)
         worst_sfdr = sfdr if worst_sfdr is None else min(worst_sfdr, sfdr)
     figures["sfdr_sub_worst_db"] = worst_sfdr
+    figures["tau_mdac_ps"] = 1e12 * time_constant(table, mdac_across(table))
+    figures["tau_sub_ps"] = 1e12 * time_constant(table, comparator_across(table, COMPARATORS[1]))
     return figures
 
 

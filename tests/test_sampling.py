@@ -22,6 +22,7 @@ SWITCH_OFF = 23.7              # the input switches open after phi1 falls
 HOLD = 25.1
 SHARED = 0.5                   # share of the plate movement that an isolated node follows
 HOLD_SHIFT = 0.004             # relative shift of the MDAC's voltage in hold
+TAUS = {"mdac": 70e-12, **{number: 90e-12 for number in range(1, 7)}}
 TAPS = {1: -0.3125, 2: -0.1875, 3: -0.0625, 4: 0.0625, 5: 0.1875, 6: 0.3125}
 
 
@@ -35,7 +36,20 @@ def held_values(lag=0.0, harmonic=0.0, count=CONVERSIONS):
     return vin(instants - lag, harmonic)
 
 
-def write_table(path, lags=None, harmonics=None, swap_mdac=False, end=None, phi1e=True):
+def step(time, taus=None, name=None, moved=0.0):
+    """The bench's 100 mV step, and a path's first-order response to it when named."""
+    start = sampling.STEP_AT + moved
+    stop = start + 6e-9
+    if name is None:
+        return sampling.STEP * ((time >= start) & (time < stop))
+    tau = (taus or TAUS)[name]
+    rise = np.where(time >= start, 1 - np.exp(-np.clip(time - start, 0, None) / tau), 0.0)
+    fall = np.where(time >= stop, 1 - np.exp(-np.clip(time - stop, 0, None) / tau), 0.0)
+    return sampling.STEP * (rise - fall)
+
+
+def write_table(path, lags=None, harmonics=None, swap_mdac=False, end=None, phi1e=True,
+                taus=None, step_moved=0.0, with_step=True):
     """Each path tracks vin (delayed by its lag) until phi1e_t falls, its isolated node then shares
     half of the plate movement until the input switches open, and in hold the MDAC plates go to
     the residue and vcm, with the voltage across them shifted, while the comparator plates go to
@@ -43,7 +57,8 @@ def write_table(path, lags=None, harmonics=None, swap_mdac=False, end=None, phi1
     lags = lags or {}
     harmonics = harmonics or {}
     stop = end if end is not None else sampling.TSTART + CONVERSIONS * sampling.TPERIOD + 1e-9
-    time = np.arange(0.0, stop, STEP)
+    fine = sampling.STEP_AT + np.arange(-100e-12, 1e-9, 1e-12)
+    time = np.unique(np.round(np.concatenate([np.arange(0.0, stop, STEP), fine]) * 1e15)) * 1e-15
     number = np.clip(((time - sampling.TSTART) // sampling.TPERIOD).astype(int), 0, CONVERSIONS - 1)
     offset = (time - sampling.TSTART - number * sampling.TPERIOD) * 1e9
 
@@ -58,6 +73,8 @@ def write_table(path, lags=None, harmonics=None, swap_mdac=False, end=None, phi1
     def trace(name):
         lag = lags.get(name, 0.0)
         tracked = vin(time - lag, harmonics.get(name, 0.0))
+        if with_step:
+            tracked = tracked + step(time, taus, name, step_moved)
         held = held_values(lag, harmonics.get(name, 0.0))[number]
         frozen_at = sampling.TSTART + number * sampling.TPERIOD + SWITCH_OFF * 1e-9
         frozen = vin(frozen_at - lag, harmonics.get(name, 0.0))
@@ -65,7 +82,8 @@ def write_table(path, lags=None, harmonics=None, swap_mdac=False, end=None, phi1
         bottom = np.where(offset < SAMPLED, 0.0, SHARED * (plate - held))
         return plate, bottom, held
 
-    columns = {"time": time, "phi1e_t": clock}
+    source = vin(time) + (step(time, moved=step_moved) if with_step else 0.0)
+    columns = {"time": time, "phi1e_t": clock, "vin_p_src": VCM + source / 2, "vin_n_src": VCM - source / 2}
     plate, bottom, held = trace("mdac")
     hold = offset >= HOLD
     virtual_ground = -0.002 * held
@@ -180,6 +198,25 @@ def test_a_slower_mdac_shows_in_every_comparator(tmp_path):
         assert result[f"difference{number}_mv"] == pytest.approx(lag_difference_mv(lag), rel=1e-4)
 
 
+def test_time_constants_of_the_step(plain):
+    result = figures(plain)
+    assert result["tau_mdac_ps"] == pytest.approx(70.0, abs=0.05)
+    assert result["tau_sub_ps"] == pytest.approx(90.0, abs=0.05)
+
+
+def test_time_constants_follow_their_own_path(tmp_path):
+    taus = {**TAUS, "mdac": 95e-12, 1: 45e-12}
+    result = figures(write_table(tmp_path / "s.txt", taus=taus))
+    assert result["tau_mdac_ps"] == pytest.approx(95.0, abs=0.05)
+    assert result["tau_sub_ps"] == pytest.approx(45.0, abs=0.05)
+
+
+def test_missing_or_moved_step_fails(tmp_path):
+    assert sampling.main(["--data", str(write_table(tmp_path / "none.txt", with_step=False))]) != 0
+    moved = write_table(tmp_path / "moved.txt", step_moved=sampling.TPERIOD)
+    assert sampling.main(["--data", str(moved)]) != 0
+
+
 def test_third_harmonic_sets_sfdr(tmp_path):
     spur = AMPLITUDE * 1e-3
     harmonics = {name: spur for name in ["mdac", *sampling.COMPARATORS]}
@@ -205,8 +242,12 @@ def test_worst_comparator_sfdr_is_the_lowest(tmp_path):
 
 
 def test_swapped_mdac_sides_show_as_difference(tmp_path):
-    result = figures(write_table(tmp_path / "s.txt", swap_mdac=True))
-    assert result["difference_mv"] == pytest.approx(2000 * AMPLITUDE, rel=0.01)
+    path = write_table(tmp_path / "s.txt", swap_mdac=True)
+    table = sampling.read_table(path)
+    instants = sampling.sample_instants(table)
+    difference = sampling.mdac_held(table, instants) - sampling.comparator_held(table, "xsampling1", instants)
+    assert np.max(np.abs(difference)) == pytest.approx(2 * AMPLITUDE, rel=0.01)
+    assert sampling.main(["--data", str(path)]) != 0
 
 
 def test_record_inside_warmup_is_rejected(plain):
@@ -216,7 +257,7 @@ def test_record_inside_warmup_is_rejected(plain):
 
 
 def test_short_record_is_rejected(tmp_path):
-    path = write_table(tmp_path / "s.txt", end=15 * sampling.TPERIOD)
+    path = write_table(tmp_path / "s.txt", end=12 * sampling.TPERIOD)
     assert sampling.main(["--data", str(path)]) != 0
 
 
