@@ -43,7 +43,7 @@ stage-reverse: setup netlists
 stress: netlists
 	@mkdir -p build/stress
 	sed -e 's|$$ROOT|$(CURDIR)|g' -e 's|$$PDK_ROOT|$(PDK_ROOT)|g' benches/stress.sp > build/stress/stress.sp
-	printf 'set ng_nomodcheck\n' > build/stress/.spiceinit
+	printf 'set ng_nomodcheck\nset norefvalue\n' > build/stress/.spiceinit
 	for model in mosvar psp103 psp103_nqs r3_cmc; do \
 	  echo "osdi $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/osdi/$$model.osdi" >> build/stress/.spiceinit; done
 	cd build/stress && ngspice -b stress.sp > stress.log 2>&1 || { tail -20 stress.log; exit 1; }
