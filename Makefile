@@ -6,7 +6,7 @@ PYTHON ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists pytest test stage-typ stage-reverse signoff clean
+.PHONY: all setup netlists pytest test stage-typ stage-reverse latch-offset signoff clean
 all: netlists
 
 # xschem wants a .xschem folder in HOME, which a fresh machine lacks
@@ -38,6 +38,10 @@ stage-typ: setup netlists
 # the sixteen levels backwards, to compare level by level with stage-typ
 stage-reverse: setup netlists
 	signoff sim signoff/stage.toml stage --corner typ --at reverse=1 --out build/signoff/stage-reverse
+
+# the latch alone at every corner, 30 seeded samples, outside CI
+latch-offset: setup netlists
+	signoff sim signoff/stage.toml latch_offset --corner typ,slow_hot,slow_cold,fast_cold --samples 30 -j 2 --out build/signoff/latch-offset
 
 signoff: netlists
 	signoff run signoff/stage.toml

@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 440 270 0 1 {name=l17 sig_type=std_logic lab=vtap_p}
 C {devices/lab_pin.sym} 400 300 0 0 {name=l18 sig_type=std_logic lab=phi2_n}
 C {devices/lab_pin.sym} 440 330 0 1 {name=l19 sig_type=std_logic lab=plate_p}
 C {devices/lab_pin.sym} 440 300 0 1 {name=l20 sig_type=std_logic lab=vtap_p}
-T {well on the tap, not vdd: without body effect the pair reaches 0.1 % by phil at 0.51 and 0.57 V at slow_cold, where 1u/2u with the well on vdd measure 70 to 120 kohm} 450 340 0 0 0.2 0.2 {}
+T {well on the tap, not vdd: without the body effect the pair conducts in the 0.5 to 0.6 V dead zone, where 1u/2u with the well on vdd measure 70 to 120 kohm at slow_cold} 450 340 0 0 0.2 0.2 {}
 C {devices/capa.sym} 780 300 0 0 {name=Cwbottom_p m=1 value=2f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 780 270 0 1 {name=l21 sig_type=std_logic lab=bottom_p}
 C {devices/lab_pin.sym} 780 330 0 1 {name=l22 sig_type=std_logic lab=vss}

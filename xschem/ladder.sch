@@ -17,7 +17,7 @@ T {RESISTOR STRING} -40 70 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 60 140 0 0 {name=Runit1 w=4e-6 l=5.47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 60 110 0 1 {name=l1 sig_type=std_logic lab=tap1}
 C {devices/lab_pin.sym} 60 170 0 1 {name=l2 sig_type=std_logic lab=vrefn}
-T {390 ohm unit, 80 uA through 16 units: the middle taps look back into 1.5 kohm, which lets the tap switches settle the plates to 0.1 % by phil at slow_cold} 90 180 0 0 0.2 0.2 {}
+T {390 ohm unit, 80 uA through 16 units: the middle taps look back into 1.46 kohm, so the plates are back on their taps by phil at slow_cold} 90 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 140 0 0 {name=Runit2 w=4e-6 l=5.47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 420 110 0 1 {name=l3 sig_type=std_logic lab=tap2}
 C {devices/lab_pin.sym} 420 170 0 1 {name=l4 sig_type=std_logic lab=tap1}
