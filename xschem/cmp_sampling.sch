@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 800 110 0 1 {name=l7 sig_type=std_logic lab=bottom_p}
 C {devices/lab_pin.sym} 760 140 0 0 {name=l8 sig_type=std_logic lab=phi1e_t}
 C {devices/lab_pin.sym} 800 170 0 1 {name=l9 sig_type=std_logic lab=bottom_n}
 C {devices/lab_pin.sym} 800 140 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {bottom_p to bottom_n, its fall sets the sampling instant; about 220 ohm at slow_cold, R x 50 fF = 11 ps as the MDAC switch with 1 pF per side} 810 180 0 0 0.2 0.2 {}
+T {bottom_p to bottom_n, its fall sets the sampling instant; 180 ohm at slow_cold, R x 50 fF = 9 ps, equal to an MDAC switch of 18 ohm with 1 pF per side} 810 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1140 140 0 0 {name=Coff_p model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 110 0 1 {name=l11 sig_type=std_logic lab=g_p}
 C {devices/lab_pin.sym} 1140 170 0 1 {name=l12 sig_type=std_logic lab=bottom_p}

@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 80 390 0 1 {name=l21 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 40 420 0 0 {name=l22 sig_type=std_logic lab=phi1a_n}
 C {devices/lab_pin.sym} 80 450 0 1 {name=l23 sig_type=std_logic lab=azp}
 C {devices/lab_pin.sym} 80 420 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {pmos passes the 0.78 to 1.02 V auto-zero level; 2u settles the gate on C_S,offset to 0.1 % well inside phi1a at slow_cold} 90 460 0 0 0.2 0.2 {}
+T {pmos passes the 0.73 to 0.97 V auto-zero level: 2u gives about 5 kohm at 0.73 V at slow_cold, 2 ns with the whole of C_S,offset} 90 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 420 0 0 {name=Mazp_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 440 390 0 1 {name=l25 sig_type=std_logic lab=azp}
 C {devices/lab_pin.sym} 400 420 0 0 {name=l26 sig_type=std_logic lab=phi1a_t}
