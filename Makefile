@@ -6,7 +6,7 @@ PYTHON ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists pytest test stage-typ stage-reverse stress signoff mismatch-corners crossings clean
+.PHONY: all setup netlists pytest test stage-typ stage-reverse stress latch-offset signoff mismatch-corners crossings clean
 all: netlists
 
 # xschem wants a .xschem folder in HOME, which a fresh machine lacks
@@ -52,14 +52,20 @@ stress: netlists
 	cd build/stress && ngspice -b stress.sp > stress.log 2>&1 || { tail -20 stress.log; exit 1; }
 	@grep '^stress_' build/stress/stress.log || { echo "no stress figures in build/stress/stress.log"; exit 1; }
 
+# the latch alone at every corner, 30 seeded samples, outside CI
+latch-offset: setup netlists
+	signoff sim signoff/stage.toml latch_offset --corner typ,slow_hot,slow_cold,fast_cold --samples 30 -j 2 --out build/signoff/latch-offset
+
 signoff: netlists
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # 30 seeded samples of the mismatch bench at each sign-off corner, outside CI
 SIGNOFF_CORNERS := typ slow_hot slow_cold fast_cold
+comma := ,
+space := $(empty) $(empty)
 mismatch-corners: setup netlists
-	for corner in $(SIGNOFF_CORNERS); do \
-	  signoff sim signoff/stage.toml mismatch --corner $$corner --samples 30 --out build/signoff/mismatch-$$corner || exit 1; done
+	signoff sim signoff/stage.toml mismatch --corner $(subst $(space),$(comma),$(SIGNOFF_CORNERS)) --samples 30 -j 8 \
+	  --out build/signoff/mismatch-corners
 
 # each block's shortest bench once at the crossings of the specification's ranges, outside CI (make -j8 crossings)
 CROSSINGS := slow_cold fast_hot_low slow_passives_fast fast_passives_slow

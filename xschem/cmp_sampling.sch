@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 800 110 0 1 {name=l7 sig_type=std_logic lab=bottom_p}
 C {devices/lab_pin.sym} 760 140 0 0 {name=l8 sig_type=std_logic lab=phi1e_t}
 C {devices/lab_pin.sym} 800 170 0 1 {name=l9 sig_type=std_logic lab=bottom_n}
 C {devices/lab_pin.sym} 800 140 0 1 {name=l10 sig_type=std_logic lab=vss}
-T {bottom_p to bottom_n, its fall sets the sampling instant; about 220 ohm at slow_cold, R x 50 fF = 11 ps as the MDAC switch with 1 pF per side} 810 180 0 0 0.2 0.2 {}
+T {bottom_p to bottom_n, its fall sets the sampling instant; 180 ohm at slow_cold, R x 50 fF = 9 ps, equal to an MDAC switch of 18 ohm with 1 pF per side} 810 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1140 140 0 0 {name=Coff_p model=cap_cmim w=16.3u l=16.3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1140 110 0 1 {name=l11 sig_type=std_logic lab=g_p}
 C {devices/lab_pin.sym} 1140 170 0 1 {name=l12 sig_type=std_logic lab=bottom_p}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 440 270 0 1 {name=l17 sig_type=std_logic lab=vtap_p}
 C {devices/lab_pin.sym} 400 300 0 0 {name=l18 sig_type=std_logic lab=phi2_n}
 C {devices/lab_pin.sym} 440 330 0 1 {name=l19 sig_type=std_logic lab=plate_p}
 C {devices/lab_pin.sym} 440 300 0 1 {name=l20 sig_type=std_logic lab=vtap_p}
-T {well on the tap, not vdd: without body effect the pair reaches 0.1 % by phil at 0.51 and 0.57 V at slow_cold, where 1u/2u with the well on vdd measure 70 to 120 kohm} 450 340 0 0 0.2 0.2 {}
+T {well on the tap, not vdd: without the body effect the pair conducts in the 0.5 to 0.6 V dead zone, where 1u/2u with the well on vdd measure 70 to 120 kohm at slow_cold} 450 340 0 0 0.2 0.2 {}
 C {devices/capa.sym} 780 300 0 0 {name=Cwbottom_p m=1 value=2f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 780 270 0 1 {name=l21 sig_type=std_logic lab=bottom_p}
 C {devices/lab_pin.sym} 780 330 0 1 {name=l22 sig_type=std_logic lab=vss}
