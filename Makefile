@@ -54,7 +54,7 @@ stress: netlists
 
 # the latch alone at every corner, 30 seeded samples, outside CI
 latch-offset: setup netlists
-	signoff sim signoff/stage.toml latch_offset --corner typ,slow_hot,slow_cold,fast_cold --samples 30 -j 2 --out build/signoff/latch-offset
+	signoff sim offline/offline.toml latch_offset --corner typ,slow_hot,slow_cold,fast_cold --samples 30 -j 2 --out build/signoff/latch-offset
 
 signoff: netlists
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -74,7 +74,7 @@ CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHE
 crossings: $(CROSSING_RUNS:%=crossing-%)
 crossing-%: setup netlists
 	@mkdir -p build/crossings
-	signoff sim crossings/crossings.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
+	signoff sim offline/offline.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
 	  --out build/crossings/$* > build/crossings/$*.log 2>&1
 
 clean:
