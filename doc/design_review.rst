@@ -125,11 +125,8 @@ row says so and the item stands in ``signoff/pending``.
        rebuilt-input limit. The stage bench ran without mismatch and could
        not show it.
      - serious
-     - Still open. An offset storage loop in phi1 (an auxiliary input of the
-       first stage) is planned. Until then the item stands in
-       ``signoff/pending`` as ``amp_offset_storage``.
-     - A seeded mismatch run of the stage bench, recorded in
-       ``doc/runs.rst``.
+     - The null loop of row 13.
+     - Mismatch bench, as row 13.
    * - R2
      - The next-stage load left out that stage's six comparator branches, so
        settling and phase margin were judged against 0.5 pF instead of
@@ -138,3 +135,129 @@ row says so and the item stands in ``signoff/pending``.
      - Every bench that loads the amplifier uses ``benches/next_stage.spice``:
        0.8 pF per side of cap_cmim behind its track switches.
      - Stage, settling and stability benches.
+   * - 13
+     - The residue amplifier's offset was never stored. It reaches the output
+       as Vos over beta, 1.5 Vos at the input. Seeded mismatch runs of the
+       stage at typ gave 2.4 to 4.5 mV of rebuilt error against 1.0 mV.
+     - serious
+     - A null loop in phi1: an nmos pair into the pmos-side folding nodes
+       (gm about a seventh of the main pair's) nulls the output while the
+       summing nodes sit at vcmi, and its gates are held on 250 fF from the
+       fall of phi1a. The bottom-plate switch is one 2 x 50 um device between
+       sum_p and sum_n, so its charge stays common mode.
+     - Mismatch bench (row mismatch_error, 8 seeded samples at typ, every
+       sample within 1.0 mV) and ``make mismatch-corners`` for 30 samples
+       at four corners. Figures in ``doc/runs.rst``.
+   * - 14
+     - With the null pair at gm/8 a full-scale residue left from hold would
+       make the null loop slew for 9 to 13 ns, and the stored null would
+       follow the previous residue by up to 1.2 mV.
+     - serious
+     - phi1r, made in ``clock_buffers`` from phi1 and a delayed copy (1.0 to
+       2.6 ns over the corners), clears the outputs first, and the null
+       switches close only after the clear has begun.
+     - Mismatch and settling benches, whose measured levels each follow a
+       residue of the opposite sign. Scratch runs of the hold network put
+       the spread of the stored null between opposite previous residues at
+       24 uV input-referred at slow_cold.
+   * - 15
+     - The sampling figures read each capacitor after both plates floated,
+       and a 1 kohm rppd stood in for the amplifier. At fast_cold the MDAC
+       read 476 mV for 500 mV, and every difference came out as that reading
+       error (7.48 mV).
+     - serious
+     - The sampling bench has the residue amplifier on the summing nodes, and
+       both figures come from the charge held on the isolated summing or
+       bottom node, read as a voltage across the sampling capacitance.
+     - Sampling bench (rows sampled_difference and sampled_sfdr) and
+       ``tests/test_sampling.py``, where a known time-constant mismatch
+       gives its known difference.
+   * - 16
+     - The offset bench fed the comparator from an ideal bias, ideal
+       complementary clocks with coincident edges, 5 ohm taps and a
+       one-device boot load.
+     - serious
+     - The bias, ladder and clock_buffers leaves feed the comparator, and
+       each bootstrap generator drives six devices. Only the auto-zero mode
+       switch is bench circuitry. The latch-alone search moved to
+       ``make latch-offset``.
+     - Offset bench (rows comparator_offset and comparator_offset_raw, 30
+       samples at four corners).
+   * - 17
+     - The stability bench judged a hand copy of the hold network, with 17 fF
+       on the summing node against 415 fF and beta 0.23 against the
+       product's 0.17.
+     - serious
+     - The bench is built from two ``mdac_caps``, the next-stage load, and
+       ``cmp_sampling`` with the ladder, preamp and latch. It also measures
+       the null loop.
+     - Rows amp_phase_margin, cmfb_phase_margin, preamp_phase_margin and the
+       project's own null_phase_margin (60 deg).
+   * - 18
+     - At slow_cold the threshold switches sat in their dead zone (16 to
+       69 kohm), k fell to 0.59, and the preamp tail lost its headroom.
+     - serious
+     - Wider tap and auto-zero switches, and a preamp load drop near 0.3 V.
+     - Offset bench at slow_cold with 30 samples.
+   * - 19
+     - The vcm select (17 kohm at slow_cold) left 0.45 % of a D = +-1 step at
+       the end of hold, and no bench stepped through it.
+     - serious
+     - vcm selects of 12u/24u (2.8 kohm at slow_cold) and a Cf switch of
+       16u/32u.
+     - Settling bench: two D = +-1 steps through the vcm select (figure
+       ``vcm_select_mv``).
+   * - 20
+     - The bootstrap generator's kick and release devices saw 1.39 to 1.62 V
+       at fast_cold.
+     - serious
+     - Kick and release devices cascoded.
+     - ``make stress`` prints the worst gate-source, gate-drain and
+       drain-source voltage over the generator's devices at fast_cold,
+       recorded in ``doc/runs.rst``.
+   * - 21
+     - The planned CI did not add up to its CPU budget.
+     - serious
+     - A budget of 13,500 core-seconds, with faults aimed at rows that run at
+       one corner or on a short bench.
+     - ``doc/runs.rst`` records the core-seconds of each bench from the whole
+       run.
+   * - 22
+     - A fault that only refits the model cannot fail a row.
+     - serious
+     - The model fault halves the first-stage tail and is aimed at
+       rebuilt_error_typ.
+     - Not built yet: it comes with the model (``signoff/pending``).
+   * - 23
+     - The synthetic records of the script tests held every value constant
+       over a conversion, so a swapped or shifted instant passed.
+     - minor
+     - Phase-structured records: the input moves 30 ns into each conversion,
+       the residue is cleared in phi1 and settles in hold, the decisions
+       change after phil.
+     - ``tests/test_stage.py`` (``test_wrong_instants_are_caught``) and
+       ``tests/test_sampling.py``.
+   * - 24
+     - The tracking drop across the differential bottom-plate switch is
+       stored by the null loop and not by the comparators, 1.1 mV at
+       100 ohm.
+     - minor
+     - The differential switch measures 7 to 21 ohm over the corners, 3.6 to
+       10.3 ps with 0.5 pF.
+     - Sampling bench with the null loop in place.
+   * - 25
+     - The next-stage load left out that stage's comparators.
+     - minor
+     - Fixed in the first cut as R2 (0.8 pF per side).
+     - Stage, settling and stability benches.
+   * - 26
+     - The output short in phi1 left the Miller capacitors charged, so every
+       hold started from the previous residue (0.27 V of 0.3 V came back at
+       typ), the levels moved by 0.17 mV between forward and reverse order,
+       and at slow_cold a mid-scale residue still moved 8 mV late in hold.
+     - serious
+     - phi1r shorts the outputs, the Miller capacitor plates and the
+       first-stage outputs, and the null loop holds the output for the rest
+       of phi1.
+     - Stage bench forward and reverse (``make stage-reverse``): 3 uV at
+       typ, 57 uV at slow_cold. Settling and mismatch benches.
