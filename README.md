@@ -2,18 +2,20 @@
 
 The first stage of a 10-bit, 20 MS/s pipeline ADC on IHP SG13G2, at transistor level. It is a SHA-less 2.5-bit stage: it takes a 1.0 Vpp differential input, resolves it into seven levels with six comparators, and hands the decision D (-3 to +3) and the residue Vres = 4 vin - D Vref (Vref = vrefp - vrefn = 0.5 V) to the back end. Only the 1.2 V devices are used, at 1.08 to 1.32 V and -40 to 105 C.
 
-A SHA-less front end normally has two faults: the MDAC and the sub-ADC sample different values, and the comparators keep their offsets. Both are removed with one sampling network in each comparator ("A low power 12-bit 30 MSPS CMOS pipeline ADC with on-chip voltage reference buffer", section 3.1). The comparator samples the input on C_S,signal exactly as the MDAC samples it on its unit capacitors, through a bootstrapped switch of the same style and a bottom-plate switch on the same early clock (phi1e). C_S,offset joins that bottom plate to the preamp input, and the preamp sits in unity feedback while the input is sampled (phi1a), so its offset is stored on C_S,offset and subtracted when the comparator decides.
+A SHA-less front end normally has two faults: the MDAC and the sub-ADC sample different values, and the comparators keep their offsets. Both are removed with one sampling network in each comparator ("A low power 12-bit 30 MSPS CMOS pipeline ADC with on-chip voltage reference buffer", section 3.1). The comparator samples the input on C_S,signal exactly as the MDAC samples it on its unit capacitors, through a bootstrapped switch of the same style and a bottom-plate switch of the same style on the same early clock (phi1e). C_S,offset joins that bottom plate to the preamp input, and the preamp sits in unity feedback while the input is sampled (phi1a), so its offset is stored on C_S,offset and subtracted when the comparator decides.
+
+In both paths one switch between the p and n bottom plates sets the sampling instant, and small switches to vcmi, opened 0.5 ns earlier on phi1a, set the common mode. The switch's channel charge splits evenly between the two sides, so it stays common mode. The residue amplifier's own offset is stored too. For the first 1.0 to 2.6 ns of phi1 (phi1r) its outputs, its Miller capacitors and its first-stage outputs are cleared, and an auxiliary nmos pair into the first stage then nulls the output while the summing nodes sit at vcmi. The null is held on 250 fF from the fall of phi1a through the hold.
 
 ```
             phi1: one boosted gate per path and side, one switch device per capacitor
  vin_p/n --+--[bootstrap_switch x2]--> 4 Cu per side --+ sum_p/n --[mdac_amp]--+--> res_p/n
-           |                          hold: Cf to res,   |                      |
+           |                          hold: Cf to res,   |   phi1r: clear       |
            |                          3 Cu to vrefp/vcm/vrefn <-- [dac_logic] <-+-- t1..t6
-           |                                   phi1e: sum to vcmi
+           |              phi1e: sum_p to sum_n, phi1a: sum to vcmi, null held
            +--[bootstrap_switch x2]--> 6 x [cmp_sampling]--[preamp]--[latch]--> t1..t6
                                         C_S,signal, C_S,offset  auto-zero  phil
                                         phi2: plates to [ladder] taps   phi1a
- ibias --> [bias] --> amplifier, preamps            bench clocks --> [clock_buffers]
+ ibias --> [bias] --> amplifier, preamps            bench clocks --> [clock_buffers], phi1r
 ```
 
 ## Results
@@ -56,10 +58,12 @@ The schematic netlists are the xschem leaves with estimated wire loads and the k
 | clock | high from | to | use |
 |---|---|---|---|
 | phi1 | 0 ns | 23.5 ns | bootstrapped input switches track |
-| phi1a | 0 ns | 22.5 ns | preamp auto-zero, opens before phi1e |
+| phi1a | 0 ns | 22.5 ns | preamp auto-zero, the bottom plates' common-mode switches and the amplifier's null, all opened before phi1e |
 | phi1e | 0 ns | 23.0 ns | bottom-plate switches of MDAC and comparators, its fall is the sampling instant |
 | phi2 | 25.0 ns | 48.5 ns | hold: Cf to the output, taps onto C_S,signal |
 | phil | 26.5 ns | 48.5 ns | StrongARM strobe |
+
+phi1r is made inside clock_buffers from phi1 and a delayed copy. It is high for about 1.6 ns at typ (1.0 ns at fast_cold, 2.6 ns at slow_hot).
 
 ## Tools
 
@@ -70,9 +74,17 @@ Two commands do all the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make stage-typ` | netlists the leaves and runs the stage bench at the typical corner |
-| `make test` | netlists the leaves, runs the pytest tests, runs `signoff run signoff/stage.toml` whole and prints `signoff/pending` |
+| `make test` | netlists the leaves, runs the pytest tests, runs `signoff run` whole on every configuration in `signoff/` and prints `signoff/pending` |
 
-CI runs `.ci/run`, which calls `make test`.
+CI runs `.ci/run`, which calls `make test`. The following targets are recorded runs outside CI. The latch-alone bench and the crossing corners are in `offline/offline.toml`, which includes `signoff/stage.toml`.
+
+| command | what it does |
+|---|---|
+| `make stage-reverse` | the sixteen stage levels backwards at typ, to compare level by level with the forward order |
+| `make mismatch-corners` | the mismatch bench with 30 seeded samples at the four sign-off corners |
+| `make latch-offset` | the latch alone, 30 seeded samples at the four corners |
+| `make stress` | the worst gate-source, gate-drain and drain-source voltage over the bootstrap generators' devices at fast_cold |
+| `make -j8 crossings` | the stability, offset, sampling and stage benches once at slow_cold, at ff 1.08 V 105 C, and with the passives' corner opposite to the transistors' |
 
 ## Layout of the repository
 
@@ -80,8 +92,9 @@ CI runs `.ci/run`, which calls `make test`.
 |---|---|
 | xschem/ | leaf cells (schematic and symbol), netlisted into build/xschem/ |
 | spice/ | hand-written levels: sampling_front, comparator, sub_adc, stage |
-| benches/ | ngspice decks: sampling, offset, settling, stage, stability, with shared bench sources and the next-stage load |
+| benches/ | ngspice decks: sampling, offset, settling, stage, mismatch, startup, stability, and the offline stress and latch_offset decks, with shared bench sources, levels, clocks and the next-stage load |
 | measure/ | Python measurement scripts run after the decks |
-| tests/ | pytest tests of the scripts and of the DAC selection logic |
+| tests/ | pytest tests of the scripts and of the DAC selection logic; planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits and the pending list |
+| offline/ | the configuration of the recorded runs outside CI |
 | doc/ | design review, run records and notes on design failures |
