@@ -144,7 +144,9 @@ row says so and the item stands in ``signoff/pending``.
        (gm about a seventh of the main pair's) nulls the output while the
        summing nodes sit at vcmi, and its gates are held on 250 fF from the
        fall of phi1a. The bottom-plate switch is one 2 x 50 um device between
-       sum_p and sum_n, so its charge stays common mode.
+       sum_p and sum_n, so its charge splits evenly, and each node's dummy is
+       drawn three times longer than the switch so that its length mismatch
+       stays small (``doc/failure-mdac-summing-dummy.md``).
      - Mismatch bench (row mismatch_error, 8 seeded samples at typ, every
        sample within 1.0 mV) and ``make mismatch-corners`` for 30 samples
        at four corners. Figures in ``doc/runs.rst``.

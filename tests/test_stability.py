@@ -110,19 +110,22 @@ def test_margin_rejects_loop_below_one():
         stability.margin(frequency, two_pole(frequency, 0.5, 1e4, 1e8))
 
 
-@pytest.mark.parametrize('missing', ['stability_cm.txt', 'stability_null.txt', 'stability_preamp.txt'])
-def test_missing_file_exits_nonzero(tmp_path, missing):
+def copy_cases(folder, missing=None):
     for name in os.listdir(CASES):
         if name.endswith('.txt') and name != missing:
-            shutil.copy(os.path.join(CASES, name), tmp_path)
+            shutil.copy(os.path.join(CASES, name), folder)
+
+
+@pytest.mark.parametrize('missing', ['stability_cm.txt', 'stability_null.txt', 'stability_preamp.txt'])
+def test_missing_file_exits_nonzero(tmp_path, missing):
+    copy_cases(tmp_path, missing)
     result = subprocess.run([sys.executable, SCRIPT, str(tmp_path)], capture_output=True, text=True)
     assert result.returncode != 0
     assert ' = ' not in result.stdout
 
 
 def test_garbled_file_exits_nonzero(tmp_path):
-    for name in os.listdir(CASES):
-        shutil.copy(os.path.join(CASES, name), tmp_path)
+    copy_cases(tmp_path)
     lines = open(tmp_path / 'stability_cm.txt').read().splitlines()
     lines[5] = lines[5][:20] + ' garbled'
     (tmp_path / 'stability_cm.txt').write_text('\n'.join(lines) + '\n')
@@ -131,8 +134,7 @@ def test_garbled_file_exits_nonzero(tmp_path):
 
 
 def test_swapped_columns_fail(tmp_path):
-    for name in os.listdir(CASES):
-        shutil.copy(os.path.join(CASES, name), tmp_path)
+    copy_cases(tmp_path)
     text = open(tmp_path / 'stability_cm.txt').read()
     header, rest = text.split('\n', 1)
     header = header.replace('ac4.zclosed', 'first').replace('zheld', 'ac4.zclosed').replace('first', 'zheld')
