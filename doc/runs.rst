@@ -1,20 +1,22 @@
 Run records
 ===========
 
-The figures below come from the schematic netlists (xschem leaves with
-estimated wire loads and the kit's junction areas, hand-written SPICE above
-them). Nothing is drawn or extracted yet, and no figure comes from a model.
+The figures below come from the schematic netlists: xschem leaves with
+estimated wire loads and the kit's junction areas, and hand-written SPICE
+above them. Nothing is drawn or extracted yet, and no figure comes from a
+model. Runs named after a block revision were made before every block was
+merged, and are kept as records of those revisions.
 
-Whole sign-off run
-------------------
+Whole CI run
+------------
 
-``signoff run signoff/stage.toml`` on 8 cores took 1909 s of wall time
-(32 minutes), against the 30 minutes aimed at. The whole of ``.ci/run`` on a
-fresh clone, with an empty HOME, took 1882 s (31 minutes), of which the
-sign-off run was 1854 s. It gave the same figures. The offset bench's 120 seeded
-runs take the largest share. The stage and settling benches start from every
-node at zero (``uic``), because the operating point of the whole stage does not
-converge at slow_cold.
+``.ci/run`` on a fresh clone of commit ff608a1 with an empty HOME took
+2,938 s (49 minutes) on 8 cores. pytest passed 62 tests. ``signoff run
+signoff/stage.toml`` took 2,905 s and ended SIGNOFF OPEN: lock and faults
+passed, and the spec rows that failed are the model and logic rows listed in
+``signoff/pending``. The planted fault ``amp_no_nulling_resistor`` failed
+amp_phase_margin as it must. The revisions after it change only documents
+and the pending list.
 
 .. list-table:: Figures of that run, per corner
    :header-rows: 1
@@ -27,265 +29,429 @@ converge at slow_cold.
      - fast_cold
    * - stage.error_mv
      - 1.0 typ, 1.5
-     - 0.594
-     - 0.784
-     - 3.29 (1)
-     - 0.550
+     - 0.295
+     - 0.391
+     - 0.349
+     - 0.137
    * - stage.power_mw
      - 3.5 typ
-     - 1.99
-     - 1.60
-     - 1.54
-     - 2.44
+     - 2.01
+     -
+     -
+     -
    * - settling.error_mv
      - 2
-     - 0.014
-     - 0.234
-     - 0.052
+     - 0.021
+     - 0.124
+     - 0.018
      - 0.009
    * - sampling.difference_mv
      - 6
-     - 5.17
-     - 3.25
-     - 2.88
-     - 7.48 (2)
+     - 1.04
+     - 0.79
+     - 0.76
+     - 1.55
    * - sampling.sfdr_db
      - 66 min
-     - 70.1
-     - 87.4
-     - 76.0
-     - 68.0
-   * - sampling tau_mdac_ps, tau_sub_ps
+     - 95.5
+     - 100.5
+     - 100.1
+     - 94.4
+   * - sampling tau_mdac_ps / tau_sub_ps
      - 100, within 30 ps
-     - 68, 77
-     - 89, 106
-     - 85, 105
-     - 57, 61
+     - 76.8 / 66.4
+     - 100.5 / 83.9
+     - 97.9 / 82.2
+     - 63.6 / 56.4
    * - offset.after_mv, sigma of 30
      - 3
-     - 2.47
-     - 2.97
-     - 27 of 30 searches hit their limit (3)
-     - 2.44
+     - 1.70
+     - 1.80
+     - 1.37
+     - 1.58
    * - offset.before_mv, sigma of 30
      - reported
-     - 9.70
-     - 9.79
-     - 13.6 (26 values)
-     - 10.2
-   * - offset k, mean
-     - above 0.7
-     - 0.731
-     - 0.758
-     - 0.591
-     - 0.697
-   * - offset latch_mv, sigma
-     - under 6
-     - 4.20
-     - 5.12
-     - 4.01
-     - 3.60
+     - 7.94
+     - 7.83 to 8.29 over the four corners
+     -
+     -
    * - stability.amp_pm_deg
      - 60 min
-     - 75.7
-     - 73.5
-     - 63.8
-     - 77.6
+     - 65.98
+     - 65.08
+     - 67.84
+     - 66.78
    * - stability.cmfb_pm_deg
      - 45 min
-     - 63.2
-     - 64.4
-     - 76.3
-     - 61.6
+     - 57.84
+     - 57.59
+     - 68.96
+     - 58.29
    * - stability.preamp_pm_deg
      - 60 min
-     - 104.3
-     - 110.1
-     - 106.0
-     - 101.7
-   * - stability a0_db at +-0.25 V per side
+     - 101.4
+     - 102.0
+     - 99.4
+     - 100.6
+   * - stability.null_pm_deg
+     - 60 min (own row)
+     - 74.77
+     - 74.35
+     - 63.63
+     - 74.40
+   * - stability.a0_db at +-0.25 V per side
      - 70 typ, 66
-     - 70.6
-     - 64.1
-     - 71.9
-     - 73.6
-   * - stability loop crossover, MHz
+     - 70.13
+     - 66.12
+     - 71.63
+     - 72.76
+   * - stability amp_crossover_mhz, beta
      - 65
-     - 77.6
-     - 57.7
-     - 68.1
-     - 105.5
-   * - stability a0_mid_db + 20 log beta, against loop_gain_lf_db
-     - within 1 dB
-     - 58.7 / 57.8
-     - 54.9 / 54.1
-     - 60.9 / 60.0
-     - 61.3 / 60.1 (4)
+     - 90.2, 0.198
+     - 66.9, 0.203
+     - 84.2, 0.203
+     - 121.7, 0.192
+   * - startup.conversions
+     - 10
+     - 1
+     - 1
+     - 2
+     - 1
+   * - mismatch.error_mv, 8 seeded samples at typ
+     - 1.0 every sample (own row)
+     - 0.43 to 0.80
+     -
+     -
+     -
 
-(1) At slow_cold the comparators' thresholds move by more than 12.5 mV (the
-code at vin = 50 mV is 111100) and their decisions near a threshold come
-late. The redundancy keeps the codes usable, but the residues of those
-conversions (vin = 0.3, 0.325 and 0.33 V) are still settling from the late
-DAC switch, up to 13 mV at the output.
+The 1 kHz loop gain of the hold loop lies 1.9 dB below a0_mid_db plus
+20 log beta at typ and 8.4 dB below at fast_cold, against the script's 1 dB
+check, because a leakage path on the summing nodes lowers beta at low
+frequency. At 10 kHz the two agree within 1 dB.
 
-(2) The sampled value is read as the voltage across each capacitor 24.5 ns into
-the conversion, after both of its plates float. On the MDAC side the summing
-node carries about 0.4 pF of switch and dummy capacitance, so the input
-switches' charge at phi1 redistributes and the reading of the MDAC comes out
-2 to 5 % below the input (mdac_amplitude_mv 476 to 489 mV for 500 mV). The
-charge that the MDAC actually holds is not changed by that redistribution. The
-figure has to be rebased on the held charge before it says how far the two
-paths really differ.
+Core-seconds per bench
+----------------------
 
-(3) At slow_cold the preamp's tail runs out of headroom, k falls to 0.59, and
-the after-auto-zero search ends at its +-16 mV limit in 27 of 30 samples.
-
-(4) At fast_cold the low-frequency loop gain lies 1.1 dB below A0 times beta,
-just outside the 1 dB check. Beta is taken at 1 MHz, where the input pair's
-Miller capacitance no longer loads the summing node.
-
-Cost of one conversion at typ
------------------------------
-
-One ngspice run takes one thread. The times are wall times of single runs at
-typ in the whole sign-off run above, with 8 runs sharing 8 cores, so they read
-slightly above the CPU time.
+One ngspice run takes one thread. The time of each run is its wall time in
+the run above (from its deck to its last log), with 8 runs sharing 8 cores,
+so it reads above the CPU time of a quiet machine.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Conversions a run
-     - Runs in a sign-off
-     - Time a run
-     - Time a conversion
-   * - stage
-     - 3 + 16
-     - 4
-     - 658 s
-     - 35 s
-   * - settling
-     - 3 + 3, then the same with a hold four times longer
-     - 4
-     - 532 s
-     - 25 s per 50 ns simulated
-   * - sampling
-     - 3 + 49, then one step run
-     - 4
-     - 796 s
-     - 15 s
+     - Runs
+     - Core-seconds
+     - Longest run
+     - Plan
    * - offset
-     - 2 + 8 + 8
-     - 120 (30 samples at 4 corners)
-     - 60 s
-     - 3.3 s
-   * - stability
-     - AC with one 222 ns transient
+     - 120
+     - 9,327
+     - 95 s
+     - 3,600
+   * - mismatch
+     - 8
+     - 3,422
+     - 447 s
+     - 1,400
+   * - settling
      - 4
-     - 17 s
-     - not applicable
+     - 2,671
+     - 697 s
+     - 1,300
+   * - stage
+     - 4
+     - 2,442
+     - 657 s
+     - 1,200
+   * - startup
+     - 4
+     - 1,939
+     - 512 s
+     - 1,000
+   * - sampling
+     - 4
+     - 1,225
+     - 337 s
+     - 1,200
+   * - stability
+     - 4
+     - 157
+     - 45 s
+     - 100
+   * - fault amp_no_nulling_resistor
+     - 4
+     - about 200 (53 s wall)
+     -
+     - 500 for four faults
+   * - total
+     - 152
+     - about 21,400
+     -
+     - 13,500
+
+The whole CI is over the plan's budget, and on a 2-core machine it would take
+about three hours. The miss stands in ``signoff/pending`` as ``cpu_budget``.
+A 250 ps step ceiling was tried on the offset bench and on the stage bench.
+On the stage bench the ceiling was not what limited the step (the same
+19,823 time points), and on the offset bench it moved gate levels by 0.45 mV,
+so the ceiling stays at 100 ps. A relative tolerance of 3e-4 in place of
+1e-4 saved about 12 % on the stage bench at typ and moved the rebuilt error
+of single levels by up to 5 uV. It was not taken, since it needs a paired run
+at every corner.
+
+Mismatch of the stage
+---------------------
+
+The mismatch bench runs the stage with the kit's mismatch libraries, three
+warm-up conversions and the levels -0.05, +0.05, -0.3 and +0.3 V, each behind
+a full-scale level of the other sign. Every conversion after the warm-up is
+rebuilt. Besides the eight samples of CI, these runs were made at typ with
+seeds 1 and 2. The variants with some transistors free of mismatch are
+scratch copies of the sample's deck with ``mm_ok=0`` on those instances; the
+kit still draws their random numbers, so the other devices keep their draw.
+
+.. list-table:: Worst rebuilt error in mV, mismatch bench at typ
+   :header-rows: 1
+
+   * - Revision
+     - seed 1
+     - seed 2
+   * - first cut, output short in phi1, no null loop
+     - 4.53
+     - 2.96
+   * - null loop, 50u/0.13u dummies on the summing nodes
+     - 1.25
+     - 0.92
+   * - same, amplifier transistors free of mismatch
+     - 1.15
+     -
+   * - same, only the amplifier's transistors with mismatch
+     - 0.12
+     -
+   * - same, only capacitors and resistors with mismatch
+     - 0.08
+     -
+   * - no dummies
+     - 0.58
+     - 0.60
+   * - 16.6u/0.39u dummies (scratch copies of the runs)
+     - 0.47
+     - 0.57
+
+Without mismatch the stage bench at typ gave 0.17 mV with the short dummies,
+0.52 mV without dummies and 0.30 mV with the long ones. The failure and its
+fix are in ``doc/failure-mdac-summing-dummy.md``. ``make mismatch-corners``
+(30 samples at four corners, about 36,000 core-seconds) was not run; it
+stands in ``signoff/pending``.
 
 Stage levels in reverse order
 -----------------------------
 
-``make stage-reverse`` runs the sixteen levels backwards. It was compared with
-the forward order of the first whole sign-off run, on the same netlists, both
-starting from the operating point. The worst rebuilt error is the same
-(0.595 mV forward, 0.594 mV reverse), but single levels move by up to
-0.17 mV, against the 0.05 mV aimed at. The residue therefore keeps a memory
-of the previous conversion of about 0.6 mV at the output. The settling bench
-does not see it, because it repeats the same sequence with the longer hold.
-The cause is not traced yet. The miss stands in ``signoff/pending`` as
-``stage_memory``.
+``make stage-reverse`` against the forward order, on the revision with the
+null loop, 50u/0.13u dummies and the first-cut comparators:
 
-.. list-table:: Rebuilt error at typ in mV, forward and reverse order
+.. list-table::
    :header-rows: 1
 
-   * - vin, mV
-     - forward
-     - reverse
-     - difference
-   * - -500.0
-     - +0.595
-     - +0.509
-     - +0.086
-   * - -330.0
-     - +0.021
-     - +0.191
-     - -0.170
-   * - -325.0
-     - +0.003
-     - +0.007
-     - -0.004
-   * - -300.0
-     - +0.271
-     - +0.179
-     - +0.092
-   * - -200.0
-     - -0.054
-     - +0.050
-     - -0.104
-   * - -175.0
-     - +0.219
-     - +0.207
-     - +0.012
-   * - -75.0
-     - -0.112
-     - -0.032
-     - -0.080
-   * - -50.0
-     - +0.167
-     - +0.075
-     - +0.092
-   * - +50.0
-     - -0.062
-     - -0.168
-     - +0.106
-   * - +75.0
-     - +0.019
-     - +0.113
-     - -0.094
-   * - +175.0
-     - -0.140
-     - -0.220
-     - +0.080
-   * - +200.0
-     - -0.013
-     - +0.055
-     - -0.068
-   * - +300.0
-     - -0.285
-     - -0.272
-     - -0.013
-   * - +325.0
-     - -0.099
-     - -0.002
-     - -0.097
-   * - +330.0
-     - -0.017
-     - -0.020
-     - +0.003
-   * - +500.0
-     - -0.435
-     - -0.594
-     - +0.159
+   * - Corner
+     - error_mv forward / reverse
+     - worst level difference
+   * - typ
+     - 0.155 / 0.158
+     - 3 uV (0.17 mV in the first cut)
+   * - slow_cold
+     - 0.341 / 0.360
+     - 57 uV, against the 50 uV aimed at
 
-Seeded mismatch of the stage bench
-----------------------------------
+The codes are the same in both orders. The slow_cold difference is not
+traced and stands in ``signoff/pending`` as ``stage_memory``.
 
-The stage bench was run by hand at typ with the kit's mismatch libraries
-(``mos_tt_mismatch``, ``res_typ_mismatch``, ``cap_typ_mismatch``), seeds 1 and
-2, for 3 warm-up conversions and the first four levels (+-0.2 V, +-0.05 V).
-The rebuilt error was a near constant offset of +4.0 to +4.2 mV (seed 1) and
-+2.4 to +2.7 mV (seed 2), against 1 mV. The residue amplifier's offset and the
-mismatch of the charge dumped by the two 300 um bottom-plate switches are both
-held in the residue, because nothing stores them in phi1. The item stands in
-``signoff/pending`` as ``amp_offset_storage``.
+Comparator offset
+-----------------
 
-Shifted preamp pair
--------------------
+Offset bench, 30 seeded samples at each corner, on the revision with the
+differential bottom plates, the 8u neutralized preamp pair and 400 fF
+C_S,offset (its own branch, before the bootstrap and input-switch changes
+were merged):
 
-A scratch copy of the offset bench, with the threshold of one preamp input
-device moved by 10 mV and no mismatch, was run once by hand at typ. before_mv
-moved by -13.9 mV (about 10 mV over k) and after_mv by -2.6 mV. The copy is
-not part of the project.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - after_mv sigma
+     - before_mv sigma
+     - k
+     - core-s, 30 runs
+   * - typ
+     - 2.20
+     - 6.75
+     - 0.751 to 0.753
+     - 1685
+   * - slow_hot
+     - 2.22
+     - 6.56
+     - 0.771 to 0.773
+     - 1406
+   * - slow_cold
+     - 1.67
+     - 6.25
+     - 0.768 to 0.771
+     - 1699
+   * - fast_cold
+     - 2.28
+     - 6.75
+     - 0.725 to 0.728
+     - 1530
+
+No search ended at its limit. The before search resolves 6 mV, so its sigma
+reads slightly high. ``make latch-offset`` gave a latch sigma of 3.71, 3.76,
+3.76 and 3.67 mV at typ, slow_hot, slow_cold and fast_cold (30 samples each,
+about 2,440 core-seconds in all). A 250 ps step ceiling on the offset bench
+gave the same search results at all four corners but moved the gate levels
+by up to 0.45 mV, so the ceiling stays at 100 ps.
+
+Sampling
+--------
+
+Sampling bench on the revision with the cascoded bootstrap generator and 6u
+comparator input switches, before the differential bottom plates were
+merged. The record is 3 warm-up conversions and 3 cycles in 13 conversions
+(4.62 MHz); harmonics 2 to 6 fall in bins of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - difference_mv
+     - sfdr_db
+     - tau_mdac_ps / tau_sub_ps
+     - core-s
+   * - typ
+     - 0.540
+     - 100.3
+     - 69.7 / 69.4
+     - 287
+   * - slow_hot
+     - 0.520
+     - 104.5
+     - 90.1 / 94.2
+     - 280
+   * - slow_cold
+     - 0.438
+     - 98.8
+     - 86.7 / 95.2
+     - 320
+   * - fast_cold
+     - 0.598
+     - 93.8
+     - 58.0 / 56.6
+     - 303
+
+With every block merged (50u/0.13u dummies) the bench at slow_cold gave
+0.98 mV, 101.4 dB, and 98.0 / 82.2 ps. The wider tap switches and the
+differential bottom plates move both time constants, so the slow corners sit
+close to the 100 ps budget.
+
+Bootstrap stress
+----------------
+
+``make stress`` runs the four generators of the sampling front at fast_cold
+with their real switch loads, the bench clocks through clock_buffers and a
+full-scale tone, and prints the worst terminal voltages over the generators'
+own devices. Each run takes about 5.5 minutes on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Generator
+     - worst Vgs
+     - worst Vgd
+     - worst Vds
+   * - first cut
+     - 1.61 V
+     - 1.54 V
+     - 1.70 V
+   * - kick and release cascoded
+     - 1.356 V
+     - 1.356 V
+     - 1.386 V
+   * - pull-down delayed, its drivers wider (committed)
+     - 1.358 V
+     - 1.358 V
+     - 1.359 V
+
+All three are records of attempts at the 1.32 V limit, which is still missed
+(``doc/failure-sampling-boot-stress.md``). The clock_buffers output phi1_t
+rings to 1.367 V and -0.031 V at fast_cold, so the buffers' own devices also
+see more than 1.32 V.
+
+Crossings
+---------
+
+``make -j8 crossings`` was started once on the revision without summing-node
+dummies and stopped part way, to free the machine. What finished:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - slow_cold (ss, 1.08 V, -40 C)
+     - fast_hot_low (ff, 1.08 V, 105 C)
+   * - stability
+     - amp 69.5 deg, CMFB 68.2 deg, preamp 99.4 deg, null 61.3 deg
+     - no figure: the loop gain at 1 kHz has 93 deg of phase, and the hold
+       common mode sits at 0.215 V in and 0.514 V out
+   * - offset, 30 samples
+     - not finished
+     - after_mv sigma 2.11 mV, before_mv sigma 8.26 mV, k 0.728 to 0.730
+   * - sampling
+     - not finished
+     - 0.538 mV, 111.4 dB
+
+The hold common mode of that revision was low at slow_cold too (0.234 V in,
+0.523 V out); the long dummies were put back for this reason. The runs at
+the passives' crossings, and the stage bench at every crossing, did not
+finish. The fast_hot_low stability failure and the unfinished crossings stand
+in ``signoff/pending``.
+
+Attempts at rows out of reach
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Attempt
+     - Figure
+   * - A0 at +-0.25 V per side, slow_hot (66 dB)
+     - loads on vbp, second stage 24u
+     - 64.47 dB
+   * -
+     - loads on their own diode bias vbl
+     - 65.25 dB
+   * -
+     - vbl fed 15 uA, second stage 32u
+     - 65.64 dB
+   * -
+     - vbl fed 15 uA, second stage 24u (kept)
+     - 65.98 dB; 66.12 dB in the CI run, after the 16.6u/0.39u summing-node
+       dummies restored the hold common mode, which meets the row
+   * - preamp gain (plan: near 6)
+     - 16u pair
+     - 4.0 to 5.0, 40 to 49 fF at the gate
+   * -
+     - 12u pair
+     - k 0.684 at fast_cold
+   * -
+     - 8u pair with neutralization (kept)
+     - 3.9 to 4.7, k above 0.72
+   * - tap settling at slow_cold (0.1 %)
+     - pmos well on vdd
+     - 23 mV short at phil
+   * -
+     - well on the tap, no dummy
+     - 8 mV kick left at phil
+   * -
+     - dummies on both devices
+     - worse than the kept pmos dummy; kept design 0.2 mV (0.17 %)

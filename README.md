@@ -20,26 +20,30 @@ In both paths one switch between the p and n bottom plates sets the sampling ins
 
 ## Results
 
-All figures come from one whole run, `signoff run signoff/stage.toml` (also what `make test` runs), on the schematic netlists. Per-corner values are in `doc/runs.rst`.
+All figures come from one whole CI run (`.ci/run`, which runs `signoff run signoff/stage.toml`) on the schematic netlists. Nothing is drawn or extracted yet. Per-corner values and the core-seconds of each bench are in `doc/runs.rst`. Only a run whose last line is `SIGNOFF PASS` is signed off. This one ended `SIGNOFF OPEN`, because the model and logic rows are not built.
 
 | row | figure | limit | worst corner | value | from |
 |---|---|---|---|---|---|
-| rebuilt_error_typ | stage.error_mv | 1.0 mV at typ | typ | 0.594 mV | schematic |
-| rebuilt_error | stage.error_mv | 1.5 mV | slow_cold | 3.29 mV, unmet (typ 0.59, slow_hot 0.78, fast_cold 0.55) | schematic |
-| power | stage.power_mw | 3.5 mW at typ | typ | 1.99 mW | schematic |
-| settling_error | settling.error_mv | 2 mV | slow_hot | 0.23 mV | schematic |
-| sampled_difference | sampling.difference_mv | 6 mV, extracted | fast_cold | 7.48 mV, unmet (typ 5.17) | schematic, the front is not drawn yet |
-| sampled_sfdr | sampling.sfdr_db | 66 dB min | fast_cold | 68.0 dB | schematic |
-| comparator_offset | offset.after_mv, sigma of 30 | 3 mV | slow_hot | 2.97 mV; unmet at slow_cold, where the search ends at its limit | schematic |
-| comparator_offset_raw | offset.before_mv, sigma of 30 | reported | fast_cold | 10.2 mV | schematic |
-| amp_phase_margin | stability.amp_pm_deg | 60 deg min | slow_cold | 63.8 deg | schematic |
-| cmfb_phase_margin | stability.cmfb_pm_deg | 45 deg min | fast_cold | 61.6 deg | schematic |
-| preamp_phase_margin | stability.preamp_pm_deg | 60 deg min | fast_cold | 101.7 deg | schematic |
-| startup_conversions | startup.conversions | 10 max | | not built yet | |
+| rebuilt_error_typ | stage.error_mv | 1.0 mV at typ | typ | 0.295 mV | schematic |
+| rebuilt_error | stage.error_mv | 1.5 mV | slow_hot | 0.391 mV | schematic |
+| power | stage.power_mw | 3.5 mW at typ | typ | 2.01 mW | schematic |
+| settling_error | settling.error_mv | 2 mV | slow_hot | 0.124 mV | schematic |
+| sampled_difference | sampling.difference_mv | 6 mV, extracted | fast_cold | 1.55 mV | schematic, the front is not drawn yet |
+| sampled_sfdr | sampling.sfdr_db | 66 dB min | fast_cold | 94.4 dB | schematic |
+| comparator_offset | offset.after_mv, sigma of 30 seeded samples | 3 mV | slow_hot | 1.80 mV | schematic |
+| comparator_offset_raw | offset.before_mv, sigma of 30 seeded samples | reported | | 7.83 to 8.29 mV | schematic |
+| amp_phase_margin | stability.amp_pm_deg | 60 deg min | slow_hot | 65.1 deg | schematic |
+| cmfb_phase_margin | stability.cmfb_pm_deg | 45 deg min | slow_hot | 57.6 deg | schematic |
+| preamp_phase_margin | stability.preamp_pm_deg | 60 deg min | slow_cold | 99.4 deg | schematic |
+| startup_conversions | startup.conversions | 10 max | slow_cold | 2 | schematic |
+| null_phase_margin (project row) | stability.null_pm_deg | 60 deg min | slow_cold | 63.6 deg | schematic |
+| mismatch_error (project row) | mismatch.error_mv, 8 seeded samples at typ | 1.0 mV every sample | typ, seed 3 | 0.80 mV | schematic |
 | model_agreement, model_sndr | model.* | 1 mV rms, 60 dB | | not built yet | |
 | logic and flow rows | logic.*, flow.* | | | not built yet | |
 
-The schematic netlists are the xschem leaves with estimated wire loads and the kit's junction areas, with the hand-written SPICE above them. Nothing is drawn or extracted yet, so the sampled difference, whose row is judged on the extracted layout, is for now the schematic's. Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
+The mismatch bench runs the whole stage with the kit's mismatch libraries, fixed seeds 1 to 8, three warm-up conversions and the levels -0.05, +0.05, -0.3 and +0.3 V, each behind a full-scale level of the other sign. Every sample stays within 0.80 mV. Most of what is left follows the input, as the unit capacitors' ratio mismatch does. The amplifier's offset is held by the null loop. The same bench gave 2.96 and 4.53 mV on the first cut, which had no null loop.
+
+Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
 
 ## Interface
 

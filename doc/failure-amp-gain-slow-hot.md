@@ -20,3 +20,5 @@ Every figure below is stability.a0_db at slow_hot, read with the null gates held
 | kept | diode fed 15 uA, second stage 24u/0.5u, which lifts the first-stage outputs by about 60 mV | 65.98 dB |
 
 A 20u second stage gave 65.87 dB, and a 12 uA diode feed 65.96 dB with 1.7 deg less phase margin. Lengthening the fold sinks to 1 um at the same vbn moved their current enough to push the output common mode to 0.73 V, outside the CMFB's range, and was dropped. The next step is a lower vcasn, which belongs to the bias leaf, or a fold sink drawn for a lower Vdsat.
+
+The CI run of the merged stage, with the summing-node dummies drawn 16.6u/0.39u, gave 66.12 dB at slow_hot, so the row is now met, with 0.12 dB to spare.
