@@ -23,8 +23,8 @@ STEP = 0.1
 STEP_AT = TSTART + 2 * TPERIOD + 10e-9 + 5e-12
 STEP_SETTLED = 5e-9
 
-COMPARATORS = {1: "xsampling1", 2: "xsampling2", 3: "xsampling3", 4: "xfront.xcmp4",
-               5: "xsampling5", 6: "xsampling6"}
+COMPARATORS = {1: "xrow.xsampling1", 2: "xrow.xsampling2", 3: "xrow.xsampling3", 4: "xfront.xcmp4",
+               5: "xrow.xsampling5", 6: "xrow.xsampling6"}
 
 
 class MeasureError(Exception):
@@ -173,12 +173,12 @@ def amplitude(samples, cycles=CYCLES):
     return 2 * abs(spectrum[cycles]) / len(samples)
 
 
-def measure(table, first=WARMUP, count=RECORD):
+def measure(table, first=WARMUP, count=RECORD, cycles=CYCLES):
     sampling = sample_instants(table, first, count)
     mdac = mdac_held(table, sampling)
     in_hold = mdac_held(table, residue_instants(table, first, count))
-    figures = {"difference_mv": 0.0, "sfdr_db": sfdr_db(mdac),
-               "mdac_amplitude_mv": 1000 * amplitude(mdac),
+    figures = {"difference_mv": 0.0, "sfdr_db": sfdr_db(mdac, cycles),
+               "mdac_amplitude_mv": 1000 * amplitude(mdac, cycles),
                "mdac_hold_shift_mv": 1000 * float(np.max(np.abs(in_hold - mdac)))}
     worst_sfdr = None
     for number, prefix in COMPARATORS.items():
@@ -186,7 +186,7 @@ def measure(table, first=WARMUP, count=RECORD):
         difference = 1000 * float(np.max(np.abs(mdac - comparator)))
         figures[f"difference{number}_mv"] = difference
         figures["difference_mv"] = max(figures["difference_mv"], difference)
-        sfdr = sfdr_db(comparator)
+        sfdr = sfdr_db(comparator, cycles)
         worst_sfdr = sfdr if worst_sfdr is None else min(worst_sfdr, sfdr)
     figures["sfdr_sub_worst_db"] = worst_sfdr
     figures["tau_mdac_ps"] = 1e12 * time_constant(table, mdac_across(table))
@@ -199,9 +199,12 @@ def main(argv=None):
     parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "sampling.txt"))
     parser.add_argument("--first", type=int, default=WARMUP)
     parser.add_argument("--count", type=int, default=RECORD)
+    parser.add_argument("--cycles", type=int, default=CYCLES)
     args = parser.parse_args(argv)
+    if math.gcd(args.cycles, args.count) != 1:
+        parser.error("the tone's cycles and the record's conversions must have no common factor")
     try:
-        figures = measure(read_table(args.data), args.first, args.count)
+        figures = measure(read_table(args.data), args.first, args.count, args.cycles)
     except MeasureError as error:
         print(f"sampling: {error}", file=sys.stderr)
         return 1

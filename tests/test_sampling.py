@@ -245,7 +245,7 @@ def test_swapped_mdac_sides_show_as_difference(tmp_path):
     path = write_table(tmp_path / "s.txt", swap_mdac=True)
     table = sampling.read_table(path)
     instants = sampling.sample_instants(table)
-    difference = sampling.mdac_held(table, instants) - sampling.comparator_held(table, "xsampling1", instants)
+    difference = sampling.mdac_held(table, instants) - sampling.comparator_held(table, sampling.COMPARATORS[1], instants)
     assert np.max(np.abs(difference)) == pytest.approx(2 * AMPLITUDE, rel=0.01)
     assert sampling.main(["--data", str(path)]) != 0
 
@@ -280,3 +280,16 @@ def test_tone_in_the_wrong_bin_fails():
     samples = np.sin(2 * np.pi * 5 * np.arange(sampling.RECORD) / sampling.RECORD)
     with pytest.raises(sampling.MeasureError):
         sampling.sfdr_db(samples)
+
+
+def test_front_record_keeps_its_harmonics_apart():
+    count, cycles = 25, 6
+    phase = 2 * np.pi * cycles * np.arange(count) / count + 0.3
+    samples = np.sin(phase) + 1e-3 * np.sin(2 * phase) + 3e-4 * np.sin(5 * phase)
+    assert sampling.sfdr_db(samples, cycles) == pytest.approx(60.0, abs=0.01)
+    assert sampling.amplitude(samples, cycles) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_record_with_a_common_factor_is_refused(tmp_path):
+    with pytest.raises(SystemExit):
+        sampling.main(["--data", str(tmp_path / "none.txt"), "--count", "24", "--cycles", "6"])

@@ -216,16 +216,3 @@ C {devices/lab_pin.sym} 1740 1540 0 0 {name=l126 sig_type=std_logic lab=off_on}
 C {devices/lab_pin.sym} 1780 1570 0 1 {name=l127 sig_type=std_logic lab=gate_mid}
 C {devices/lab_pin.sym} 1780 1540 0 1 {name=l128 sig_type=std_logic lab=vdd}
 T {holds gate_mid at vdd while tracking} 1780 1580 0 0 0.2 0.2 {}
-T {WIRE ESTIMATES} 360 1670 0 0 0.4 0.4 {}
-C {devices/capa.sym} 400 1760 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 400 1730 0 0 {name=l129 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 400 1790 0 0 {name=l130 sig_type=std_logic lab=vss}
-T {wire estimate} 420 1800 0 0 0.2 0.2 {}
-C {devices/capa.sym} 740 1760 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 740 1730 0 0 {name=l131 sig_type=std_logic lab=boot_top}
-C {devices/lab_pin.sym} 740 1790 0 0 {name=l132 sig_type=std_logic lab=vss}
-T {wire estimate} 760 1800 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1080 1760 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1080 1730 0 0 {name=l133 sig_type=std_logic lab=ck}
-C {devices/lab_pin.sym} 1080 1790 0 0 {name=l134 sig_type=std_logic lab=vss}
-T {wire estimate} 1100 1800 0 0 0.2 0.2 {}

@@ -54,14 +54,6 @@ C {devices/lab_pin.sym} 400 300 0 0 {name=l18 sig_type=std_logic lab=phi2_n}
 C {devices/lab_pin.sym} 440 330 0 1 {name=l19 sig_type=std_logic lab=plate_p}
 C {devices/lab_pin.sym} 440 300 0 1 {name=l20 sig_type=std_logic lab=vtap_p}
 T {well on the tap, not vdd: without the body effect the pair conducts in the 0.5 to 0.6 V dead zone, where 1u/2u with the well on vdd measure 70 to 120 kohm at slow_cold} 450 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 780 300 0 0 {name=Cwbottom_p m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 780 270 0 1 {name=l21 sig_type=std_logic lab=bottom_p}
-C {devices/lab_pin.sym} 780 330 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {wire estimate} 810 340 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1140 300 0 0 {name=Cwplate_p m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1140 270 0 1 {name=l23 sig_type=std_logic lab=plate_p}
-C {devices/lab_pin.sym} 1140 330 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {wire estimate} 1170 340 0 0 0.2 0.2 {}
 T {SIDE N} -40 370 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 60 440 0 0 {name=Min_n l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 80 410 0 1 {name=l25 sig_type=std_logic lab=vin_n}
@@ -95,14 +87,6 @@ C {devices/lab_pin.sym} 400 600 0 0 {name=l42 sig_type=std_logic lab=phi2_n}
 C {devices/lab_pin.sym} 440 630 0 1 {name=l43 sig_type=std_logic lab=plate_n}
 C {devices/lab_pin.sym} 440 600 0 1 {name=l44 sig_type=std_logic lab=vtap_n}
 T {as Mtap_pp} 450 640 0 0 0.2 0.2 {}
-C {devices/capa.sym} 780 600 0 0 {name=Cwbottom_n m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 780 570 0 1 {name=l45 sig_type=std_logic lab=bottom_n}
-C {devices/lab_pin.sym} 780 630 0 1 {name=l46 sig_type=std_logic lab=vss}
-T {wire estimate} 810 640 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1140 600 0 0 {name=Cwplate_n m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1140 570 0 1 {name=l47 sig_type=std_logic lab=plate_n}
-C {devices/lab_pin.sym} 1140 630 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {wire estimate} 1170 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 140 0 0 {name=Mcm_p l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1520 110 0 1 {name=l49 sig_type=std_logic lab=bottom_p}
 C {devices/lab_pin.sym} 1480 140 0 0 {name=l50 sig_type=std_logic lab=phi1a_t}

@@ -224,20 +224,3 @@ C {devices/lab_pin.sym} 720 1980 0 0 {name=l106 sig_type=std_logic lab=lo3_n}
 C {devices/lab_pin.sym} 760 1950 0 1 {name=l107 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 760 1980 0 1 {name=l108 sig_type=std_logic lab=vdd}
 T {twice the nmos, needed at vrefp} 780 2020 0 0 0.2 0.2 {}
-T {WIRE ESTIMATES} 360 2110 0 0 0.4 0.4 {}
-C {devices/capa.sym} 400 2200 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 400 2170 0 0 {name=l109 sig_type=std_logic lab=sum}
-C {devices/lab_pin.sym} 400 2230 0 0 {name=l110 sig_type=std_logic lab=vss}
-T {wire estimate} 420 2240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 740 2200 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 740 2170 0 0 {name=l111 sig_type=std_logic lab=gate}
-C {devices/lab_pin.sym} 740 2230 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {wire estimate} 760 2240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1080 2200 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1080 2170 0 0 {name=l113 sig_type=std_logic lab=vin}
-C {devices/lab_pin.sym} 1080 2230 0 0 {name=l114 sig_type=std_logic lab=vss}
-T {wire estimate} 1100 2240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1420 2200 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="wire estimate"}
-C {devices/lab_pin.sym} 1420 2170 0 0 {name=l119 sig_type=std_logic lab=sum_x}
-C {devices/lab_pin.sym} 1420 2230 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {wire estimate, to the other side} 1440 2240 0 0 0.2 0.2 {}
