@@ -6,7 +6,10 @@ PYTHON ?= python3
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists pytest test stage-typ stage-reverse stress latch-offset signoff mismatch-corners crossings clean
+LAYOUT_LEAVES := $(foreach leaf,bootstrap_switch mdac_caps cmp_sampling,build/xschem/$(leaf).spice)
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all setup netlists layout layout-picture pytest test stage-typ stage-reverse stress latch-offset signoff mismatch-corners crossings clean
 all: netlists
 
 # xschem wants a .xschem folder in HOME, which a fresh machine lacks
@@ -22,6 +25,20 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	cd xschem && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) xschem --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -q -x -o ../build/xschem $*.sch >/dev/null 2>../build/xschem/$*.log
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+# LAYOUT
+layout: build/layout/sampling_front.gds build/layout/leaves.spice
+
+build/layout/sampling_front.gds: layout/sampling_front.tcl spice/sampling_front.spice $(LAYOUT_LEAVES)
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampling_front.tcl > build/layout/sampling_front.log 2>&1 \
+	  || { grep 'sampling_front.tcl:' build/layout/sampling_front.log; exit 1; }
+	@grep 'sampling_front.tcl:' build/layout/sampling_front.log
+
+# the leaves as LVS sees them: the drawn wires replace the wire-load estimates (Cw cards)
+build/layout/leaves.spice: $(LAYOUT_LEAVES)
+	@mkdir -p build/layout
+	grep -hv '^Cw' $^ > $@
 
 pytest: setup netlists
 	$(PYTHON) -m pytest -q tests
