@@ -358,7 +358,7 @@ proc draw_resistor {path dx y side channel} {
         stack [expr {$x + $sign * $end}] $y 1 4
         terminal $channel $net [expr {$x + $sign * $end}] $y m4
     }
-    lappend ::resistors [list [expr {$x - $end - 0.33}] [expr {$y - 0.43}] [expr {$x + $end + 0.33}] [expr {$y + 0.43}]]
+    lappend ::resistors [list [expr {$x - $length / 2.0 - 0.61}] [expr {$y - 0.43}] [expr {$x + $length / 2.0 + 0.61}] [expr {$y + 0.43}]]
 }
 
 # FLOORPLAN
