@@ -281,6 +281,8 @@ proc draw_row {row prefix side start top channel {pairs {}}} {
             set pitch [expr {2 * $half + 1.08}]
             if {$index < [llength $pairs]} {set pitch [expr {max($pitch, [lindex $pairs $index])}]}
             set centre [expr {$distance + 0.13 + $half}]
+            # A mirror pair shares one slot width, and both gates sit at its far end.
+            if {$index < [llength $pairs]} {set centre [expr {$distance + $pitch - 0.95 - $half}]}
             set x [expr {$side * $centre}]
             set y [expr {$top - ($width / 2.0 + 0.275)}]
             place [generate $model w $width l $length nf $fingers conn_gates 1 botc 0 viasrc 0 viadrn 0 viagate 0] $x $y
@@ -292,6 +294,7 @@ proc draw_row {row prefix side start top channel {pairs {}}} {
             rect metal1 [expr {$x + $side * ($half - 0.2)}] [expr {$top - 0.23}] [expr {$x + $side * ($half + 0.65)}] [expr {$top - 0.07}]
             rect metal1 [expr {$x + $side * ($half + 0.35)}] [expr {$top - 0.4}] [expr {$x + $side * ($half + 0.65)}] $top
             terminal $channel $gate [expr {$x + $side * ($half + 0.5)}] [expr {$top - 0.2}] m1
+            set ::gate_at($path) [snap [expr {$x + $side * ($half + 0.5)}]]
             lappend extents $pitch
             set distance [expr {$distance + $pitch}]
             incr index
@@ -355,13 +358,16 @@ proc draw_resistor {path dx y side channel} {
     place [generate rppd w $width l $length bar 0 guard 0] $x $y 90
     set end [expr {$length / 2.0 + 0.24}]
     foreach net [lrange $nets 0 1] sign {-1 1} {
-        stack [expr {$x + $sign * $end}] $y 1 4
-        terminal $channel $net [expr {$x + $sign * $end}] $y m4
+        set end_x [expr {$x + $side * $sign * $end}]
+        stack $end_x $y 1 4
+        terminal $channel $net $end_x $y m4
     }
     lappend ::resistors [list [expr {$x - $length / 2.0 - 0.61}] [expr {$y - 0.43}] [expr {$x + $length / 2.0 + 0.61}] [expr {$y + 0.43}]]
 }
 
 # FLOORPLAN
+# tracks kept free in each channel: two generator bands, then the switch row
+set reserved {19 19 34}
 load sampling_front_parts
 set contacts {}
 set resistors {}
@@ -389,7 +395,7 @@ foreach band $bands {
     }
     lappend channels [expr {$row_top + 0.8}]
     set y [expr {$row_top + 0.8}]
-    set y [expr {$y + 0.7 * 24 + 2.0}]
+    set y [expr {$y + 0.7 * [lindex $reserved $channel] + 2.0}]
 }
 
 set row_top [expr {$y + 11.0}]
@@ -403,7 +409,7 @@ set pairs [lmap left [lindex $pair_pitches 0] right [lindex $pair_pitches 1] {ex
 draw_row $mdac_row "" -1 2.0 $row_top $channel $pairs
 draw_row $comparator_row "" 1 2.0 $row_top $channel $pairs
 lappend channels [expr {$row_top + 0.8}]
-set y [expr {$row_top + 0.8 + 0.7 * 44 + 4.0}]
+set y [expr {$row_top + 0.8 + 0.7 * [lindex $reserved $channel] + 4.0}]
 
 set unit [snap [microns [dict get [lindex $schematic(xcaps_p/XCu0) 2] w]]]
 set unit_pitch [expr {$unit + 1.2 + 6.0}]
@@ -433,11 +439,13 @@ set array_top [expr {$y + $unit_pitch * $rows}]
 # SPINES
 # A net met in more than one channel is joined by a Metal4 spine beyond the content, on each side where it has terminals.
 set channel_count [llength $channels]
-set reserved [list 24 24 44]
 select top cell
 lassign [box values] left bottom right top
-set margin [expr {max(-$left, $right) / [cif scale out] * 0 + max(-$left, $right) + 3.0}]
+set margin [expr {max(-$left, $right) + 3.0}]
 set spines [dict create]
+proc partner {net} {
+    return [string map {xboot_mdac_ xboot_sub_ xboot_sub_ xboot_mdac_ gmdac_ gsub_ gsub_ gmdac_} $net]
+}
 set canonical {}
 dict for {net list} $terminals {
     set used [lsort -unique [lmap one $list {lindex $one 0}]]
@@ -466,12 +474,18 @@ dict for {net list} $terminals {
     }
 }
 set tracks [dict create]
+set slots [dict create]
 foreach channel [lsearch -all $channels *] {
     set ends {}
     foreach span [lsort -real -index 1 [lmap span $spans {expr {[lindex $span 0] == $channel ? $span : [continue]}}]] {
         lassign $span channel low high net
         set slot 0
         while {$slot < [llength $ends] && [lindex $ends $slot] + 0.8 > $low} {incr slot}
+        if {[dict exists $slots $channel,[partner $net]]} {
+            set wanted [dict get $slots $channel,[partner $net]]
+            if {[lindex $ends $wanted] + 0.8 <= $low} {set slot $wanted}
+        }
+        dict set slots $channel,$net $slot
         if {$slot == [llength $ends]} {lappend ends $high} else {lset ends $slot $high}
         if {$slot >= [lindex $reserved $channel]} {fail "channel $channel needs more than [lindex $reserved $channel] tracks"}
         set track_y [snap [expr {[lindex $channels $channel] + 0.35 + 0.7 * $slot}]]
@@ -480,6 +494,27 @@ foreach channel [lsearch -all $channels *] {
     }
     puts "sampling_front.tcl: channel $channel uses [llength $ends] tracks"
 }
+
+# MIRROR CHECK
+# Every wire of the MDAC generators must have its mirror image on the sub-ADC side, on a track of the same height.
+set mirrored 0
+dict for {net list} $terminals {
+    if {[partner $net] eq $net || ![string match xboot_mdac_* $net]} continue
+    foreach one $list {
+        lassign $one channel x y kind
+        set image [list $channel [snap [expr {-$x}]] $y $kind]
+        if {[lsearch -exact [dict get $terminals [partner $net]] $image] < 0} {fail "$net at ($x, $y) has no mirror image"}
+        if {[lindex [dict get $tracks $channel,$net] 0] != [lindex [dict get $tracks $channel,[partner $net]] 0]} {
+            fail "$net and [partner $net] run on tracks of different heights"
+        }
+        incr mirrored
+    }
+}
+foreach left [lrange [lindex $mdac_row 0 2] 0 [expr {$mirrored_count - 1}]] right [lrange [lindex $comparator_row 0 2] 0 [expr {$mirrored_count - 1}]] {
+    if {$gate_at($left) != -$gate_at($right)} {fail "the gates of $left and $right are not mirror images"}
+    incr mirrored
+}
+puts "sampling_front.tcl: $mirrored generator wires and switch gates checked as mirror images"
 
 # STRAPS
 dict for {net list} $terminals {
