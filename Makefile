@@ -2,6 +2,7 @@ PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
@@ -34,6 +35,9 @@ build/layout/sampling_front.gds: layout/sampling_front.tcl spice/sampling_front.
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampling_front.tcl > build/layout/sampling_front.log 2>&1 \
 	  || { grep 'sampling_front.tcl:' build/layout/sampling_front.log; exit 1; }
 	@grep 'sampling_front.tcl:' build/layout/sampling_front.log
+
+layout-picture: build/layout/sampling_front.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/sampling_front_layout.png
 
 # the leaves as LVS sees them: the drawn wires replace the wire-load estimates (Cw cards)
 build/layout/leaves.spice: $(LAYOUT_LEAVES)

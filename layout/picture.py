@@ -15,6 +15,7 @@ colours = {
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
 view.load_layout(gds)
 view.max_hier()
 for layer, colour in colours.items():
