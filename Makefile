@@ -28,7 +28,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; cat build/xschem/$*.log; rm -f $@; exit 1; }
 
 # LAYOUT
-layout: build/layout/sampling_front.gds build/layout/leaves.spice
+layout: build/layout/sampling_front.gds
 
 build/layout/sampling_front.gds: layout/sampling_front.tcl spice/sampling_front.spice $(LAYOUT_LEAVES)
 	@mkdir -p build/layout
@@ -38,11 +38,6 @@ build/layout/sampling_front.gds: layout/sampling_front.tcl spice/sampling_front.
 
 layout-picture: build/layout/sampling_front.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/sampling_front_layout.png
-
-# the leaves as LVS sees them: the drawn wires replace the wire-load estimates (Cw cards)
-build/layout/leaves.spice: $(LAYOUT_LEAVES)
-	@mkdir -p build/layout
-	grep -hv '^Cw' $^ > $@
 
 pytest: setup netlists
 	$(PYTHON) -m pytest -q tests

@@ -46,7 +46,7 @@ foreach path [list [file join $root spice sampling_front.spice] {*}$leaves] {
     }
 }
 
-# Wire-load estimates (C cards) are not drawn: the layout has its own wires.
+# Wire-load estimates (C cards) are not drawn, because the layout has its own wires.
 proc expand {cell prefix netmap} {
     global ports cards instance_nets
     set instance_nets($prefix) $netmap
@@ -253,7 +253,6 @@ proc draw_row {row prefix side start top channel {pairs {}}} {
     global schematic
     set distance $start
     set index 0
-    set extents {}
     foreach section $row {
         lassign $section kind bulk items
         set bulk_net [expr {$kind eq "n" ? "vss" : [local_net $prefix$bulk]}]
@@ -295,7 +294,6 @@ proc draw_row {row prefix side start top channel {pairs {}}} {
             rect metal1 [expr {$x + $side * ($half + 0.35)}] [expr {$top - 0.4}] [expr {$x + $side * ($half + 0.65)}] $top
             terminal $channel $gate [expr {$x + $side * ($half + 0.5)}] [expr {$top - 0.2}] m1
             set ::gate_at($path) [snap [expr {$x + $side * ($half + 0.5)}]]
-            lappend extents $pitch
             set distance [expr {$distance + $pitch}]
             incr index
         }
@@ -304,7 +302,6 @@ proc draw_row {row prefix side start top channel {pairs {}}} {
         }
         set distance [expr {$distance + 2.2}]
     }
-    return [list $distance $extents]
 }
 
 # CAPACITORS AND RESISTORS
@@ -373,6 +370,7 @@ set contacts {}
 set resistors {}
 set y 0.0
 set channels {}
+# GENERATOR BANDS
 foreach band $bands {
     set channel [llength $channels]
     foreach {prefix side} $band {
@@ -394,10 +392,10 @@ foreach band $bands {
         draw_row $generator_row $prefix $side 3.0 $row_top $channel
     }
     lappend channels [expr {$row_top + 0.8}]
-    set y [expr {$row_top + 0.8}]
-    set y [expr {$y + 0.7 * [lindex $reserved $channel] + 2.0}]
+    set y [expr {$row_top + 0.8 + 0.7 * [lindex $reserved $channel] + 2.0}]
 }
 
+# SWITCH ROW
 set row_top [expr {$y + 11.0}]
 set channel [llength $channels]
 set pair_pitches {}
@@ -411,6 +409,7 @@ draw_row $comparator_row "" 1 2.0 $row_top $channel $pairs
 lappend channels [expr {$row_top + 0.8}]
 set y [expr {$row_top + 0.8 + 0.7 * [lindex $reserved $channel] + 4.0}]
 
+# UNIT ARRAY AND COMPARATOR CAPACITORS
 set unit [snap [microns [dict get [lindex $schematic(xcaps_p/XCu0) 2] w]]]
 set unit_pitch [expr {$unit + 1.2 + 6.0}]
 set array_right -2.0
