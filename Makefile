@@ -28,13 +28,18 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; cat build/xschem/$*.log; rm -f $@; exit 1; }
 
 # LAYOUT
-layout: build/layout/sampling_front.gds
+layout: build/layout/sampling_front.gds build/layout/leaves.spice
 
 build/layout/sampling_front.gds: layout/sampling_front.tcl spice/sampling_front.spice $(LAYOUT_LEAVES)
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampling_front.tcl > build/layout/sampling_front.log 2>&1 \
 	  || { grep 'sampling_front.tcl:' build/layout/sampling_front.log; exit 1; }
 	@grep 'sampling_front.tcl:' build/layout/sampling_front.log
+
+# the leaves as the front's LVS reads them: drawn wires replace the wire-load estimates (Cw cards)
+build/layout/leaves.spice: $(LAYOUT_LEAVES)
+	@mkdir -p build/layout
+	grep -hv '^Cw' $^ > $@
 
 layout-picture: build/layout/sampling_front.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/sampling_front_layout.png
