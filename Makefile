@@ -2,11 +2,15 @@ PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
-.PHONY: all setup netlists pytest test stage-typ stage-reverse stress latch-offset signoff mismatch-corners crossings clean
+LAYOUT_LEAVES := $(foreach leaf,bootstrap_switch mdac_caps cmp_sampling,build/xschem/$(leaf).spice)
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: all setup netlists layout layout-picture pytest test stage-typ stage-reverse stress latch-offset signoff mismatch-corners crossings clean
 all: netlists
 
 # xschem wants a .xschem folder in HOME, which a fresh machine lacks
@@ -22,6 +26,18 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	cd xschem && PDK=$(PDK) PDK_ROOT=$(PDK_ROOT) xschem --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -q -x -o ../build/xschem $*.sch >/dev/null 2>../build/xschem/$*.log
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+# LAYOUT
+layout: build/layout/sampling_front.gds
+
+build/layout/sampling_front.gds: layout/sampling_front.tcl spice/sampling_front.spice $(LAYOUT_LEAVES)
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampling_front.tcl > build/layout/sampling_front.log 2>&1 \
+	  || { grep 'sampling_front.tcl:' build/layout/sampling_front.log; exit 1; }
+	@grep 'sampling_front.tcl:' build/layout/sampling_front.log
+
+layout-picture: build/layout/sampling_front.gds
+	$(PYTHON_EXE) layout/picture.py $< doc/sampling_front_layout.png
 
 pytest: setup netlists
 	$(PYTHON) -m pytest -q tests
