@@ -50,10 +50,12 @@ def read_table(path):
 
 
 def column(table, name):
-    try:
-        return table[name]
-    except KeyError:
-        raise MeasureError(f"no column {name}") from None
+    """A net inside a drawn cell is flat in its extraction: xfront.xcaps_p.top0 is xfront.xcaps_p_top0."""
+    instance, _, inner = name.partition(".")
+    for key in (name, f"{instance}.{inner.replace('.', '_')}" if inner else name):
+        if key in table:
+            return table[key]
+    raise MeasureError(f"no column {name}")
 
 
 def conversions(first=WARMUP, count=RECORD):

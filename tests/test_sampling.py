@@ -293,3 +293,12 @@ def test_front_record_keeps_its_harmonics_apart():
 def test_record_with_a_common_factor_is_refused(tmp_path):
     with pytest.raises(SystemExit):
         sampling.main(["--data", str(tmp_path / "none.txt"), "--count", "24", "--cycles", "6"])
+
+
+def test_extracted_front_names_are_read(tmp_path):
+    path = write_table(tmp_path / "s.txt")
+    text = path.read_text().split("\n", 1)
+    header = text[0].replace("xfront.xcaps_p.top", "xfront.xcaps_p_top").replace("xfront.xcmp4.", "xfront.xcmp4_")
+    flat = tmp_path / "flat.txt"
+    flat.write_text(header + "\n" + text[1])
+    assert figures(flat) == pytest.approx(figures(path))
