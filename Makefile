@@ -83,14 +83,15 @@ mismatch-corners: setup netlists
 	signoff sim signoff/stage.toml mismatch --corner $(subst $(space),$(comma),$(SIGNOFF_CORNERS)) --samples 30 -j 8 \
 	  --out build/signoff/mismatch-corners
 
-# each block's shortest bench once at the crossings of the specification's ranges, outside CI (make -j8 crossings)
+# each block's shortest bench once, without mismatch, at the crossings of the specification's ranges, outside CI
+# (make -k -j8 crossings: a crossing that misses a row fails its own target and the others go on)
 CROSSINGS := slow_cold fast_hot_low slow_passives_fast fast_passives_slow
 CROSSING_BENCHES := stability offset sampling stage
 CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(bench).$(corner)))
 crossings: $(CROSSING_RUNS:%=crossing-%)
-crossing-%: setup netlists
+crossing-%: setup netlists layout
 	@mkdir -p build/crossings
-	signoff sim offline/offline.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
+	signoff sim offline/offline.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
 	  --out build/crossings/$* > build/crossings/$*.log 2>&1
 
 clean:

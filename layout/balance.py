@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""Coupling balance of the drawn front's differential nets, read from its extraction."""
+import argparse
+import re
+import sys
+from collections import defaultdict
+
+# p and n nets of the front, with the nets that mirror each other between the sides
+PAIRS = [("sum_p", "sum_n"), ("gmdac_p", "gmdac_n"), ("gsub_p", "gsub_n"), ("res_p", "res_n"),
+         ("vin_p", "vin_n"), ("g4_p", "g4_n"),
+         ("xcmp4_bottom_p", "xcmp4_bottom_n"), ("xcmp4_plate_p", "xcmp4_plate_n")]
+PAIRS += [(f"xcaps_p_top{j}", f"xcaps_n_top{j}") for j in range(4)]
+MIRRORED = dict(PAIRS + [(n, p) for p, n in PAIRS] + [("vrefp", "vrefn"), ("vrefn", "vrefp"),
+                ("vtap9", "vtap7"), ("vtap7", "vtap9")])
+
+# nets that move while a sensitive node is isolated, with their swing in volts
+SWING = {"phi1_t": 1.2, "phi1_n": 1.2, "phi1a_t": 1.2, "phi1a_n": 1.2, "phi1e_t": 1.2, "phi1e_n": 1.2,
+         "phi2_t": 1.2, "phi2_n": 1.2, "gmdac_p": 2.4, "gmdac_n": 2.4, "gsub_p": 2.4, "gsub_n": 2.4}
+UNITS = {"": 1e15, "f": 1.0, "p": 1e3, "a": 1e-3}
+
+
+def mirror(net):
+    if net in MIRRORED:
+        return MIRRORED[net]
+    for p_part, n_part in (("_p_", "_n_"), ("_n_", "_p_")):
+        if p_part in net:
+            return net.replace(p_part, n_part)
+    return net
+
+
+def read_couplings(path):
+    coupling = defaultdict(float)
+    for line in open(path):
+        words = line.split()
+        if len(words) < 4 or not words[0].upper().startswith("C"):
+            continue
+        match = re.fullmatch(r"([-+0-9.eE]+)([fpa]?)", words[3])
+        if not match:
+            raise SystemExit(f"balance: cannot read {line.strip()}")
+        value = float(match.group(1)) * UNITS[match.group(2)]
+        coupling[(words[1], words[2])] += value
+        coupling[(words[2], words[1])] += value
+    return coupling
+
+
+def imbalances(coupling):
+    rows = []
+    for p_net, n_net in PAIRS:
+        aggressors = {b for (a, b) in coupling if a == p_net} | {mirror(b) for (a, b) in coupling if a == n_net}
+        for aggressor in sorted(aggressors - {p_net, n_net}):
+            difference = coupling.get((p_net, aggressor), 0.0) - coupling.get((n_net, mirror(aggressor)), 0.0)
+            rows.append((p_net, n_net, aggressor, difference, difference * SWING.get(aggressor, 0.0)))
+    return rows
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("netlist", nargs="?", default="build/extracted/sampling_front.spice")
+    parser.add_argument("--top", type=int, default=20)
+    args = parser.parse_args(argv)
+    rows = imbalances(read_couplings(args.netlist))
+    if not rows:
+        print("balance: no couplings found", file=sys.stderr)
+        return 1
+    print(f"{'p net':16} {'n net':16} {'aggressor (p side)':24} {'dC fF':>8} {'dQ fC':>8}")
+    for row in sorted(rows, key=lambda row: -abs(row[3]))[:args.top]:
+        print(f"{row[0]:16} {row[1]:16} {row[2]:24} {row[3]:8.2f} {row[4]:8.2f}")
+    for p_net, n_net in PAIRS:
+        moved = sum(row[4] for row in rows if row[0] == p_net)
+        print(f"{p_net}/{n_net}: differential charge from moving nets {moved:+.2f} fC")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -88,7 +88,7 @@ CI runs `.ci/run`, which calls `make test`. The following targets are recorded r
 | `make mismatch-corners` | the mismatch bench with 30 seeded samples at the four sign-off corners |
 | `make latch-offset` | the latch alone, 30 seeded samples at the four corners |
 | `make stress` | the worst gate-source, gate-drain and drain-source voltage over the bootstrap generators' devices at fast_cold |
-| `make -j8 crossings` | the stability, offset, sampling and stage benches once at slow_cold, at ff 1.08 V 105 C, and with the passives' corner opposite to the transistors' |
+| `make -k -j8 crossings` | the stability, offset, sampling and stage benches once at slow_cold, at ff 1.08 V 105 C, and with the passives' corner opposite to the transistors' |
 
 ## Layout of the repository
 
