@@ -102,28 +102,23 @@ set generator_row {
 }
 set generator_caps {XCboot XCck XCdelay XCoff XCtrack XRck}
 
-# The first five devices of each side are mirror pairs: input switches and bottom-plate switches.
-set mirrored_count 5
+# The first three devices of each side are mirror pairs: input switch, common-mode switch, bottom-plate switch.
+set mirrored_count 3
 set mdac_row {
-    {n vss {xcaps_p/XMin0 xcaps_n/XMin0 xcaps_p/XMcm xcaps_n/XMcm xcaps_p/XMdiff tap xcaps_n/XMdiff xcaps_p/XMdummy
-            xcaps_n/XMdummy xcaps_p/XMin1 xcaps_p/XMin2 xcaps_p/XMin3 tap xcaps_n/XMin1 xcaps_n/XMin2 xcaps_n/XMin3 tap
+    {n vss {xcaps_p/XMin0 xcaps_p/XMcm xcaps_p/XMdiff tap xcaps_p/XMdummy xcaps_p/XMin1 xcaps_p/XMin2 xcaps_p/XMin3 tap
             xcaps_p/XMfb_n xcaps_p/XMhi1_n xcaps_p/XMmid1_n xcaps_p/XMlo1_n xcaps_p/XMhi2_n xcaps_p/XMmid2_n tap
-            xcaps_p/XMlo2_n xcaps_p/XMhi3_n xcaps_p/XMmid3_n xcaps_p/XMlo3_n tap
-            xcaps_n/XMfb_n xcaps_n/XMhi1_n xcaps_n/XMmid1_n xcaps_n/XMlo1_n xcaps_n/XMhi2_n xcaps_n/XMmid2_n tap
-            xcaps_n/XMlo2_n xcaps_n/XMhi3_n xcaps_n/XMmid3_n xcaps_n/XMlo3_n tap}}
+            xcaps_p/XMlo2_n xcaps_p/XMhi3_n xcaps_p/XMmid3_n xcaps_p/XMlo3_n tap}}
     {p xcaps_p/vdd {tap xcaps_p/XMfb_p xcaps_p/XMhi1_p xcaps_p/XMmid1_p xcaps_p/XMlo1_p xcaps_p/XMhi2_p tap xcaps_p/XMmid2_p
-            xcaps_p/XMlo2_p xcaps_p/XMhi3_p xcaps_p/XMmid3_p xcaps_p/XMlo3_p tap
-            xcaps_n/XMfb_p xcaps_n/XMhi1_p xcaps_n/XMmid1_p xcaps_n/XMlo1_p xcaps_n/XMhi2_p tap xcaps_n/XMmid2_p
-            xcaps_n/XMlo2_p xcaps_n/XMhi3_p xcaps_n/XMmid3_p xcaps_n/XMlo3_p tap}}
+            xcaps_p/XMlo2_p xcaps_p/XMhi3_p xcaps_p/XMmid3_p xcaps_p/XMlo3_p tap}}
 }
 set comparator_row {
-    {n vss {xcmp4/XMin_p xcmp4/XMin_n xcmp4/XMcm_p xcmp4/XMcm_n xcmp4/XMdiff tap xcmp4/XMtap_np xcmp4/XMtap_nn tap}}
+    {n vss {xcmp4/XMin_p xcmp4/XMcm_p xcmp4/XMdiff tap xcmp4/XMtap_np tap}}
     {p xcmp4/vtap_p {tap xcmp4/XMtap_pp xcmp4/XMdum_pp}}
-    {p xcmp4/vtap_n {tap xcmp4/XMtap_pn xcmp4/XMdum_pn}}
 }
-set comparator_caps {xcmp4/XCsig_p xcmp4/XCoff_p xcmp4/XCoff_n xcmp4/XCsig_n}
+set comparator_caps {xcmp4/XCsig_p xcmp4/XCoff_p}
 
 # Unit capacitors, bottom row first: p and n units alternate so that both sides share one centroid.
+# The array is also its own mirror image about the p/n axis with p and n exchanged.
 set unit_array {
     {dummy dummy dummy dummy dummy dummy}
     {dummy xcaps_p/XCu0 xcaps_n/XCu1 xcaps_p/XCu2 xcaps_n/XCu3 dummy}
@@ -131,31 +126,69 @@ set unit_array {
     {dummy dummy dummy dummy dummy dummy}
 }
 
-# GENERATORS AND HALVES
-# The MDAC path is drawn left of the input pins (side -1), the sub-ADC path right of them, as its mirror image.
-set bands {
-    {xboot_mdac_p/ -1 xboot_sub_p/ 1}
-    {xboot_mdac_n/ -1 xboot_sub_n/ 1}
+# HALVES
+# The p half is drawn above the axis y = 0 and the n half below it as its exact mirror image, with every
+# device and net exchanged for its partner. The MDAC path is drawn left of the input pins (side -1), the
+# sub-ADC path right of them, as its mirror image.
+proc mirror_device {path} {
+    set path [string map {xcaps_p/ xcaps_n/ xcaps_n/ xcaps_p/ xboot_mdac_p/ xboot_mdac_n/ xboot_mdac_n/ xboot_mdac_p/
+                          xboot_sub_p/ xboot_sub_n/ xboot_sub_n/ xboot_sub_p/} $path]
+    if {[regexp {^(xcmp4/\w+_\w*)([pn])$} $path -> stem half]} {set path $stem[expr {$half eq "p" ? "n" : "p"}]}
+    return $path
 }
+proc mirror_net {net} {
+    set swapped {vrefp vrefn vrefn vrefp vtap9 vtap7 vtap7 vtap9}
+    if {[dict exists $swapped $net]} {return [dict get $swapped $net]}
+    foreach {p_part n_part} {xcaps_p/ xcaps_n/ xboot_mdac_p/ xboot_mdac_n/ xboot_sub_p/ xboot_sub_n/} {
+        if {[string first $p_part $net] == 0} {return [string map [list $p_part $n_part] $net]}
+        if {[string first $n_part $net] == 0} {return [string map [list $n_part $p_part] $net]}
+    }
+    if {[regexp {^(vin|sum|res|gmdac|gsub|g4|xcmp4/bottom|xcmp4/plate)_([pn])$} $net -> stem half]} {
+        return ${stem}_[expr {$half eq "p" ? "n" : "p"}]
+    }
+    return $net
+}
+proc mirror_list {list} {
+    return [lmap item $list {expr {[llength $item] > 1 ? [mirror_list $item] : [mirror_device $item]}}]
+}
+set halves [list \
+    [list 1 {xboot_mdac_p/ -1 xboot_sub_p/ 1} $mdac_row $comparator_row $comparator_caps {3 2}] \
+    [list -1 {xboot_mdac_n/ -1 xboot_sub_n/ 1} [mirror_list $mdac_row] [mirror_list $comparator_row] \
+        [mirror_list $comparator_caps] {0 1}]]
 
 # CHECK AGAINST THE SCHEMATIC
 set placed {}
-foreach band $bands {
+foreach half $halves {
+    lassign $half direction band mdac comparator caps
     foreach {prefix side} $band {
         foreach section $generator_row {
             foreach item [lindex $section 2] {if {$item ne "tap"} {lappend placed $prefix$item}}
         }
         foreach item $generator_caps {lappend placed $prefix$item}
     }
-}
-foreach row [list $mdac_row $comparator_row] {
-    foreach section $row {
+    foreach section [concat $mdac $comparator] {
         foreach item [lindex $section 2] {if {$item ne "tap"} {lappend placed $item}}
     }
+    lappend placed {*}$caps
 }
-lappend placed {*}$comparator_caps
 foreach array_row $unit_array {
     foreach item $array_row {if {$item ne "dummy"} {lappend placed $item}}
+}
+
+# A device that is its own mirror image (xcmp4/XMdiff) is drawn once, in the p half.
+set mirror_pairs {}
+foreach path [lsort -unique $placed] {
+    set image [mirror_device $path]
+    if {$image eq $path} {
+        set placed [lreplace $placed [lsearch -exact $placed $path] [lsearch -exact $placed $path]]
+        continue
+    }
+    lassign $schematic($path) model nets
+    set wanted [lmap net $nets {mirror_net $net}]
+    set found [lindex $schematic($image) 1]
+    if {$wanted ne $found && [lreplace $wanted 0 2 {*}[lreverse [lrange $wanted 0 2]]] ne $found} {
+        fail "$image on {$found} is not the mirror image of $path on {$nets}"
+    }
 }
 set missing [lmap path [lsort [array names schematic]] {expr {$path in $placed ? [continue] : $path}}]
 set extra [lmap path $placed {expr {[info exists schematic($path)] ? [continue] : $path}}]
@@ -197,14 +230,25 @@ foreach array_row $unit_array row [lsearch -all $unit_array *] {
 puts "sampling_front.tcl: [llength $placed] devices placed as in the schematic"
 
 # DRAWING PRIMITIVES
+# A half is drawn in its own frame, from its generator band up to the axis at frame height $axis, and fy
+# maps it to the cell: upward for the n half, mirrored for the p half. Flip 0 draws in cell coordinates.
+set flip 0
+set axis 0.0
+proc fy {y} {
+    if {$::flip == 0} {return $y}
+    return [expr {$::flip * ($::axis - $y)}]
+}
 set vias {}
 proc rect {layer x1 y1 x2 y2} {
+    set y1 [fy $y1]
+    set y2 [fy $y2]
     box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
     paint $layer
 }
 # Cuts are painted last, so that no later wire paints over a contact.
 proc cut {layer x y {half 0.1}} {
     global vias
+    set y [fy $y]
     lappend vias [list $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
 }
 proc pad {layer x y {half 0.2}} {
@@ -218,6 +262,8 @@ proc stack {x y from to} {
 
 set generated {}
 proc place {cell x y {orientation 0}} {
+    set y [fy $y]
+    if {$::flip == 1 && $orientation == 0} {set orientation v}
     box values [snap $x] [snap $y] [snap $x] [snap $y]
     getcell $cell $orientation child 0 0 parent [snap $x] [snap $y]
 }
@@ -235,7 +281,7 @@ proc generate {type args} {
 set terminals [dict create]
 proc terminal {channel net x y kind} {
     global terminals
-    dict lappend terminals $net [list $channel [snap $x] [snap $y] $kind]
+    dict lappend terminals $net [list $channel [snap $x] [snap [fy $y]] $kind]
 }
 
 # MOS ROWS
@@ -267,7 +313,7 @@ proc draw_row {row prefix side start top channel {pairs {}}} {
                 set diffusion [expr {$kind eq "n" ? "psubdiff" : "nsubdiff"}]
                 rect $diffusion [expr {$x - 0.5}] $low [expr {$x + 0.5}] $high
                 rect metal1 [expr {$x - 0.5}] $low [expr {$x + 0.5}] $high
-                lappend ::contacts [list ${diffusion}cont [expr {$x - 0.43}] [expr {$low + 0.07}] [expr {$x + 0.43}] [expr {$high - 0.07}]]
+                lappend ::contacts [list ${diffusion}cont [expr {$x - 0.43}] [fy [expr {$low + 0.07}]] [expr {$x + 0.43}] [fy [expr {$high - 0.07}]]]
                 terminal $channel $bulk_net $x [expr {$top - 0.59}] m1
                 set distance [expr {$distance + 1.0 + 0.8}]
                 incr index
@@ -284,11 +330,20 @@ proc draw_row {row prefix side start top channel {pairs {}}} {
             if {$index < [llength $pairs]} {set centre [expr {$distance + $pitch - 0.95 - $half}]}
             set x [expr {$side * $centre}]
             set y [expr {$top - ($width / 2.0 + 0.275)}]
-            place [generate $model w $width l $length nf $fingers conn_gates 1 botc 0 viasrc 0 viadrn 0 viagate 0] $x $y
+            # The second half keeps an empty slot for a device drawn once, and straps the mirror image of
+            # its strips on Metal2 alone, so that both of its nets see the same wiring.
+            set strap m1
+            if {$path in $::drawn} {
+                set strap m2
+                lassign [list [mirror_net $drain] [mirror_net $source]] drain source
+            } else {
+                place [generate $model w $width l $length nf $fingers conn_gates 1 botc 0 viasrc 0 viadrn 0 viagate 0] $x $y
+                lappend ::drawn $path
+            }
             set deepest [expr {max($deepest, $width + 0.6)}]
             for {set strip 0} {$strip <= $fingers} {incr strip} {
                 set net [expr {$strip % 2 ? $source : $drain}]
-                terminal $channel $net [expr {$x + $side * ($strip - $fingers / 2.0) * ($length + 0.38)}] [expr {$top - 0.59}] m1
+                terminal $channel $net [expr {$x + $side * ($strip - $fingers / 2.0) * ($length + 0.38)}] [expr {$top - 0.59}] $strap
             }
             rect metal1 [expr {$x + $side * ($half - 0.2)}] [expr {$top - 0.23}] [expr {$x + $side * ($half + 0.65)}] [expr {$top - 0.07}]
             rect metal1 [expr {$x + $side * ($half + 0.35)}] [expr {$top - 0.4}] [expr {$x + $side * ($half + 0.65)}] $top
@@ -359,19 +414,35 @@ proc draw_resistor {path dx y side channel} {
         stack $end_x $y 1 4
         terminal $channel $net $end_x $y m4
     }
-    lappend ::resistors [list [expr {$x - $length / 2.0 - 0.61}] [expr {$y - 0.43}] [expr {$x + $length / 2.0 + 0.61}] [expr {$y + 0.43}]]
+    set ends [lsort -real [list [fy [expr {$y - 0.43}]] [fy [expr {$y + 0.43}]]]]
+    lappend ::resistors [list [expr {$x - $length / 2.0 - 0.61}] [lindex $ends 0] [expr {$x + $length / 2.0 + 0.61}] [lindex $ends 1]]
 }
 
 # FLOORPLAN
-# tracks kept free in each channel: two generator bands, then the switch row
-set reserved {19 19 34}
+# tracks kept free in each channel of a half: generator band, then switch row
+set reserved {19 37}
+set unit [snap [microns [dict get [lindex $schematic(xcaps_p/XCu0) 2] w]]]
+set unit_pitch [expr {$unit + 1.2 + 6.0}]
+set generator_top 34.0
+set switch_top [expr {$generator_top + 0.8 + 0.7 * [lindex $reserved 0] + 2.0 + 11.0}]
+set array_bottom [expr {$switch_top + 0.8 + 0.7 * [lindex $reserved 1] + 4.0}]
+set axis [snap [expr {$array_bottom + $unit_pitch * $rows / 2}]]
+set pair_pitches {}
+foreach row [list $mdac_row $comparator_row] {
+    set items [lrange [lindex $row 0 2] 0 [expr {$mirrored_count - 1}]]
+    lappend pair_pitches [lmap path $items {expr {2 * [lindex [mos_size $path] 4] + 1.08}}]
+}
+set pairs [lmap left [lindex $pair_pitches 0] right [lindex $pair_pitches 1] {expr {max($left, $right)}}]
+
 load sampling_front_parts
 set contacts {}
 set resistors {}
-set y 0.0
+set drawn {}
 set channels {}
-# GENERATOR BANDS
-foreach band $bands {
+foreach half $halves {
+    lassign $half flip band mdac comparator caps array_rows
+
+    # GENERATOR BAND
     set channel [llength $channels]
     foreach {prefix side} $band {
         set distance 3.0
@@ -379,88 +450,90 @@ foreach band $bands {
             set path $prefix$name
             if {[string match XR* $name]} {
                 set length [microns [dict get [lindex $schematic($path) 2] l]]
-                draw_resistor $path [expr {$distance + $length / 2.0 + 1.0}] [expr {$y + 1.0}] $side $channel
+                draw_resistor $path [expr {$distance + $length / 2.0 + 1.0}] 1.0 $side $channel
                 set distance [expr {$distance + $length + 4.0}]
             } else {
                 set size [microns [dict get [lindex $schematic($path) 2] w]]
                 set dx [expr {$distance + 3.6 + $size / 2.0 + 0.6}]
-                draw_cap $path $dx [expr {$y + 26.0 - $size / 2.0 - 0.6}] $side 1 0 $channel
+                draw_cap $path $dx [expr {26.0 - $size / 2.0 - 0.6}] $side 1 0 $channel
                 set distance [expr {$dx + $size / 2.0 + 0.6 + 2.0}]
             }
         }
-        set row_top [expr {$y + 26.0 + 2.0 + 6.0}]
-        draw_row $generator_row $prefix $side 3.0 $row_top $channel
+        draw_row $generator_row $prefix $side 3.0 $generator_top $channel
     }
-    lappend channels [expr {$row_top + 0.8}]
-    set y [expr {$row_top + 0.8 + 0.7 * [lindex $reserved $channel] + 2.0}]
-}
+    lappend channels [list [expr {$generator_top + 0.8}] $flip]
 
-# SWITCH ROW
-set row_top [expr {$y + 11.0}]
-set channel [llength $channels]
-set pair_pitches {}
-foreach row [list $mdac_row $comparator_row] {
-    set items [lrange [lindex $row 0 2] 0 [expr {$mirrored_count - 1}]]
-    lappend pair_pitches [lmap path $items {expr {2 * [lindex [mos_size $path] 4] + 1.08}}]
-}
-set pairs [lmap left [lindex $pair_pitches 0] right [lindex $pair_pitches 1] {expr {max($left, $right)}}]
-draw_row $mdac_row "" -1 2.0 $row_top $channel $pairs
-draw_row $comparator_row "" 1 2.0 $row_top $channel $pairs
-lappend channels [expr {$row_top + 0.8}]
-set y [expr {$row_top + 0.8 + 0.7 * [lindex $reserved $channel] + 4.0}]
+    # SWITCH ROW
+    set channel [llength $channels]
+    draw_row $mdac "" -1 2.0 $switch_top $channel $pairs
+    draw_row $comparator "" 1 2.0 $switch_top $channel $pairs
+    lappend channels [list [expr {$switch_top + 0.8}] $flip]
 
-# UNIT ARRAY AND COMPARATOR CAPACITORS
-set unit [snap [microns [dict get [lindex $schematic(xcaps_p/XCu0) 2] w]]]
-set unit_pitch [expr {$unit + 1.2 + 6.0}]
-set array_right -2.0
-foreach array_row $unit_array row [lsearch -all $unit_array *] {
-    foreach item $array_row column [lsearch -all $array_row *] {
-        set x [expr {$array_right - $unit_pitch * ($columns - 1 - $column) - $unit_pitch / 2.0}]
-        set cy [expr {$y + $unit_pitch * $row + $unit_pitch / 2.0}]
-        if {$item eq "dummy"} {
-            draw_dummy $x $cy $unit
-        } else {
-            lassign [lindex $schematic($item) 1] top_net bottom_net
-            place [generate cap_cmim w $unit l $unit] $x $cy
-            cap_tabs $x $cy $unit -1 -1 [expr {$row - 1}] $channel $top_net $bottom_net
+    # UNIT ARRAY AND COMPARATOR CAPACITORS
+    set array_right -2.0
+    foreach row $array_rows level {-1 0} {
+        foreach item [lindex $unit_array $row] column [lsearch -all [lindex $unit_array $row] *] {
+            set x [expr {$array_right - $unit_pitch * ($columns - 1 - $column) - $unit_pitch / 2.0}]
+            set cy [expr {$array_bottom + $unit_pitch * ($level + 1) + $unit_pitch / 2.0}]
+            if {$item eq "dummy"} {
+                draw_dummy $x $cy $unit
+            } else {
+                lassign [lindex $schematic($item) 1] top_net bottom_net
+                place [generate cap_cmim w $unit l $unit] $x $cy
+                cap_tabs $x $cy $unit -1 -1 $level $channel $top_net $bottom_net
+            }
         }
     }
+    set distance 6.0
+    foreach path $caps {
+        set size [microns [dict get [lindex $schematic($path) 2] w]]
+        set dx [expr {$distance + 2.8 + $size / 2.0 + 0.6}]
+        draw_cap $path $dx [expr {$array_bottom + 2.0 + $size / 2.0 + 0.6}] 1 -1 0 $channel
+        set distance [expr {$dx + $size / 2.0 + 0.6 + 3.0}]
+    }
 }
-set distance 6.0
-foreach path $comparator_caps {
-    set size [microns [dict get [lindex $schematic($path) 2] w]]
-    set dx [expr {$distance + 2.8 + $size / 2.0 + 0.6}]
-    draw_cap $path $dx [expr {$y + 2.0 + $size / 2.0 + 0.6}] 1 -1 0 $channel
-    set distance [expr {$dx + $size / 2.0 + 0.6 + 3.0}]
-}
-set array_top [expr {$y + $unit_pitch * $rows}]
+set flip 0
 
 # SPINES
-# A net met in more than one channel is joined by a Metal4 spine beyond the content, on each side where it has terminals.
-set channel_count [llength $channels]
+# A net met in more than one channel is joined by a Metal4 spine beyond the content, on each side where it has
+# terminals. The two nets of a pair share one spine place when each stays in its own half. A pair that crosses
+# the axis gets two adjacent spines of equal length, and vss spines on both sides of them.
 select top cell
 lassign [box values] left bottom right top
 set margin [expr {max(-$left, $right) + 3.0}]
-set spines [dict create]
 proc partner {net} {
     return [string map {xboot_mdac_ xboot_sub_ xboot_sub_ xboot_mdac_ gmdac_ gsub_ gsub_ gmdac_} $net]
 }
-set canonical {}
+proc spine_key {net} {
+    return [string map {xboot_sub_ xboot_mdac_ gsub_ gmdac_} $net]
+}
+set shared {}
+set crossing {}
 dict for {net list} $terminals {
     set used [lsort -unique [lmap one $list {lindex $one 0}]]
-    if {[llength $used] > 1} {lappend canonical [string map {xboot_sub_ xboot_mdac_ gsub_ gmdac_} $net]}
+    if {[llength $used] < 2} continue
+    set halves_used [lsort -unique [lmap channel $used {expr {$channel / 2}}]]
+    if {[llength $halves_used] > 1 && [mirror_net $net] ne $net} {
+        if {[string match *_p* $net] || $net eq "vrefp"} {lappend crossing [spine_key $net]}
+    } else {
+        lappend shared [lindex [lsort [list [spine_key $net] [spine_key [mirror_net $net]]]] 0]
+    }
 }
-set canonical [lsort -unique $canonical]
+set order {}
+foreach net [lsort -unique $crossing] {lappend order vss $net [spine_key [mirror_net $net]]}
+lappend order vss {*}[lsort -unique $shared]
+set spines [dict create]
 dict for {net list} $terminals {
-    set index [lsearch -exact $canonical [string map {xboot_sub_ xboot_mdac_ gsub_ gmdac_} $net]]
-    if {$index < 0} continue
+    set indices [lsearch -all -exact $order [spine_key $net]]
+    if {$indices eq ""} {set indices [lsearch -all -exact $order [spine_key [mirror_net $net]]]}
     foreach side {-1 1} {
-        set here [lmap one $list {expr {[lindex $one 1] * $side > 0 ? $one : [continue]}}]
-        if {$here ne ""} {dict lappend spines $net [snap [expr {$side * ($margin + 0.8 * $index)}]]}
+        if {$net ne "vss" && [lsearch -exact [lmap one $list {expr {[lindex $one 1] * $side > 0}}] 1] < 0} continue
+        foreach index $indices {dict lappend spines $net [snap [expr {$side * ($margin + 0.8 * $index)}]]}
     }
 }
 
 # TRACKS
+# Tracks are given out in the p half's channels and copied to the mirrored channel of the n half.
 set spans {}
 dict for {net list} $terminals {
     foreach channel [lsort -unique [lmap one $list {lindex $one 0}]] {
@@ -475,19 +548,35 @@ dict for {net list} $terminals {
 set tracks [dict create]
 set slots [dict create]
 foreach channel [lsearch -all $channels *] {
+    lassign [lindex $channels $channel] base direction
+    set limit [lindex $reserved [expr {$channel % 2}]]
     set ends {}
+    set taken {}
     foreach span [lsort -real -index 1 [lmap span $spans {expr {[lindex $span 0] == $channel ? $span : [continue]}}]] {
         lassign $span channel low high net
-        set slot 0
-        while {$slot < [llength $ends] && [lindex $ends $slot] + 0.8 > $low} {incr slot}
-        if {[dict exists $slots $channel,[partner $net]]} {
-            set wanted [dict get $slots $channel,[partner $net]]
-            if {[lindex $ends $wanted] + 0.8 <= $low} {set slot $wanted}
+        if {$channel >= 2} {
+            if {![dict exists $slots [expr {$channel - 2}],[mirror_net $net]]} {fail "$net in channel $channel has no mirror image"}
+            set slot [dict get $slots [expr {$channel - 2}],[mirror_net $net]]
+            foreach other $taken {
+                lassign $other other_slot other_low other_high other_net
+                if {$other_slot == $slot && $low < $other_high + 0.8 && $other_low < $high + 0.8} {
+                    fail "$net and $other_net overlap on track $slot of channel $channel"
+                }
+            }
+            lappend taken [list $slot $low $high $net]
+            if {$slot >= [llength $ends]} {lappend ends {*}[lrepeat [expr {$slot + 1 - [llength $ends]}] 0]}
+        } else {
+            set slot 0
+            while {$slot < [llength $ends] && [lindex $ends $slot] + 0.8 > $low} {incr slot}
+            if {[dict exists $slots $channel,[partner $net]]} {
+                set wanted [dict get $slots $channel,[partner $net]]
+                if {[lindex $ends $wanted] + 0.8 <= $low} {set slot $wanted}
+            }
+            if {$slot == [llength $ends]} {lappend ends $high} else {lset ends $slot $high}
         }
         dict set slots $channel,$net $slot
-        if {$slot == [llength $ends]} {lappend ends $high} else {lset ends $slot $high}
-        if {$slot >= [lindex $reserved $channel]} {fail "channel $channel needs more than [lindex $reserved $channel] tracks"}
-        set track_y [snap [expr {[lindex $channels $channel] + 0.35 + 0.7 * $slot}]]
+        if {$slot >= $limit} {fail "channel $channel needs more than $limit tracks"}
+        set track_y [snap [expr {$direction * ($axis - ($base + 0.35 + 0.7 * $slot))}]]
         dict set tracks $channel,$net [list $track_y $low $high]
         rect metal3 [expr {$low - 0.25}] [expr {$track_y - 0.15}] [expr {$high + 0.25}] [expr {$track_y + 0.15}]
     }
@@ -509,9 +598,13 @@ dict for {net list} $terminals {
         incr mirrored
     }
 }
-foreach left [lrange [lindex $mdac_row 0 2] 0 [expr {$mirrored_count - 1}]] right [lrange [lindex $comparator_row 0 2] 0 [expr {$mirrored_count - 1}]] {
-    if {$gate_at($left) != -$gate_at($right)} {fail "the gates of $left and $right are not mirror images"}
-    incr mirrored
+foreach half $halves {
+    lassign $half direction band mdac comparator
+    set count [expr {$mirrored_count - 1}]
+    foreach left [lrange [lindex $mdac 0 2] 0 $count] right [lrange [lindex $comparator 0 2] 0 $count] {
+        if {$gate_at($left) != -$gate_at($right)} {fail "the gates of $left and $right are not mirror images"}
+        incr mirrored
+    }
 }
 puts "sampling_front.tcl: $mirrored generator wires and switch gates checked as mirror images"
 
@@ -520,9 +613,9 @@ dict for {net list} $terminals {
     foreach one $list {
         lassign $one channel x y kind
         set track_y [lindex [dict get $tracks $channel,$net] 0]
-        if {$kind eq "m1"} {
-            rect metal2 [expr {$x - 0.13}] [expr {$y - 0.15}] [expr {$x + 0.13}] [expr {$track_y + 0.15}]
-            cut via1 $x $y
+        if {$kind in {m1 m2}} {
+            rect metal2 [expr {$x - 0.13}] [expr {min($y, $track_y) - 0.15}] [expr {$x + 0.13}] [expr {max($y, $track_y) + 0.15}]
+            if {$kind eq "m1"} {cut via1 $x $y}
             cut via2 $x $track_y
         } else {
             set low [expr {min($y, $track_y) - 0.15}]
@@ -534,8 +627,9 @@ dict for {net list} $terminals {
 }
 dict for {net xs} $spines {
     set ys [lmap key [dict keys $tracks *,$net] {lindex [dict get $tracks $key] 0}]
+    set reach [concat $ys [lmap key [dict keys $tracks *,[mirror_net $net]] {expr {-[lindex [dict get $tracks $key] 0]}}]]
     foreach x $xs {
-        rect metal4 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+        rect metal4 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$reach] - 0.15}] [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$reach] + 0.15}]
         foreach track_y $ys {cut via3 $x $track_y}
     }
 }
@@ -551,7 +645,7 @@ cellname delete sampling_front_parts
 
 # PORTS
 # Each port is labelled on a Metal3 track of its net; the input pins sit on the axis.
-set stub_y [expr {$array_top + 2.0}]
+set stub_y [expr {$top + 2.0}]
 foreach port $top_ports {
     set keys [lsort [dict keys $tracks *,$port]]
     if {$keys eq ""} {
