@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LAYOUT_LEAVES := $(foreach leaf,bootstrap_switch mdac_caps cmp_sampling,build/xschem/$(leaf).spice)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists layout layout-picture pytest test stage-typ stage-reverse stress latch-offset signoff mismatch-corners crossings clean
+.PHONY: all setup netlists layout layout-picture balance pytest test stage-typ stage-reverse stress latch-offset signoff mismatch-corners crossings clean
 all: netlists
 
 # xschem wants a .xschem folder in HOME, which a fresh machine lacks
@@ -38,6 +38,10 @@ build/layout/sampling_front.gds: layout/sampling_front.tcl spice/sampling_front.
 
 layout-picture: build/layout/sampling_front.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/sampling_front_layout.png
+
+balance: layout
+	signoff extract signoff/front.toml sampling_front
+	$(PYTHON) layout/balance.py --top 10 --max 0.5
 
 pytest: setup netlists
 	$(PYTHON) -m pytest -q tests

@@ -18,6 +18,9 @@ SWING = {"phi1_t": 1.2, "phi1_n": 1.2, "phi1a_t": 1.2, "phi1a_n": 1.2, "phi1e_t"
          "phi2_t": 1.2, "phi2_n": 1.2, "gmdac_p": 2.4, "gmdac_n": 2.4, "gsub_p": 2.4, "gsub_n": 2.4}
 UNITS = {"": 1e15, "f": 1.0, "p": 1e3, "a": 1e-3}
 
+# largest coupling difference to one aggressor in fF, 1 fF for the other pairs
+SENSITIVE = {"sum_p": 0.5, "xcmp4_bottom_p": 0.5, "xcmp4_plate_p": 0.5, "g4_p": 0.5}
+
 
 def mirror(net):
     if net in MIRRORED:
@@ -57,6 +60,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", nargs="?", default="build/extracted/sampling_front.spice")
     parser.add_argument("--top", type=int, default=20)
+    parser.add_argument("--max", type=float, metavar="FC",
+                        help="fail above this differential charge, or above the coupling difference of SENSITIVE")
     args = parser.parse_args(argv)
     rows = imbalances(read_couplings(args.netlist))
     if not rows:
@@ -65,10 +70,18 @@ def main(argv=None):
     print(f"{'p net':16} {'n net':16} {'aggressor (p side)':24} {'dC fF':>8} {'dQ fC':>8}")
     for row in sorted(rows, key=lambda row: -abs(row[3]))[:args.top]:
         print(f"{row[0]:16} {row[1]:16} {row[2]:24} {row[3]:8.2f} {row[4]:8.2f}")
+    failures = 0
     for p_net, n_net in PAIRS:
         moved = sum(row[4] for row in rows if row[0] == p_net)
         print(f"{p_net}/{n_net}: differential charge from moving nets {moved:+.2f} fC")
-    return 0
+        if args.max is not None:
+            worst = max((row for row in rows if row[0] == p_net), key=lambda row: abs(row[3]), default=None)
+            limit = SENSITIVE.get(p_net, 1.0)
+            if abs(moved) > args.max or (worst and abs(worst[3]) > limit):
+                print(f"balance: {p_net}/{n_net} above the limit ({moved:+.2f} fC, {worst[2]} {worst[3]:+.2f} fF)",
+                      file=sys.stderr)
+                failures += 1
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":

@@ -89,6 +89,7 @@ CI runs `.ci/run`, which calls `make test`. The following targets are recorded r
 | `make latch-offset` | the latch alone, 30 seeded samples at the four corners |
 | `make stress` | the worst gate-source, gate-drain and drain-source voltage over the bootstrap generators' devices at fast_cold |
 | `make -k -j8 crossings` | the stability, offset, sampling and stage benches once at slow_cold, at ff 1.08 V 105 C, and with the passives' corner opposite to the transistors' |
+| `make balance` | extracts the drawn front and fails when the p and n nets of a differential pair differ in coupling to an aggressor by more than 0.5 fF (1 fF on the generator, residue, input and top-plate pairs) or in charge from moving nets by more than 0.5 fC |
 
 ## Layout of the repository
 
