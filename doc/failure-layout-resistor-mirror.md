@@ -10,4 +10,4 @@ The rppd of each generator (XRck, from phi1_t to ck) lies across its band, and t
 
 ## Fix
 
-The ends are now placed by distance from the axis, so phi1_t is nearer the input pins on both sides. The script checks every terminal of the MDAC generators against a terminal of the sub-ADC generators at the mirrored place on a track of the same height, and the input and bottom-plate switch gates of both paths at mirrored places, and it refuses to write the layout otherwise (141 wires at present).
+The ends are now placed by distance from the axis, so phi1_t is nearer the input pins on both sides. The script checks every terminal of the MDAC generators against a terminal of the sub-ADC generators at the mirrored place on a track of the same height, and the input and bottom-plate switch gates of both paths at mirrored places, and it refuses to write the layout otherwise (142 wires at present).
