@@ -176,7 +176,6 @@ foreach array_row $unit_array {
 }
 
 # A device that is its own mirror image (xcmp4/XMdiff) is drawn once, in the p half.
-set mirror_pairs {}
 foreach path [lsort -unique $placed] {
     set image [mirror_device $path]
     if {$image eq $path} {
