@@ -139,7 +139,9 @@ Iaz_p 0 pre_n DC 0 AC {pre_i}
 Iaz_n 0 pre_p DC 0 AC {-pre_i}
 
 * The comparator's plates and preamp gates float in hold, where only the amplifier is measured.
-.option rshunt=1e12
+* At slow_cold the AC operating points fail with 1e12 ohm. 1e11 ohm is still 150 times the
+* impedance of 1 pF at 1 kHz, the lowest frequency read.
+.option rshunt=1e11
 .nodeset v(res_p)={vcm} v(res_n)={vcm} v(ainp)={vcmi} v(ainn)={vcmi} v(xamp.cmfb)={vcmi} v(q)={vdd} v(qb)=0
 
 .control
