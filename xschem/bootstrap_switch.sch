@@ -173,18 +173,18 @@ C {devices/lab_pin.sym} 720 1320 0 0 {name=l98 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 760 1350 0 1 {name=l99 sig_type=std_logic lab=boot_bot}
 C {devices/lab_pin.sym} 760 1320 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {ties Cboot to vin while tracking} 760 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1320 0 0 {name=Mpg l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1320 0 0 {name=Mpg l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1290 0 1 {name=l101 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1060 1320 0 0 {name=l102 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1100 1350 0 1 {name=l103 sig_type=std_logic lab=boot_bot}
 C {devices/lab_pin.sym} 1100 1320 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {holds Mtop on, full vdd drive} 1100 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 1320 0 0 {name=Mkick l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds Mtop on once the gate rises, full vdd drive} 1100 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 1320 0 0 {name=Mkick l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1440 1290 0 1 {name=l105 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1400 1320 0 0 {name=l106 sig_type=std_logic lab=kick_on}
 C {devices/lab_pin.sym} 1440 1350 0 1 {name=l107 sig_type=std_logic lab=boot_bot}
 C {devices/lab_pin.sym} 1440 1320 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {starts Mtop at the phi1 edge, twice the old width for its lower drive} 1440 1360 0 0 0.2 0.2 {}
+T {starts Mtop at the phi1 edge: kick_on reaches only 0.45 V above boot_bot at slow_cold, and the drawn pgate needs 8u} 1440 1360 0 0 0.2 0.2 {}
 T {HOLD PATH} 360 1450 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1540 0 0 {name=Mpgoff l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1510 0 1 {name=l109 sig_type=std_logic lab=vdd}
