@@ -21,6 +21,9 @@ UNITS = {"": 1e15, "f": 1.0, "p": 1e3, "a": 1e-3}
 # largest coupling difference to one aggressor in fF, 1 fF for the other pairs
 SENSITIVE = {"sum_p": 0.5, "xcmp4_bottom_p": 0.5, "xcmp4_plate_p": 0.5, "g4_p": 0.5}
 
+# MDAC units: unit 0 is the feedback capacitor, units 1 to 3 the DAC units
+UNITS_PER_SIDE = 4
+
 
 def mirror(net):
     if net in MIRRORED:
@@ -56,14 +59,28 @@ def imbalances(coupling):
     return rows
 
 
+def unit_extras(coupling):
+    """Wiring capacitance each unit adds to its own side's summing node, less its partner's."""
+    extras = {}
+    for side, other in (("p", "n"), ("n", "p")):
+        for unit in range(UNITS_PER_SIDE):
+            own = coupling.get((f"xcaps_{side}_top{unit}", f"sum_{side}"), 0.0)
+            crossed = coupling.get((f"xcaps_{other}_top{unit}", f"sum_{side}"), 0.0)
+            extras[(side, unit)] = (own, crossed, own - crossed)
+    return extras
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", nargs="?", default="build/extracted/sampling_front.spice")
     parser.add_argument("--top", type=int, default=20)
     parser.add_argument("--max", type=float, metavar="FC",
                         help="fail above this differential charge, or above the coupling difference of SENSITIVE")
+    parser.add_argument("--unit-spread", type=float, metavar="FF",
+                        help="fail above this spread of the units' differential wiring capacitance")
     args = parser.parse_args(argv)
-    rows = imbalances(read_couplings(args.netlist))
+    coupling = read_couplings(args.netlist)
+    rows = imbalances(coupling)
     if not rows:
         print("balance: no couplings found", file=sys.stderr)
         return 1
@@ -81,6 +98,21 @@ def main(argv=None):
                 print(f"balance: {p_net}/{n_net} above the limit ({moved:+.2f} fC, {worst[2]} {worst[3]:+.2f} fF)",
                       file=sys.stderr)
                 failures += 1
+
+    # UNIT WIRING
+    extras = unit_extras(coupling)
+    print(f"{'unit':6} {'own sum fF':>10} {'other side fF':>13} {'extra fF':>9}")
+    for (side, unit), (own, crossed, extra) in sorted(extras.items()):
+        print(f"{side}{unit:<5} {own:10.3f} {crossed:13.3f} {extra:9.3f}")
+    values = [extra for _, _, extra in extras.values()]
+    spread = max(values) - min(values)
+    print(f"unit extra: {min(values):.3f} to {max(values):.3f} fF, spread {spread:.3f} fF")
+    print(f"sum_p/sum_n: {coupling.get(('sum_p', 'sum_n'), 0.0):.2f} fF to each other, "
+          f"{coupling.get(('sum_p', 'vrefn'), 0.0):.2f} and {coupling.get(('sum_p', 'vrefp'), 0.0):.2f} fF "
+          f"to vrefn and vrefp")
+    if args.unit_spread is not None and spread > args.unit_spread:
+        print(f"balance: unit extra spread {spread:.3f} fF above {args.unit_spread} fF", file=sys.stderr)
+        failures += 1
     return 1 if failures else 0
 
 

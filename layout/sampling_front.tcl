@@ -102,17 +102,18 @@ set generator_row {
 }
 set generator_caps {XCboot XCck XCdelay XCoff XCtrack XRck}
 
-# The first three devices of each side are mirror pairs: input switch, common-mode switch, bottom-plate switch.
+# The first three devices of each side are mirror pairs: bottom-plate switch, common-mode switch, input switch.
+# The input switches sit between taps, away from the summing-node strips, and every one has the same neighbours.
 set mirrored_count 3
 set mdac_row {
-    {n vss {xcaps_p/XMin0 xcaps_p/XMcm xcaps_p/XMdiff tap xcaps_p/XMdummy xcaps_p/XMin1 xcaps_p/XMin2 xcaps_p/XMin3 tap
+    {n vss {xcaps_p/XMdiff xcaps_p/XMcm xcaps_p/XMin0 tap xcaps_p/XMin1 xcaps_p/XMin2 xcaps_p/XMin3 tap xcaps_p/XMdummy tap
             xcaps_p/XMfb_n xcaps_p/XMhi1_n xcaps_p/XMmid1_n xcaps_p/XMlo1_n xcaps_p/XMhi2_n xcaps_p/XMmid2_n tap
             xcaps_p/XMlo2_n xcaps_p/XMhi3_n xcaps_p/XMmid3_n xcaps_p/XMlo3_n tap}}
     {p xcaps_p/vdd {tap xcaps_p/XMfb_p xcaps_p/XMhi1_p xcaps_p/XMmid1_p xcaps_p/XMlo1_p xcaps_p/XMhi2_p tap xcaps_p/XMmid2_p
             xcaps_p/XMlo2_p xcaps_p/XMhi3_p xcaps_p/XMmid3_p xcaps_p/XMlo3_p tap}}
 }
 set comparator_row {
-    {n vss {xcmp4/XMin_p xcmp4/XMcm_p xcmp4/XMdiff tap xcmp4/XMtap_np tap}}
+    {n vss {xcmp4/XMdiff xcmp4/XMcm_p xcmp4/XMin_p tap xcmp4/XMtap_np tap}}
     {p xcmp4/vtap_p {tap xcmp4/XMtap_pp xcmp4/XMdum_pp}}
 }
 set comparator_caps {xcmp4/XCsig_p xcmp4/XCoff_p}
@@ -389,6 +390,7 @@ proc cap_tabs {x y size side direction level channel top_net bottom_net} {
     pad metal4 $far $bottom_y 0.2
     cut via4 $far $bottom_y
     terminal $channel $bottom_net $far $bottom_y m4
+    return [list $near $far]
 }
 
 # A dummy unit has both plates joined by TopVia1 and floats, so LVS drops it.
@@ -419,7 +421,8 @@ proc draw_resistor {path dx y side channel} {
 
 # FLOORPLAN
 # tracks kept free in each channel of a half: generator band, then switch row
-set reserved {19 37}
+set reserved {19 42}
+set shielded {sum_p sum_n}
 set unit [snap [microns [dict get [lindex $schematic(xcaps_p/XCu0) 2] w]]]
 set unit_pitch [expr {$unit + 1.2 + 6.0}]
 set generator_top 34.0
@@ -437,6 +440,8 @@ load sampling_front_parts
 set contacts {}
 set resistors {}
 set drawn {}
+set array_straps {}
+set unit_nets {}
 set channels {}
 foreach half $halves {
     lassign $half flip band mdac comparator caps array_rows
@@ -479,9 +484,21 @@ foreach half $halves {
             } else {
                 lassign [lindex $schematic($item) 1] top_net bottom_net
                 place [generate cap_cmim w $unit l $unit] $x $cy
-                cap_tabs $x $cy $unit -1 -1 $level $channel $top_net $bottom_net
+                lappend array_straps {*}[cap_tabs $x $cy $unit -1 -1 $level $channel $top_net $bottom_net]
+                lappend unit_nets $bottom_net
             }
         }
+    }
+
+    # A vss strap runs down every gap of the array between the summing-node strap of one column and the
+    # unit strap of the next, so that each unit sees the same wiring whatever its neighbours.
+    set plate [expr {$unit / 2.0 + 0.6}]
+    set shield_y [expr {$array_bottom + $unit_pitch * 1.5}]
+    for {set column 0} {$column < $columns - 1} {incr column} {
+        set x [expr {$array_right - $unit_pitch * ($columns - 1 - $column) - $unit_pitch / 2.0}]
+        set near [expr {$x + $plate + 1.98}]
+        set far [expr {$x + $unit_pitch - $plate - 0.8}]
+        terminal $channel vss [expr {($near + $far) / 2.0}] $shield_y m4
     }
     set distance 6.0
     foreach path $caps {
@@ -519,7 +536,9 @@ dict for {net list} $terminals {
     }
 }
 set order {}
-foreach net [lsort -unique $crossing] {lappend order vss $net [spine_key [mirror_net $net]]}
+foreach net [lsort -unique $crossing] {
+    if {$net in $shielded} {lappend order vss $net vss [spine_key [mirror_net $net]]} else {lappend order vss $net [spine_key [mirror_net $net]]}
+}
 lappend order vss {*}[lsort -unique $shared]
 set spines [dict create]
 dict for {net list} $terminals {
@@ -533,6 +552,7 @@ dict for {net list} $terminals {
 
 # TRACKS
 # Tracks are given out in the p half's channels and copied to the mirrored channel of the n half.
+set span_of [dict create]
 set spans {}
 dict for {net list} $terminals {
     foreach channel [lsort -unique [lmap one $list {lindex $one 0}]] {
@@ -541,45 +561,101 @@ dict for {net list} $terminals {
         set low [tcl::mathfunc::min {*}$xs]
         set high [tcl::mathfunc::max {*}$xs]
         if {$high - $low < 1.0} {set low [expr {($low + $high) / 2.0 - 0.5}]; set high [expr {$low + 1.0}]}
-        lappend spans [list $channel $low $high $net]
+        dict set span_of $channel,$net [list $low $high]
     }
+}
+
+# Every unit's track spans the whole array and the two summing-node tracks span the same length, so that
+# each unit strap crosses both summing nodes alike.
+set array_low [tcl::mathfunc::min {*}$array_straps]
+set array_high [tcl::mathfunc::max {*}$array_straps]
+dict for {key span} $span_of {
+    lassign [split $key ,] channel net
+    lassign $span low high
+    if {$net in $unit_nets} {
+        set low [expr {min($low, $array_low)}]
+        set high [expr {max($high, $array_high)}]
+    }
+    if {$net in $shielded && [dict exists $span_of $channel,[mirror_net $net]]} {
+        lassign [dict get $span_of $channel,[mirror_net $net]] other_low other_high
+        set low [expr {min($low, $other_low)}]
+        set high [expr {max($high, $other_high)}]
+    }
+    lappend spans [list $channel $low $high $net]
 }
 set tracks [dict create]
 set slots [dict create]
+set rails [dict create]
+proc track_free {used slot low high {rail 0}} {
+    if {![dict exists $used $slot]} {return 1}
+    foreach interval [dict get $used $slot] {
+        lassign $interval other_low other_high other_rail
+        if {$rail && $other_rail} continue
+        if {$low < $other_high + 0.8 && $other_low < $high + 0.8} {return 0}
+    }
+    return 1
+}
+proc track_y {channel slot} {
+    lassign [lindex $::channels $channel] base direction
+    return [snap [expr {$direction * ($::axis - ($base + 0.35 + 0.7 * $slot))}]]
+}
 foreach channel [lsearch -all $channels *] {
-    lassign [lindex $channels $channel] base direction
     set limit [lindex $reserved [expr {$channel % 2}]]
-    set ends {}
-    set taken {}
-    foreach span [lsort -real -index 1 [lmap span $spans {expr {[lindex $span 0] == $channel ? $span : [continue]}}]] {
+    set used [dict create]
+    set own [lmap span $spans {expr {[lindex $span 0] == $channel ? $span : [continue]}}]
+    set first [lmap span $own {expr {[lindex $span 3] in $shielded ? $span : [continue]}}]
+    set rest [lmap span $own {expr {[lindex $span 3] in $shielded ? [continue] : $span}}]
+    foreach span [concat [lsort -real -index 1 $first] [lsort -real -index 1 $rest]] {
         lassign $span channel low high net
+        set rail_low [expr {$low - 0.8}]
+        set rail_high [expr {$high + 0.8}]
         if {$channel >= 2} {
             if {![dict exists $slots [expr {$channel - 2}],[mirror_net $net]]} {fail "$net in channel $channel has no mirror image"}
             set slot [dict get $slots [expr {$channel - 2}],[mirror_net $net]]
-            foreach other $taken {
-                lassign $other other_slot other_low other_high other_net
-                if {$other_slot == $slot && $low < $other_high + 0.8 && $other_low < $high + 0.8} {
-                    fail "$net and $other_net overlap on track $slot of channel $channel"
-                }
-            }
-            lappend taken [list $slot $low $high $net]
-            if {$slot >= [llength $ends]} {lappend ends {*}[lrepeat [expr {$slot + 1 - [llength $ends]}] 0]}
+            if {![track_free $used $slot $low $high]} {fail "$net overlaps another net on track $slot of channel $channel"}
+        } elseif {$net in $shielded} {
+            set slot 1
+            while {![track_free $used $slot $low $high] || ![track_free $used [expr {$slot - 1}] $rail_low $rail_high 1]
+                   || ![track_free $used [expr {$slot + 1}] $rail_low $rail_high 1]} {incr slot}
         } else {
             set slot 0
-            while {$slot < [llength $ends] && [lindex $ends $slot] + 0.8 > $low} {incr slot}
+            while {![track_free $used $slot $low $high]} {incr slot}
             if {[dict exists $slots $channel,[partner $net]]} {
                 set wanted [dict get $slots $channel,[partner $net]]
-                if {[lindex $ends $wanted] + 0.8 <= $low} {set slot $wanted}
+                if {[track_free $used $wanted $low $high]} {set slot $wanted}
             }
-            if {$slot == [llength $ends]} {lappend ends $high} else {lset ends $slot $high}
         }
+        if {$net in $shielded} {
+            foreach rail_slot [list [expr {$slot - 1}] [expr {$slot + 1}]] {
+                if {![track_free $used $rail_slot $rail_low $rail_high 1]} {fail "shield of $net overlaps track $rail_slot of channel $channel"}
+                dict lappend used $rail_slot [list $rail_low $rail_high 1]
+                dict lappend rails $channel [list [track_y $channel $rail_slot] $rail_low $rail_high]
+                if {$rail_slot >= $limit} {fail "channel $channel needs more than $limit tracks"}
+            }
+        }
+        dict lappend used $slot [list $low $high 0]
         dict set slots $channel,$net $slot
         if {$slot >= $limit} {fail "channel $channel needs more than $limit tracks"}
-        set track_y [snap [expr {$direction * ($axis - ($base + 0.35 + 0.7 * $slot))}]]
+        set track_y [track_y $channel $slot]
         dict set tracks $channel,$net [list $track_y $low $high]
         rect metal3 [expr {$low - 0.25}] [expr {$track_y - 0.15}] [expr {$high + 0.25}] [expr {$track_y + 0.15}]
     }
-    puts "sampling_front.tcl: channel $channel uses [llength $ends] tracks"
+    puts "sampling_front.tcl: channel $channel uses [expr {[tcl::mathfunc::max -1 {*}[dict keys $used]] + 1}] tracks"
+}
+
+# SHIELD RAILS
+# A vss rail runs on each side of a shielded track and is held by every vss spine it crosses.
+set vss_spines [dict get $spines vss]
+dict for {channel list} $rails {
+    foreach rail $list {
+        lassign $rail rail_y low high
+        rect metal3 [expr {$low - 0.25}] [expr {$rail_y - 0.15}] [expr {$high + 0.25}] [expr {$rail_y + 0.15}]
+        set held 0
+        foreach x $vss_spines {
+            if {$x >= $low && $x <= $high} {cut via3 $x $rail_y; incr held}
+        }
+        if {!$held} {fail "shield rail at $rail_y in channel $channel reaches no vss spine"}
+    }
 }
 
 # MIRROR CHECK
