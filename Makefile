@@ -41,7 +41,7 @@ layout-picture: build/layout/sampling_front.gds
 
 balance: layout
 	signoff extract signoff/front.toml sampling_front
-	$(PYTHON) layout/balance.py --top 10 --max 0.5
+	$(PYTHON) layout/balance.py --top 10 --max 0.5 --unit-spread 0.1
 
 pytest: setup netlists
 	$(PYTHON) -m pytest -q tests

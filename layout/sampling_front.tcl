@@ -421,7 +421,7 @@ proc draw_resistor {path dx y side channel} {
 
 # FLOORPLAN
 # tracks kept free in each channel of a half: generator band, then switch row
-set reserved {19 42}
+set reserved {19 47}
 set shielded {sum_p sum_n}
 set unit [snap [microns [dict get [lindex $schematic(xcaps_p/XCu0) 2] w]]]
 set unit_pitch [expr {$unit + 1.2 + 6.0}]
@@ -551,18 +551,37 @@ dict for {net list} $terminals {
 }
 
 # TRACKS
-# Tracks are given out in the p half's channels and copied to the mirrored channel of the n half.
+# Tracks are given out in the p half's channels and copied to the mirrored channel of the n half. A shielded
+# net gets two tracks in a channel, one next to the switch row for its device strips and one next to the
+# array for its capacitor straps, joined by its spine. Its straps then stay short and never run along
+# another net's strap.
+proc track_of {net kind} {
+    if {$net in $::shielded && $kind eq "m4"} {return $net:array}
+    return $net
+}
+proc mirror_track {name} {
+    lassign [split $name :] net place
+    return [join [concat [list [mirror_net $net]] $place] :]
+}
+proc track_keys {net} {
+    global tracks
+    return [concat [dict keys $tracks *,$net] [dict keys $tracks *,$net:array]]
+}
 set span_of [dict create]
 set spans {}
 dict for {net list} $terminals {
-    foreach channel [lsort -unique [lmap one $list {lindex $one 0}]] {
-        set xs [lmap one $list {expr {[lindex $one 0] == $channel ? [lindex $one 1] : [continue]}}]
-        if {[dict exists $spines $net]} {lappend xs {*}[dict get $spines $net]}
-        set low [tcl::mathfunc::min {*}$xs]
-        set high [tcl::mathfunc::max {*}$xs]
-        if {$high - $low < 1.0} {set low [expr {($low + $high) / 2.0 - 0.5}]; set high [expr {$low + 1.0}]}
-        dict set span_of $channel,$net [list $low $high]
+    foreach one $list {
+        lassign $one channel x y kind
+        dict lappend track_xs $channel,[track_of $net $kind] $x
     }
+}
+dict for {key xs} $track_xs {
+    set net [lindex [split [lindex [split $key ,] 1] :] 0]
+    if {[dict exists $spines $net]} {lappend xs {*}[dict get $spines $net]}
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    if {$high - $low < 1.0} {set low [expr {($low + $high) / 2.0 - 0.5}]; set high [expr {$low + 1.0}]}
+    dict set span_of $key [list $low $high]
 }
 
 # Every unit's track spans the whole array and the two summing-node tracks span the same length, so that
@@ -570,18 +589,20 @@ dict for {net list} $terminals {
 set array_low [tcl::mathfunc::min {*}$array_straps]
 set array_high [tcl::mathfunc::max {*}$array_straps]
 dict for {key span} $span_of {
-    lassign [split $key ,] channel net
+    lassign [split $key ,] channel name
     lassign $span low high
-    if {$net in $unit_nets} {
+    if {$name in $unit_nets} {
         set low [expr {min($low, $array_low)}]
         set high [expr {max($high, $array_high)}]
     }
-    if {$net in $shielded && [dict exists $span_of $channel,[mirror_net $net]]} {
-        lassign [dict get $span_of $channel,[mirror_net $net]] other_low other_high
-        set low [expr {min($low, $other_low)}]
-        set high [expr {max($high, $other_high)}]
+    if {[dict exists $span_of $channel,[mirror_track $name]]} {
+        if {[lindex [split $name :] 0] in $shielded} {
+            lassign [dict get $span_of $channel,[mirror_track $name]] other_low other_high
+            set low [expr {min($low, $other_low)}]
+            set high [expr {max($high, $other_high)}]
+        }
     }
-    lappend spans [list $channel $low $high $net]
+    lappend spans [list $channel $low $high $name]
 }
 set tracks [dict create]
 set slots [dict create]
@@ -604,16 +625,18 @@ foreach channel [lsearch -all $channels *] {
     set used [dict create]
     set own [lmap span $spans {expr {[lindex $span 0] == $channel ? $span : [continue]}}]
     set first [lmap span $own {expr {[lindex $span 3] in $shielded ? $span : [continue]}}]
-    set rest [lmap span $own {expr {[lindex $span 3] in $shielded ? [continue] : $span}}]
-    foreach span [concat [lsort -real -index 1 $first] [lsort -real -index 1 $rest]] {
+    set last [lmap span $own {expr {[string match *:array [lindex $span 3]] ? $span : [continue]}}]
+    set rest [lmap span $own {expr {$span in $first || $span in $last ? [continue] : $span}}]
+    foreach span [concat [lsort -real -index 1 $first] [lsort -real -index 1 $rest] [lsort -real -index 1 $last]] {
         lassign $span channel low high net
+        set shield [expr {[lindex [split $net :] 0] in $shielded}]
         set rail_low [expr {$low - 0.8}]
         set rail_high [expr {$high + 0.8}]
         if {$channel >= 2} {
-            if {![dict exists $slots [expr {$channel - 2}],[mirror_net $net]]} {fail "$net in channel $channel has no mirror image"}
-            set slot [dict get $slots [expr {$channel - 2}],[mirror_net $net]]
+            if {![dict exists $slots [expr {$channel - 2}],[mirror_track $net]]} {fail "$net in channel $channel has no mirror image"}
+            set slot [dict get $slots [expr {$channel - 2}],[mirror_track $net]]
             if {![track_free $used $slot $low $high]} {fail "$net overlaps another net on track $slot of channel $channel"}
-        } elseif {$net in $shielded} {
+        } elseif {$shield} {
             set slot 1
             while {![track_free $used $slot $low $high] || ![track_free $used [expr {$slot - 1}] $rail_low $rail_high 1]
                    || ![track_free $used [expr {$slot + 1}] $rail_low $rail_high 1]} {incr slot}
@@ -625,7 +648,7 @@ foreach channel [lsearch -all $channels *] {
                 if {[track_free $used $wanted $low $high]} {set slot $wanted}
             }
         }
-        if {$net in $shielded} {
+        if {$shield} {
             foreach rail_slot [list [expr {$slot - 1}] [expr {$slot + 1}]] {
                 if {![track_free $used $rail_slot $rail_low $rail_high 1]} {fail "shield of $net overlaps track $rail_slot of channel $channel"}
                 dict lappend used $rail_slot [list $rail_low $rail_high 1]
@@ -687,7 +710,7 @@ puts "sampling_front.tcl: $mirrored generator wires and switch gates checked as 
 dict for {net list} $terminals {
     foreach one $list {
         lassign $one channel x y kind
-        set track_y [lindex [dict get $tracks $channel,$net] 0]
+        set track_y [lindex [dict get $tracks $channel,[track_of $net $kind]] 0]
         if {$kind in {m1 m2}} {
             rect metal2 [expr {$x - 0.13}] [expr {min($y, $track_y) - 0.15}] [expr {$x + 0.13}] [expr {max($y, $track_y) + 0.15}]
             if {$kind eq "m1"} {cut via1 $x $y}
@@ -701,8 +724,8 @@ dict for {net list} $terminals {
     }
 }
 dict for {net xs} $spines {
-    set ys [lmap key [dict keys $tracks *,$net] {lindex [dict get $tracks $key] 0}]
-    set reach [concat $ys [lmap key [dict keys $tracks *,[mirror_net $net]] {expr {-[lindex [dict get $tracks $key] 0]}}]]
+    set ys [lmap key [track_keys $net] {lindex [dict get $tracks $key] 0}]
+    set reach [concat $ys [lmap key [track_keys [mirror_net $net]] {expr {-[lindex [dict get $tracks $key] 0]}}]]
     foreach x $xs {
         rect metal4 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$reach] - 0.15}] [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$reach] + 0.15}]
         foreach track_y $ys {cut via3 $x $track_y}
