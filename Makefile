@@ -49,7 +49,7 @@ pytest: setup netlists
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # every configuration runs whole, and the pending list is printed whatever the verdicts
-test: pytest layout
+test: pytest balance
 	@status=0; for config in $(CONFIGS); do start=$$(date +%s); \
 	  signoff run $$config || status=$$?; \
 	  echo "signoff run $$config: $$(( $$(date +%s) - start )) s wall"; done; \

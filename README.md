@@ -45,6 +45,17 @@ The mismatch bench runs the whole stage with the kit's mismatch libraries, fixed
 
 Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
 
+## Layout
+
+The sampling front is drawn by one Magic script, `layout/sampling_front.tcl`, as one flat cell of 318.7 x 280.5 um with 217 devices (181 MOS, 32 cap_cmim and 4 rppd) and 44 ports. The script reads the leaf netlists, takes every size from them and refuses to draw when its device list differs from the schematic's. The GDS is built into build/layout/ by `make layout` and is never committed. `doc/sampling_front_layout.png` shows it.
+
+- The MDAC path is drawn left of the input pins and the sub-ADC path right of them as its mirror image. The script checks 144 generator wires and switch gates as mirror pairs.
+- The n half is drawn below a horizontal axis as the exact mirror image of the p half, with every device and net exchanged for its partner, so each p net couples to the same aggressors as its n partner. `make balance` extracts the cell and checks this with `layout/balance.py`.
+- The eight MDAC units sit in the middle of a 6 x 4 array of cap_cmim with floating dummies around them, p and n units alternating, and the script checks that both sides share the array's centroid. Every unit carries the same wiring capacitance to the summing nodes within 0.1 fF.
+- The summing-node tracks are shielded by vss rails, so sum_p and sum_n couple 23 fF to each other and 0.27 fF to the references.
+
+The wires from the front to the five comparators that are not drawn carry per-length estimates (0.12 fF/um, one 40 um pitch per comparator) in the sampling_row level of `spice/sub_adc.spice`. The drawn leaves carry no wire estimates. In `signoff/stage.toml` the front is listed with its layout, so every stage bench that instantiates it simulates its extraction. `signoff/front.toml` holds the drawn cell to zero DRC errors, an LVS match and the locked sampled-difference row on its extraction (`benches/front.sp`, 3 + 25 conversions).
+
 ## Interface
 
 | port | direction | use |
@@ -71,14 +82,14 @@ phi1r is made inside clock_buffers from phi1 and a delayed copy. It is high for 
 
 ## Tools
 
-The project needs ngspice 45 with the kit's OSDI models, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with NumPy and pytest (`requirements.txt`). Sign-off is done by `signoff`, the sign-off command installed on the design machines. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` a run ends with `SIGNOFF OPEN` at best.
+The project needs ngspice 45 with the kit's OSDI models, xschem, Magic 8.3 with the kit's Magic set-up, KLayout's Python module for the layout picture, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with NumPy and pytest (`requirements.txt`). Sign-off is done by `signoff`, the sign-off command installed on the design machines. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` a run ends with `SIGNOFF OPEN` at best.
 
 Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
 | `make stage-typ` | netlists the leaves and runs the stage bench at the typical corner |
-| `make test` | netlists the leaves, runs the pytest tests, runs `signoff run` whole on every configuration in `signoff/` and prints `signoff/pending` |
+| `make test` | netlists the leaves, runs the pytest tests, draws the front and checks its coupling balance (`make balance`), runs `signoff run` whole on every configuration in `signoff/` and prints `signoff/pending` |
 
 CI runs `.ci/run`, which calls `make test`. The following targets are recorded runs outside CI. The latch-alone bench and the crossing corners are in `offline/offline.toml`, which includes `signoff/stage.toml`.
 
@@ -89,17 +100,18 @@ CI runs `.ci/run`, which calls `make test`. The following targets are recorded r
 | `make latch-offset` | the latch alone, 30 seeded samples at the four corners |
 | `make stress` | the worst gate-source, gate-drain and drain-source voltage over the bootstrap generators' devices at fast_cold |
 | `make -k -j8 crossings` | the stability, offset, sampling and stage benches once at slow_cold, at ff 1.08 V 105 C, and with the passives' corner opposite to the transistors' |
-| `make balance` | extracts the drawn front and fails when the p and n nets of a differential pair differ in coupling to an aggressor by more than 0.5 fF (1 fF on the generator, residue, input and top-plate pairs) or in charge from moving nets by more than 0.5 fC |
+| `make balance` | part of `make test`: extracts the drawn front and fails when the p and n nets of a differential pair differ in coupling to an aggressor by more than 0.5 fF (1 fF on the generator, residue, input and top-plate pairs) or in charge from moving nets by more than 0.5 fC, or when the MDAC units' wiring capacitance to the summing nodes spreads by more than 0.1 fF |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | xschem/ | leaf cells (schematic and symbol), netlisted into build/xschem/ |
-| spice/ | hand-written levels: sampling_front, comparator, sub_adc, stage |
-| benches/ | ngspice decks: sampling, offset, settling, stage, mismatch, startup, stability, and the offline stress and latch_offset decks, with shared bench sources, levels, clocks and the next-stage load |
+| spice/ | hand-written levels: sampling_front, comparator, sub_adc with the sampling row, stage |
+| layout/ | the Magic script of the sampling front, its picture script and the coupling balance check |
+| benches/ | ngspice decks: sampling, front, offset, settling, stage, mismatch, startup, stability, and the offline stress and latch_offset decks, with shared bench sources, levels, clocks and the next-stage load |
 | measure/ | Python measurement scripts run after the decks |
 | tests/ | pytest tests of the scripts and of the DAC selection logic; planted faults in tests/faults/ |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the stage and front configurations, the locked limits and the pending list |
 | offline/ | the configuration of the recorded runs outside CI |
 | doc/ | design review, run records and notes on design failures |
