@@ -386,6 +386,97 @@ All three are records of attempts at the 1.32 V limit, which is still missed
 rings to 1.367 V and -0.031 V at fast_cold, so the buffers' own devices also
 see more than 1.32 V.
 
+Drawn sampling front
+--------------------
+
+Every layout revision below passed ``signoff run signoff/front.toml --only
+drc,lvs`` with zero DRC errors and an LVS match (217 devices, 44 ports).
+The figures are single runs of ``signoff sim`` on the extraction of that
+revision, at typ unless named, with the schematic of every other block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layout revision
+     - stage.error_mv
+     - front sampling.difference_mv
+     - Notes
+   * - first cut, MDAC and sub-ADC mirrored, p and n halves not
+     - 4.28
+     - 2.58 (tau_mdac 106.2 ps, tau_sub 87.1 ps)
+     - +3.6 mV input-referred offset, comparator 4 above 12 mV
+   * - p and n halves mirrored (balance met)
+     - 1.705
+     - 4.40; slow_hot 4.58; fast_cold 5.08
+     - error of +0.5 mV per unit of D, a DAC-weight error of 0.4 %
+   * - units' wiring equalized, summing nodes shielded (committed)
+     - 0.174
+     - in the CI run
+     - unit extra capacitance 1.009 to 1.103 fF, sum_p to sum_n 23 fF
+
+The schematic gave 0.245 mV on the same bench and revision of every other
+block (single run at typ). The causes and fixes are in
+``doc/failure-layout-coupling-balance.md`` and
+``doc/failure-layout-unit-parasitics.md``. The front's sampled difference
+comes from a gain difference between the MDAC and the comparators of 0.5 to
+0.8 % (a straight-line fit of the MDAC's held values against each
+comparator's), not from an offset, and its cause is not yet traced.
+
+At slow_cold the first extraction also showed that the bootstrap generators
+started to boost only 12 ns after phi1 rose, or not at all in the first
+conversions, so the stage bench there gave 333 mV of error and the sampling
+bench found no step in its tracking error (``make crossings`` on the first
+cut). The schematic had passed only because the drawn pgate wiring was not
+there (``doc/failure-sampling-boot-kick-cold.md``).
+
+Integration method and step ceiling
+-----------------------------------
+
+The stage record (stage, mismatch and startup benches) runs with
+trapezoidal integration and a 200 ps step ceiling, in place of gear and
+100 ps. The stage bench was run both ways at the four corners on the same
+revision (8 runs sharing 8 cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - codes
+     - largest level difference, input-referred
+     - largest rebuilt-error difference
+     - wall time, gear 100 ps / trap 200 ps
+   * - typ
+     - same
+     - 2.5 uV
+     - 2 uV
+     - 1,011 / 709 s
+   * - slow_hot
+     - same
+     - 5.0 uV
+     - 10 uV
+     - 956 / 653 s
+   * - slow_cold
+     - same
+     - 7.5 uV
+     - 8 uV
+     - 1,049 / 711 s
+   * - fast_cold
+     - same
+     - 2.5 uV
+     - 6 uV
+     - 1,070 / 727 s
+
+The levels are printed to 10 uV at the output, so 2.5 uV input-referred is
+one printed step. The offset bench was paired the same way on two seeded
+samples at slow_hot, slow_cold and fast_cold and one at typ. Trapezoidal
+integration with 200 ps saved 25 to 30 % there, but one search at slow_hot
+ended one step (0.5 mV) apart and one gate level at slow_cold moved 14.8 uV
+(19 uV input-referred), so the offset bench keeps gear and 100 ps. A
+threshold that lies within a few microvolts of a search level can flip with
+any change of the integration, so a paired run of 120 searches will rarely
+give the same results. The settling, sampling and stability benches keep
+gear and were not paired.
+
 Crossings
 ---------
 
