@@ -94,8 +94,8 @@ proc local_net {name} {
 # PLACEMENT LIST
 # A row is a list of sections: nmos over substrate, or pmos in an nwell of the given bulk net.
 set generator_row {
-    {n vss {tap XMbot XMfollow XMpg XMkick XMcasc XMoff tap XMck_n XMdelay_n XMrelease_casc XMrelease_na XMrelease_nb
-            tap XMkdrive_casc XMkdrive_n XMoffdrive_na XMoffdrive_nb XMtrack_n tap}}
+    {n vss {tap XMbot XMfollow XMpg XMkick XMpulse_a XMpulse_b XMcasc XMoff tap XMck_n XMdelay_n XMrelease_casc XMrelease_na
+            XMrelease_nb tap XMkdrive_casc XMkdrive_n XMoffdrive_na XMoffdrive_nb XMtrack_n tap}}
     {p vdd {tap XMck_p XMdelay_p XMrelease_pa XMrelease_pb XMkdrive_p XMoffdrive_pa tap XMoffdrive_pb XMtrack_p XMpgoff
             XMpgoff_casc XMmid tap}}
     {p boot_top {tap XMcharge XMtop}}

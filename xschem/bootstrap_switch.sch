@@ -32,10 +32,10 @@ C {sg13g2_pr/rppd.sym} 400 220 0 0 {name=Rck w=0.5e-6 l=12e-6 model=rppd body=vs
 C {devices/lab_pin.sym} 400 190 0 0 {name=l11 sig_type=std_logic lab=phi1_t}
 C {devices/lab_pin.sym} 400 250 0 0 {name=l12 sig_type=std_logic lab=ck}
 T {about 6 kohm: with Cck the edges slow to about 200 ps, so the ringing of phi1_t reaches no gate} 420 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 740 220 0 0 {name=Cck model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 740 220 0 0 {name=Cck model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 740 190 0 0 {name=l13 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 740 250 0 0 {name=l14 sig_type=std_logic lab=vss}
-T {27 fF} 760 260 0 0 0.2 0.2 {}
+T {15 fF: the NOR and Mpulse_a gates on ck make up the rest of the former 27 fF} 760 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 220 0 0 {name=Mck_n l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 190 0 1 {name=l15 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 1060 220 0 0 {name=l16 sig_type=std_logic lab=ck}
@@ -118,10 +118,10 @@ T {pull-down} 1100 920 0 0 0.2 0.2 {}
 T {GATE PULL-DOWN TIMING} 360 1010 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1100 0 0 {name=Moffdrive_pa l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1070 0 1 {name=l65 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 380 1100 0 0 {name=l66 sig_type=std_logic lab=kick_on}
+C {devices/lab_pin.sym} 380 1100 0 0 {name=l66 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 420 1130 0 1 {name=l67 sig_type=std_logic lab=off_top}
 C {devices/lab_pin.sym} 420 1100 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {NOR of kick_on and ckd: the pull-down holds the gate until the kick has started} 420 1140 0 0 0.2 0.2 {}
+T {NOR of ck and ckd: the pull-down lets go with the pulse, because kick_on rises too slowly at slow_cold} 420 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 1100 0 0 {name=Moffdrive_pb l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 760 1070 0 1 {name=l69 sig_type=std_logic lab=off_top}
 C {devices/lab_pin.sym} 720 1100 0 0 {name=l70 sig_type=std_logic lab=ckd}
@@ -130,7 +130,7 @@ C {devices/lab_pin.sym} 760 1100 0 1 {name=l72 sig_type=std_logic lab=vdd}
 T {and waits for ckd when phi1 falls, so that boot_bot is grounded first} 760 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1100 0 0 {name=Moffdrive_na l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1070 0 1 {name=l73 sig_type=std_logic lab=off_on}
-C {devices/lab_pin.sym} 1060 1100 0 0 {name=l74 sig_type=std_logic lab=kick_on}
+C {devices/lab_pin.sym} 1060 1100 0 0 {name=l74 sig_type=std_logic lab=ck}
 C {devices/lab_pin.sym} 1100 1130 0 1 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1100 1100 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {pull-down, wide for the load of Moff} 1100 1140 0 0 0.2 0.2 {}
@@ -167,24 +167,36 @@ C {devices/lab_pin.sym} 380 1320 0 0 {name=l94 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 420 1350 0 1 {name=l95 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 420 1320 0 1 {name=l96 sig_type=std_logic lab=boot_top}
 T {carries Cboot onto the gate load} 420 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 1320 0 0 {name=Mfollow l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 1320 0 0 {name=Mfollow l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 760 1290 0 1 {name=l97 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 720 1320 0 0 {name=l98 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 760 1350 0 1 {name=l99 sig_type=std_logic lab=boot_bot}
 C {devices/lab_pin.sym} 760 1320 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {ties Cboot to vin while tracking} 760 1360 0 0 0.2 0.2 {}
+T {ties Cboot to vin while tracking, 8u so that boot_bot reaches vin within 1 ns of the release at slow_cold} 760 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1320 0 0 {name=Mpg l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1290 0 1 {name=l101 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1060 1320 0 0 {name=l102 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1100 1350 0 1 {name=l103 sig_type=std_logic lab=boot_bot}
 C {devices/lab_pin.sym} 1100 1320 0 1 {name=l104 sig_type=std_logic lab=vss}
 T {holds Mtop on once the gate rises, full vdd drive} 1100 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1420 1320 0 0 {name=Mkick l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1420 1320 0 0 {name=Mkick l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1440 1290 0 1 {name=l105 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1400 1320 0 0 {name=l106 sig_type=std_logic lab=kick_on}
 C {devices/lab_pin.sym} 1440 1350 0 1 {name=l107 sig_type=std_logic lab=boot_bot}
 C {devices/lab_pin.sym} 1440 1320 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {starts Mtop at the phi1 edge: kick_on reaches only 0.45 V above boot_bot at slow_cold, and the drawn pgate needs 8u} 1440 1360 0 0 0.2 0.2 {}
+T {joins pgate to boot_bot with Mpg once the pulse ends; kick_on stops 0.45 V above boot_bot at slow_cold, hence 8u} 1440 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1760 1320 0 0 {name=Mpulse_a l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1780 1290 0 1 {name=l129 sig_type=std_logic lab=pgate}
+C {devices/lab_pin.sym} 1740 1320 0 0 {name=l130 sig_type=std_logic lab=ck}
+C {devices/lab_pin.sym} 1780 1350 0 1 {name=l131 sig_type=std_logic lab=pulse_mid}
+C {devices/lab_pin.sym} 1780 1320 0 1 {name=l132 sig_type=std_logic lab=vss}
+T {pulls pgate to vss from the ck edge, so Mtop starts with full gate drive while Mbot still grounds boot_bot} 1780 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1320 0 0 {name=Mpulse_b l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2120 1290 0 1 {name=l133 sig_type=std_logic lab=pulse_mid}
+C {devices/lab_pin.sym} 2080 1320 0 0 {name=l134 sig_type=std_logic lab=release_top}
+C {devices/lab_pin.sym} 2120 1350 0 1 {name=l135 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2120 1320 0 1 {name=l136 sig_type=std_logic lab=vss}
+T {ends the pulse with the release of Mbot, before boot_top rises with vin} 2120 1360 0 0 0.2 0.2 {}
 T {HOLD PATH} 360 1450 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 1540 0 0 {name=Mpgoff l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 420 1510 0 1 {name=l109 sig_type=std_logic lab=vdd}
