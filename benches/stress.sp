@@ -64,11 +64,13 @@ set outputs = ( xfront.gmdac_p xfront.gmdac_n gsub_p gsub_n )
 * SAVED NODES
 save phi1_t phi1_n vdd vss vin_p vin_n xfront.gmdac_p xfront.gmdac_n gsub_p gsub_n
 foreach x $generators
-  save {$x}.boot_bot {$x}.boot_top {$x}.bot_on {$x}.ck {$x}.ckb {$x}.ckd {$x}.gate_mid {$x}.kick_on {$x}.kick_top {$x}.off_on {$x}.off_top {$x}.pgate {$x}.pgate_top {$x}.release_mid {$x}.release_top {$x}.track_on
+  save {$x}.boot_bot {$x}.boot_top {$x}.bot_on {$x}.ck {$x}.ckb {$x}.ckd {$x}.gate_mid {$x}.kick_on {$x}.kick_top {$x}.off_on {$x}.off_top {$x}.pgate {$x}.pgate_top {$x}.release_mid {$x}.release_top {$x}.track_on {$x}.pulse_mid
 end
 
 * SEVEN CONVERSIONS
-tran 10p 351n
+* The operating point of the whole bench no longer converges, even on the generator that gave
+* 1.359 V, so the run starts from zero with uic. The figures leave the first conversion out.
+tran 10p 351n uic
 
 * WORST TERMINAL PAIRS
 * The generator's own devices only, from the second conversion on, so the start from the
@@ -84,10 +86,10 @@ while k <= 4
   set x = $generators[$&k]
   set vin = $inputs[$&k]
   set gate = $outputs[$&k]
-  set names = ( mcharge mbot mck_n mck_p mdelay_n mdelay_p mrelease_pa mrelease_pb mrelease_casc mrelease_na mrelease_nb mkdrive_p mkdrive_casc mkdrive_n moffdrive_pa moffdrive_pb moffdrive_na moffdrive_nb mtrack_n mtrack_p mtop mfollow mpg mkick mpgoff mpgoff_casc mcasc moff mmid )
-  set drains = ( vdd {$x}.boot_bot {$x}.ckb {$x}.ckb {$x}.ckd {$x}.ckd {$x}.release_top {$x}.release_top {$x}.release_top {$x}.bot_on {$x}.release_mid {$x}.kick_top {$x}.kick_top {$x}.kick_on {$x}.off_top {$x}.off_on {$x}.off_on {$x}.off_on {$x}.track_on {$x}.track_on $gate $vin {$x}.pgate {$x}.pgate {$x}.pgate_top {$x}.pgate $gate {$x}.gate_mid {$x}.gate_mid )
-  set gates = ( $gate {$x}.bot_on {$x}.ck {$x}.ck {$x}.ckb {$x}.ckb {$x}.ck {$x}.ckd vdd {$x}.ck {$x}.ckd {$x}.ckb vdd {$x}.ckb {$x}.kick_on {$x}.ckd {$x}.kick_on {$x}.ckd {$x}.off_on {$x}.off_on {$x}.pgate $gate $gate {$x}.kick_on {$x}.track_on vss vdd {$x}.off_on {$x}.off_on )
-  set sources = ( {$x}.boot_top vss vss vdd vss vdd vdd vdd {$x}.bot_on {$x}.release_mid vss vdd {$x}.kick_on vss vdd {$x}.off_top vss vss vss vdd {$x}.boot_top {$x}.boot_bot {$x}.boot_bot {$x}.boot_bot vdd {$x}.pgate_top {$x}.gate_mid vss vdd )
+  set names = ( mcharge mbot mck_n mck_p mdelay_n mdelay_p mrelease_pa mrelease_pb mrelease_casc mrelease_na mrelease_nb mkdrive_p mkdrive_casc mkdrive_n moffdrive_pa moffdrive_pb moffdrive_na moffdrive_nb mtrack_n mtrack_p mtop mfollow mpg mkick mpgoff mpgoff_casc mcasc moff mmid mpulse_a mpulse_b )
+  set drains = ( vdd {$x}.boot_bot {$x}.ckb {$x}.ckb {$x}.ckd {$x}.ckd {$x}.release_top {$x}.release_top {$x}.release_top {$x}.bot_on {$x}.release_mid {$x}.kick_top {$x}.kick_top {$x}.kick_on {$x}.off_top {$x}.off_on {$x}.off_on {$x}.off_on {$x}.track_on {$x}.track_on $gate $vin {$x}.pgate {$x}.pgate {$x}.pgate_top {$x}.pgate $gate {$x}.gate_mid {$x}.gate_mid {$x}.pgate {$x}.pulse_mid )
+  set gates = ( $gate {$x}.bot_on {$x}.ck {$x}.ck {$x}.ckb {$x}.ckb {$x}.ck {$x}.ckd vdd {$x}.ck {$x}.ckd {$x}.ckb vdd {$x}.ckb {$x}.ck {$x}.ckd {$x}.ck {$x}.ckd {$x}.off_on {$x}.off_on {$x}.pgate $gate $gate {$x}.kick_on {$x}.track_on vss vdd {$x}.off_on {$x}.off_on {$x}.ck {$x}.release_top )
+  set sources = ( {$x}.boot_top vss vss vdd vss vdd vdd vdd {$x}.bot_on {$x}.release_mid vss vdd {$x}.kick_on vss vdd {$x}.off_top vss vss vss vdd {$x}.boot_top {$x}.boot_bot {$x}.boot_bot {$x}.boot_bot vdd {$x}.pgate_top {$x}.gate_mid vss vdd {$x}.pulse_mid vss )
   let i = 1
   while i <= $#names
     let pair_gs = abs(v($gates[$&i]) - v($sources[$&i]))
