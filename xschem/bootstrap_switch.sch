@@ -167,18 +167,18 @@ C {devices/lab_pin.sym} 380 1320 0 0 {name=l94 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 420 1350 0 1 {name=l95 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 420 1320 0 1 {name=l96 sig_type=std_logic lab=boot_top}
 T {carries Cboot onto the gate load} 420 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 1320 0 0 {name=Mfollow l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 1320 0 0 {name=Mfollow l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 760 1290 0 1 {name=l97 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 720 1320 0 0 {name=l98 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 760 1350 0 1 {name=l99 sig_type=std_logic lab=boot_bot}
 C {devices/lab_pin.sym} 760 1320 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {ties Cboot to vin while tracking, 8u so that boot_bot reaches vin within 1 ns of the release at slow_cold} 760 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1320 0 0 {name=Mpg l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ties Cboot to vin while tracking; wider, it lifts boot_bot while the pulse still holds pgate, and Mtop sees vin + vdd} 760 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1320 0 0 {name=Mpg l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1100 1290 0 1 {name=l101 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1060 1320 0 0 {name=l102 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1100 1350 0 1 {name=l103 sig_type=std_logic lab=boot_bot}
 C {devices/lab_pin.sym} 1100 1320 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {holds Mtop on once the gate rises, full vdd drive} 1100 1360 0 0 0.2 0.2 {}
+T {holds Mtop on once the gate rises, 4u so that pgate follows boot_bot up against the end of the pulse} 1100 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1420 1320 0 0 {name=Mkick l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1440 1290 0 1 {name=l105 sig_type=std_logic lab=pgate}
 C {devices/lab_pin.sym} 1400 1320 0 0 {name=l106 sig_type=std_logic lab=kick_on}
