@@ -29,3 +29,5 @@ The extracted front with a short testbench (two conversions, the MDAC generators
 ## Still open
 
 The 1.5 ns aim is missed at slow_cold by up to 1.2 ns and at typ by 0.2 ns. Most of it is in the clock path. ck crosses vdd/2 0.37 ns after phi1_t, off_on falls and pgate is pulled down about 0.9 ns after it, and the final step to vin + vdd waits for the release of Mbot at 1.7 ns. A faster release would let boot_bot float while the gate charges, which is the undershoot of failure-sampling-boot-undershoot.md, and a faster clock filter would let the ringing of phi1_t back into the generator. The input is sampled 23 ns after the edge, well after the gate has settled at every corner.
+
+The sampling bench at slow_cold with this generator gives difference_mv = 5.88 mV against the 6 mV limit, and sampling time constants of 142 ps (MDAC) and 109 ps (sub-ADC), above the 100 ps aim. We have not compared them with the previous generator.
