@@ -381,7 +381,15 @@ own devices. Each run takes about 5.5 minutes on one core.
      - 1.358 V
      - 1.359 V
 
-All three are records of attempts at the 1.32 V limit, which is still missed
+The operating point of the stress bench stopped converging once the leaves
+lost their wire estimates, so the bench now starts from zero with uic and
+its figures start at the second conversion. From that start the generator
+above gives 1.438 V (drain-source of Moffdrive_pb) and the generator with
+the pulse kick of ``doc/failure-sampling-boot-kick-cold.md`` gives 1.361 V
+(gate-drain of Mrelease_pb, 1.353 V on the new pulse devices, 1.340 V on
+Mtop). The two starts are not directly comparable.
+
+All of these are records of attempts at the 1.32 V limit, which is still missed
 (``doc/failure-sampling-boot-stress.md``). The clock_buffers output phi1_t
 rings to 1.367 V and -0.031 V at fast_cold, so the buffers' own devices also
 see more than 1.32 V.
