@@ -263,3 +263,32 @@ row says so and the item stands in ``signoff/pending``.
        of phi1.
      - Stage bench forward and reverse (``make stage-reverse``): 3 uV at
        typ, 57 uV at slow_cold. Settling and mismatch benches.
+   * - 27
+     - The first drawing of the front mirrored the MDAC and sub-ADC paths
+       but not the p and n halves, so each p net coupled to other aggressors
+       than its n partner: +3.6 mV of input-referred offset in the stage and
+       more than 12 mV in comparator 4, from the extraction.
+     - serious
+     - The n half is drawn as the mirror image of the p half with every net
+       exchanged, and ``make balance`` holds each pair's coupling difference
+       under 0.5 fF and its clock charge under 0.5 fC.
+     - ``make balance`` in CI; stage bench on the extraction
+       (``doc/failure-layout-coupling-balance.md``).
+   * - 28
+     - The DAC units carried less wiring capacitance to the summing nodes
+       than Cf, a DAC-weight error of 0.4 % (1.63 mV at D = +-3).
+     - serious
+     - Two shielded summing-node tracks per channel and equal unit straps:
+       the units' extra capacitance spreads by 0.093 fF.
+     - ``make balance`` (unit spread under 0.1 fF); stage bench at typ on
+       the extraction, 0.174 mV (``doc/failure-layout-unit-parasitics.md``).
+   * - 29
+     - With the drawn pgate wiring the bootstrap generator boosted 12 ns
+       after phi1 at slow_cold, or not at all, because the cascoded kick
+       drive reaches only a threshold below vdd.
+     - serious
+     - A two-device pulse pulls pgate to vss from the ck edge until boot_bot
+       is released, and the gate pull-down lets go on ck. The gate is within
+       50 mV of its level 2.1 to 2.7 ns after phi1 at slow_cold.
+     - Sampling and stage benches at slow_cold on the extraction, ``make
+       stress`` (``doc/failure-sampling-boot-kick-cold.md``).
