@@ -488,8 +488,10 @@ gear and were not paired.
 Crossings
 ---------
 
-``make -j8 crossings`` was started once on the revision without summing-node
-dummies and stopped part way, to free the machine. What finished:
+``make -k -j8 crossings`` runs each bench once without mismatch. It ran
+whole once, on the first drawing of the front (before the p and n halves
+were mirrored and before the pulse kick), with the stability bench's old
+1e12 ohm shunt. The crossing corners are in ``offline/offline.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -497,22 +499,35 @@ dummies and stopped part way, to free the machine. What finished:
    * - Bench
      - slow_cold (ss, 1.08 V, -40 C)
      - fast_hot_low (ff, 1.08 V, 105 C)
+     - slow_passives_fast (ss, bcs)
+     - fast_passives_slow (ff, wcs)
    * - stability
-     - amp 69.5 deg, CMFB 68.2 deg, preamp 99.4 deg, null 61.3 deg
-     - no figure: the loop gain at 1 kHz has 93 deg of phase, and the hold
-       common mode sits at 0.215 V in and 0.514 V out
-   * - offset, 30 samples
-     - not finished
-     - after_mv sigma 2.11 mV, before_mv sigma 8.26 mV, k 0.728 to 0.730
+     - no figure: AC operating points failed (fixed by the 1e11 ohm shunt,
+       which gives 67.83, 68.97, 99.39 and 63.63 deg here)
+     - no figure: the 1 kHz loop gain is not negative feedback
+     - amp 62.09, CMFB 66.85, preamp 101.4, null 60.28 deg
+     - amp 70.99, CMFB 61.0, preamp 99.07, null 78.4 deg
+   * - offset, nominal
+     - after 1.25 mV, before 3 mV, k 0.781
+     - -0.25, -3, k 0.742
+     - 0.75, 3, k 0.743
+     - -0.25, -3, k 0.777
    * - sampling
-     - not finished
-     - 0.538 mV, 111.4 dB
+     - no figure: no boost in the first conversions
+     - 3.64 mV, 103.8 dB
+     - no figure: no boost in the first conversions
+     - 2.78 mV, 104.2 dB
+   * - stage.error_mv
+     - 333 (no boost)
+     - 4.47 (offset of the first drawing)
+     - 339 (no boost)
+     - 3.94 (offset of the first drawing)
 
-The hold common mode of that revision was low at slow_cold too (0.234 V in,
-0.523 V out); the long dummies were put back for this reason. The runs at
-the passives' crossings, and the stage bench at every crossing, did not
-finish. The fast_hot_low stability failure and the unfinished crossings stand
-in ``signoff/pending``.
+Every failure in the sampling and stage rows came from the first drawing and
+the slow generator, which are both replaced. The fast_hot_low stability
+failure is the one seen before the front was drawn: the hold loop has no
+margin to read there because its 1 kHz loop gain has 93 deg of phase. The
+crossings were not run again on the committed revision.
 
 Attempts at rows out of reach
 -----------------------------
