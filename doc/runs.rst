@@ -398,7 +398,7 @@ Drawn sampling front
 --------------------
 
 Every layout revision below passed ``signoff run signoff/front.toml --only
-drc,lvs`` with zero DRC errors and an LVS match (217 devices, 44 ports).
+drc,lvs`` with zero DRC errors and an LVS match (217 devices, 44 ports; 225 devices once the generator gained its pulse devices).
 The figures are single runs of ``signoff sim`` on the extraction of that
 revision, at typ unless named, with the schematic of every other block.
 

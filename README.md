@@ -47,9 +47,9 @@ Rows not yet met and parts not yet built are listed in `signoff/pending`, which 
 
 ## Layout
 
-The sampling front is drawn by one Magic script, `layout/sampling_front.tcl`, as one flat cell of 318.7 x 280.5 um with 217 devices (181 MOS, 32 cap_cmim and 4 rppd) and 44 ports. The script reads the leaf netlists, takes every size from them and refuses to draw when its device list differs from the schematic's. The GDS is built into build/layout/ by `make layout` and is never committed. `doc/sampling_front_layout.png` shows it.
+The sampling front is drawn by one Magic script, `layout/sampling_front.tcl`, as one flat cell of 318.7 x 280.5 um with 225 devices (189 MOS, 32 cap_cmim and 4 rppd) and 44 ports. The script reads the leaf netlists, takes every size from them and refuses to draw when its device list differs from the schematic's. The GDS is built into build/layout/ by `make layout` and is never committed. `doc/sampling_front_layout.png` shows it.
 
-- The MDAC path is drawn left of the input pins and the sub-ADC path right of them as its mirror image. The script checks 144 generator wires and switch gates as mirror pairs.
+- The MDAC path is drawn left of the input pins and the sub-ADC path right of them as its mirror image. The script checks 152 generator wires and switch gates as mirror pairs.
 - The n half is drawn below a horizontal axis as the exact mirror image of the p half, with every device and net exchanged for its partner, so each p net couples to the same aggressors as its n partner. `make balance` extracts the cell and checks this with `layout/balance.py`.
 - The eight MDAC units sit in the middle of a 6 x 4 array of cap_cmim with floating dummies around them, p and n units alternating, and the script checks that both sides share the array's centroid. Every unit carries the same wiring capacitance to the summing nodes within 0.1 fF.
 - The summing-node tracks are shielded by vss rails, so sum_p and sum_n couple 23 fF to each other and 0.27 fF to the references.
