@@ -1,22 +1,26 @@
 Run records
 ===========
 
-The figures below come from the schematic netlists: xschem leaves with
-estimated wire loads and the kit's junction areas, and hand-written SPICE
-above them. Nothing is drawn or extracted yet, and no figure comes from a
-model. Runs named after a block revision were made before every block was
-merged, and are kept as records of those revisions.
+The sampling front is drawn and extracted. Every stage bench that
+instantiates it simulates its extraction, and every other block is a
+schematic netlist: xschem leaves with the kit's junction areas and
+hand-written SPICE above them. The five comparator sampling networks outside
+the front carry per-length estimates of the wires from the front. No figure
+comes from a model. Runs named after a revision were made on that revision
+and are kept as its records.
 
 Whole CI run
 ------------
 
-``.ci/run`` on a fresh clone of commit ff608a1 with an empty HOME took
-2,938 s (49 minutes) on 8 cores. pytest passed 62 tests. ``signoff run
-signoff/stage.toml`` took 2,905 s and ended SIGNOFF OPEN: lock and faults
-passed, and the spec rows that failed are the model and logic rows listed in
-``signoff/pending``. The planted fault ``amp_no_nulling_resistor`` failed
-amp_phase_margin as it must. The revisions after it change only documents
-and the pending list.
+``.ci/run`` on a fresh clone of commit 165ef23 with an empty HOME took
+3,643 s (61 minutes) on 8 cores. pytest passed 70 tests and ``make balance``
+passed. ``signoff run signoff/front.toml`` took 698 s: lock, DRC, LVS, pex
+and the planted layout fault passed, and its one spec row is open because
+signoff judges it only once every block of the bench is drawn. ``signoff
+run signoff/stage.toml`` took 2,904 s and ended SIGNOFF OPEN: lock and the
+planted amplifier fault passed, and the spec rows that failed are the model
+and logic rows listed in ``signoff/pending``. Later revisions change only
+documents and the pending list.
 
 .. list-table:: Figures of that run, per corner
    :header-rows: 1
@@ -29,61 +33,67 @@ and the pending list.
      - fast_cold
    * - stage.error_mv
      - 1.0 typ, 1.5
-     - 0.295
-     - 0.391
-     - 0.349
-     - 0.137
+     - 0.174
+     - 0.350
+     - 0.220
+     - 0.219
    * - stage.power_mw
      - 3.5 typ
-     - 2.01
-     -
-     -
-     -
+     - 2.10
+     - 1.68
+     - 1.59
+     - 2.66
    * - settling.error_mv
      - 2
-     - 0.021
-     - 0.124
-     - 0.018
-     - 0.009
-   * - sampling.difference_mv
+     - 0.023
+     - 0.608
+     - 0.019
+     - 0.005
+   * - sampling.difference_mv, stage (3 + 13)
      - 6
-     - 1.04
-     - 0.79
-     - 0.76
-     - 1.55
-   * - sampling.sfdr_db
+     - 3.68
+     - 2.76
+     - 3.07
+     - 4.92
+   * - sampling.difference_mv, front (3 + 25)
+     - 6, extracted
+     - 3.69
+     - 2.80
+     - 3.16
+     - 4.96
+   * - sampling.sfdr_db, stage
      - 66 min
-     - 95.5
-     - 100.5
-     - 100.1
-     - 94.4
-   * - sampling tau_mdac_ps / tau_sub_ps
+     - 104.7
+     - 96.0
+     - 91.4
+     - 110.1
+   * - sampling tau_mdac_ps / tau_sub_ps, front
      - 100, within 30 ps
-     - 76.8 / 66.4
-     - 100.5 / 83.9
-     - 97.9 / 82.2
-     - 63.6 / 56.4
+     - 117.2 / 90.0
+     - 154.2 / 110.7
+     - 151.9 / 110.4
+     - 98.0 / 79.4
    * - offset.after_mv, sigma of 30
      - 3
-     - 1.70
-     - 1.80
-     - 1.37
-     - 1.58
+     - 2.29
+     - 2.42
+     - 1.94
+     - 2.20
    * - offset.before_mv, sigma of 30
      - reported
-     - 7.94
-     - 7.83 to 8.29 over the four corners
-     -
-     -
+     - 7.67
+     - 8.26
+     - 7.77
+     - 8.06
    * - stability.amp_pm_deg
      - 60 min
-     - 65.98
-     - 65.08
+     - 65.94
+     - 65.04
      - 67.84
-     - 66.78
+     - 66.72
    * - stability.cmfb_pm_deg
      - 45 min
-     - 57.84
+     - 57.85
      - 57.59
      - 68.96
      - 58.29
@@ -91,13 +101,13 @@ and the pending list.
      - 60 min
      - 101.4
      - 102.0
-     - 99.4
+     - 99.39
      - 100.6
    * - stability.null_pm_deg
      - 60 min (own row)
-     - 74.77
+     - 74.78
      - 74.35
-     - 63.63
+     - 63.64
      - 74.40
    * - stability.a0_db at +-0.25 V per side
      - 70 typ, 66
@@ -107,10 +117,10 @@ and the pending list.
      - 72.76
    * - stability amp_crossover_mhz, beta
      - 65
-     - 90.2, 0.198
-     - 66.9, 0.203
-     - 84.2, 0.203
-     - 121.7, 0.192
+     - 90.4, 0.199
+     - 67.1, 0.204
+     - 84.4, 0.204
+     - 122, 0.193
    * - startup.conversions
      - 10
      - 1
@@ -119,22 +129,32 @@ and the pending list.
      - 1
    * - mismatch.error_mv, 8 seeded samples at typ
      - 1.0 every sample (own row)
-     - 0.43 to 0.80
-     -
-     -
-     -
+     - 0.13 to 0.55
+     - 
+     - 
+     - 
 
-The 1 kHz loop gain of the hold loop lies 1.9 dB below a0_mid_db plus
-20 log beta at typ and 8.4 dB below at fast_cold, against the script's 1 dB
-check, because a leakage path on the summing nodes lowers beta at low
-frequency. At 10 kHz the two agree within 1 dB.
+Benches that instantiate the front (stage, settling, sampling, front,
+startup, mismatch) simulate its extraction, and the offset and stability
+benches are schematic only. The settling error at slow_hot rose from
+0.124 mV before the front was drawn to 0.608 mV, in the vcm select and the
+late decision. The comparator offset rose from 1.37 to 1.80 mV to 1.94 to
+2.42 mV. Two devices were added to each generator and the wire estimates
+were removed from the leaves, which changes the kit's mismatch draw for
+every seed, so the 30 samples are a new set. How much of the rise is real
+has not been separated.
+
+The 1 kHz loop gain of the hold loop lies 1.89 dB below a0_mid_db plus
+20 log beta at typ and 8.44 dB below at fast_cold (0.78 and 0.74 dB at the
+slow corners), against the script's 1 dB check, because a leakage path on
+the summing nodes lowers beta at low frequency.
 
 Core-seconds per bench
 ----------------------
 
 One ngspice run takes one thread. The time of each run is its wall time in
-the run above (from its deck to its last log), with 8 runs sharing 8 cores,
-so it reads above the CPU time of a quiet machine.
+the run above, from its deck to its last file, with up to 8 runs sharing
+8 cores. The front's four runs shared the machine with nothing else.
 
 .. list-table::
    :header-rows: 1
@@ -146,59 +166,67 @@ so it reads above the CPU time of a quiet machine.
      - Plan
    * - offset
      - 120
-     - 9,327
-     - 95 s
+     - 9,789
+     - 110 s
      - 3,600
-   * - mismatch
-     - 8
-     - 3,422
-     - 447 s
-     - 1,400
    * - settling
      - 4
-     - 2,671
-     - 697 s
+     - 3,835
+     - 986 s
      - 1,300
+   * - mismatch
+     - 8
+     - 2,737
+     - 348 s
+     - 1,400
+   * - front sampling, extracted
+     - 4
+     - 2,638
+     - 691 s
+     - 1,400 with DRC, LVS and extraction
    * - stage
      - 4
-     - 2,442
-     - 657 s
+     - 2,576
+     - 681 s
      - 1,200
    * - startup
      - 4
-     - 1,939
-     - 512 s
+     - 1,483
+     - 384 s
      - 1,000
    * - sampling
      - 4
-     - 1,225
-     - 337 s
+     - 1,295
+     - 348 s
      - 1,200
    * - stability
      - 4
-     - 157
-     - 45 s
+     - 186
+     - 50 s
      - 100
    * - fault amp_no_nulling_resistor
      - 4
-     - about 200 (53 s wall)
-     -
+     - 173
+     - 46 s
      - 500 for four faults
+   * - DRC, LVS, extraction, layout fault
+     -
+     - about 20
+     -
+     -
    * - total
-     - 152
-     - about 21,400
+     - 156
+     - about 24,700
      -
      - 13,500
 
-The whole CI is over the plan's budget, and on a 2-core machine it would take
-about three hours. The miss stands in ``signoff/pending`` as ``cpu_budget``.
-A 250 ps step ceiling was tried on the offset bench and on the stage bench.
-On the stage bench the ceiling was not what limited the step (the same
-19,823 time points), and on the offset bench it moved gate levels by 0.45 mV,
-so the ceiling stays at 100 ps. A relative tolerance of 3e-4 in place of
-1e-4 saved about 12 % on the stage bench at typ and moved the rebuilt error
-of single levels by up to 5 uV. It was not taken, since it needs a paired run
-at every corner.
+The whole CI is over the plan's budget. On a 2-core machine it would take
+about 3.4 hours, so the miss stands in ``signoff/pending`` as
+``cpu_budget``. Trapezoidal steps up to 200 ps took about 30 % off the
+stage, mismatch and startup benches (see the pairing below). The extraction
+of the front adds about 14 % to each stage run, and the front's own bench
+adds 2,638 core-seconds. The offset bench, at 82 s a run, is the largest
+item. It keeps gear and 100 ps because a paired run moved one search step.
 
 Mismatch of the stage
 ---------------------
