@@ -52,7 +52,7 @@ Rows not yet met and parts not yet built are listed in `signoff/pending`, which 
 
 ## Layout
 
-The sampling front is drawn by one Magic script, `layout/sampling_front.tcl`, as one flat cell of 318.7 x 280.5 um with 225 devices (189 MOS, 32 cap_cmim and 4 rppd) and 44 ports. The script reads the leaf netlists, takes every size from them and refuses to draw when its device list differs from the schematic's. The GDS is built into build/layout/ by `make layout` and is never committed. `doc/sampling_front_layout.png` shows it.
+The sampling front is drawn by one Magic script, `layout/sampling_front.tcl`, as one flat cell of 318.7 x 280.5 um with 225 devices (189 MOS, 32 cap_cmim and 4 rppd) and 44 ports. The script reads the leaf netlists, takes every size from them and refuses to draw when its device list differs from the schematic's. The GDS is built into build/layout/ by `make layout` and is never committed. `doc/sampling_front_layout.png` shows it; it is rendered from the GDS by `layout/picture.py` (`make layout-picture`).
 
 - The MDAC path is drawn left of the input pins and the sub-ADC path right of them as its mirror image. The script checks 152 generator wires and switch gates as mirror pairs.
 - The n half is drawn below a horizontal axis as the exact mirror image of the p half, with every device and net exchanged for its partner, so each p net couples to the same aggressors as its n partner. `make balance` extracts the cell and checks this with `layout/balance.py`.
@@ -105,6 +105,8 @@ CI runs `.ci/run`, which calls `make test`. The following targets are recorded r
 | `make latch-offset` | the latch alone, 30 seeded samples at the four corners |
 | `make stress` | the worst gate-source, gate-drain and drain-source voltage over the bootstrap generators' devices at fast_cold |
 | `make -k -j8 crossings` | the stability, offset, sampling and stage benches once at slow_cold, at ff 1.08 V 105 C, and with the passives' corner opposite to the transistors' |
+| `make layout` | draws the sampling front into build/layout/sampling_front.gds |
+| `make layout-picture` | renders doc/sampling_front_layout.png from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make balance` | part of `make test`: extracts the drawn front and fails when the p and n nets of a differential pair differ in coupling to an aggressor by more than 0.5 fF (1 fF on the generator, residue, input and top-plate pairs) or in charge from moving nets by more than 0.5 fC, or when the MDAC units' wiring capacitance to the summing nodes spreads by more than 0.1 fF |
 
 ## Layout of the repository
