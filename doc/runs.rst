@@ -516,10 +516,9 @@ gear and were not paired.
 Crossings
 ---------
 
-``make -k -j8 crossings`` runs each bench once without mismatch. It ran
-whole once, on the first drawing of the front (before the p and n halves
-were mirrored and before the pulse kick), with the stability bench's old
-1e12 ohm shunt. The crossing corners are in ``offline/offline.toml``.
+``make -k -j8 crossings`` runs each bench once without mismatch, at the
+crossing corners of ``offline/offline.toml``. It ran whole on the committed
+revision, after the CI run above, with the front extracted.
 
 .. list-table::
    :header-rows: 1
@@ -530,32 +529,40 @@ were mirrored and before the pulse kick), with the stability bench's old
      - slow_passives_fast (ss, bcs)
      - fast_passives_slow (ff, wcs)
    * - stability
-     - no figure: AC operating points failed (fixed by the 1e11 ohm shunt,
-       which gives 67.83, 68.97, 99.39 and 63.63 deg here)
+     - amp 67.84, CMFB 68.96, preamp 99.39, null 63.64 deg
      - no figure: the 1 kHz loop gain is not negative feedback
-     - amp 62.09, CMFB 66.85, preamp 101.4, null 60.28 deg
+     - amp 62.11, CMFB 66.83, preamp 101.4, null 60.3 deg
      - amp 70.99, CMFB 61.0, preamp 99.07, null 78.4 deg
    * - offset, nominal
      - after 1.25 mV, before 3 mV, k 0.781
      - -0.25, -3, k 0.742
      - 0.75, 3, k 0.743
-     - -0.25, -3, k 0.777
+     - -0.25, -3, k 0.778
    * - sampling
-     - no figure: no boost in the first conversions
-     - 3.64 mV, 103.8 dB
-     - no figure: no boost in the first conversions
-     - 2.78 mV, 104.2 dB
-   * - stage.error_mv
-     - 333 (no boost)
-     - 4.47 (offset of the first drawing)
-     - 339 (no boost)
-     - 3.94 (offset of the first drawing)
+     - 3.07 mV, 91.4 dB
+     - 4.50 mV, 101.2 dB
+     - 4.08 mV, 87.1 dB
+     - 3.76 mV, 110.6 dB
+   * - stage.error_mv, power_mw
+     - 0.220, 1.59
+     - 0.464, 1.92
+     - 0.213, 1.62
+     - 0.187, 2.63
 
-Every failure in the sampling and stage rows came from the first drawing and
-the slow generator, which are both replaced. The fast_hot_low stability
-failure is the one seen before the front was drawn: the hold loop has no
-margin to read there because its 1 kHz loop gain has 93 deg of phase. The
-crossings were not run again on the committed revision.
+Every bench works at every crossing except the stability bench at
+fast_hot_low. There the hold common mode is right (0.287 V in, 0.602 V
+out), but the hold loop's gain at 1 kHz, the lowest frequency read, is not
+negative feedback, so no margin can be read. Leakage on the summing nodes at
+105 C lowers the feedback at low frequency, as ``amp_loop_gain_check``
+shows at fast_cold. The stage converts there within 0.464 mV, so the loop
+works in the time domain.
+
+An earlier whole run, on the first drawing of the front with the slow
+generator, failed the sampling and stage benches at slow_cold and
+slow_passives_fast (no boost in the first conversions, 333 and 339 mV) and
+gave 4.47 and 3.94 mV of stage error at the other two crossings (offset of
+that drawing). Its stability bench also failed at slow_cold, which the
+1e11 ohm shunt fixed.
 
 Attempts at rows out of reach
 -----------------------------
