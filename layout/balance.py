@@ -16,7 +16,7 @@ MIRRORED = dict(PAIRS + [(n, p) for p, n in PAIRS] + [("vrefp", "vrefn"), ("vref
 # nets that move while a sensitive node is isolated, with their swing in volts
 SWING = {"phi1_t": 1.2, "phi1_n": 1.2, "phi1a_t": 1.2, "phi1a_n": 1.2, "phi1e_t": 1.2, "phi1e_n": 1.2,
          "phi2_t": 1.2, "phi2_n": 1.2, "gmdac_p": 2.4, "gmdac_n": 2.4, "gsub_p": 2.4, "gsub_n": 2.4}
-UNITS = {"": 1e15, "f": 1.0, "p": 1e3, "a": 1e-3}
+PREFIXES = {"": 1e15, "f": 1.0, "p": 1e3, "a": 1e-3}
 
 # largest coupling difference to one aggressor in fF, 1 fF for the other pairs
 SENSITIVE = {"sum_p": 0.5, "xcmp4_bottom_p": 0.5, "xcmp4_plate_p": 0.5, "g4_p": 0.5}
@@ -43,7 +43,7 @@ def read_couplings(path):
         match = re.fullmatch(r"([-+0-9.eE]+)([fpa]?)", words[3])
         if not match:
             raise SystemExit(f"balance: cannot read {line.strip()}")
-        value = float(match.group(1)) * UNITS[match.group(2)]
+        value = float(match.group(1)) * PREFIXES[match.group(2)]
         coupling[(words[1], words[2])] += value
         coupling[(words[2], words[1])] += value
     return coupling
