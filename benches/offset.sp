@@ -2,6 +2,8 @@ Comparator 4 offset with and without auto-zero, binary search of the threshold
 
 .include $ROOT/benches/supplies.spice
 .include $ROOT/benches/clocks.spice
+.include $ROOT/spice/comparator.spice
+.include $ROOT/spice/sub_adc.spice
 
 * CLOCKS
 Xclocks phi1 phi1a phi1e phi2 phil phi1_t phi1_n phi1a_t phi1a_n phi1e_t phi1e_n
@@ -22,28 +24,17 @@ xbootp vin_p gate_p phi1_t phi1_n vdd vss bootstrap_switch
 xbootn vin_n gate_n phi1_t phi1_n vdd vss bootstrap_switch
 xsampling vin_p vin_n gate_p gate_n tap9 tap7 g_p g_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
 
-* FIVE MORE SWITCH DEVICES ON EACH GENERATOR
-* Each stands for the input device of another sampling network, with its 100 fF plate.
-XMload1_p vin_p gate_p load1_p vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMload2_p vin_p gate_p load2_p vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMload3_p vin_p gate_p load3_p vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMload4_p vin_p gate_p load4_p vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMload5_p vin_p gate_p load5_p vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XCload1_p load1_p vcmi cap_cmim w=8.11u l=8.11u m=1
-XCload2_p load2_p vcmi cap_cmim w=8.11u l=8.11u m=1
-XCload3_p load3_p vcmi cap_cmim w=8.11u l=8.11u m=1
-XCload4_p load4_p vcmi cap_cmim w=8.11u l=8.11u m=1
-XCload5_p load5_p vcmi cap_cmim w=8.11u l=8.11u m=1
-XMload1_n vin_n gate_n load1_n vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMload2_n vin_n gate_n load2_n vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMload3_n vin_n gate_n load3_n vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMload4_n vin_n gate_n load4_n vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XMload5_n vin_n gate_n load5_n vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
-XCload1_n load1_n vcmi cap_cmim w=8.11u l=8.11u m=1
-XCload2_n load2_n vcmi cap_cmim w=8.11u l=8.11u m=1
-XCload3_n load3_n vcmi cap_cmim w=8.11u l=8.11u m=1
-XCload4_n load4_n vcmi cap_cmim w=8.11u l=8.11u m=1
-XCload5_n load5_n vcmi cap_cmim w=8.11u l=8.11u m=1
+* THE OTHER FIVE COMPARATOR SAMPLING NETWORKS
+* Each generator drives the input switches of all six sampling networks, as in the sub-ADC,
+* with the row's wire estimates. The five other networks' gates carry their preamps, wired as
+* in the comparator: gates crossed, each auto-zero port on the drain its gate drives.
+Xrow vin_p vin_n gate_p gate_n tap3 tap5 tap7 tap9 tap11 tap13 g1_p g1_n g2_p g2_n g3_p g3_n
++ g5_p g5_n g6_p g6_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss sampling_row
+Xpreamp1 g1_n g1_p outp1 outn1 outn1 outp1 phi1a_t phi1a_n vbn_cmp vdd vss preamp
+Xpreamp2 g2_n g2_p outp2 outn2 outn2 outp2 phi1a_t phi1a_n vbn_cmp vdd vss preamp
+Xpreamp3 g3_n g3_p outp3 outn3 outn3 outp3 phi1a_t phi1a_n vbn_cmp vdd vss preamp
+Xpreamp5 g5_n g5_p outp5 outn5 outn5 outp5 phi1a_t phi1a_n vbn_cmp vdd vss preamp
+Xpreamp6 g6_n g6_p outp6 outn6 outn6 outp6 phi1a_t phi1a_n vbn_cmp vdd vss preamp
 
 * COMPARATOR
 * Wired from its two leaves as in the comparator level, so that the auto-zero ports can be switched.

@@ -21,6 +21,11 @@ Xstage vin_p vin_n res_p res_n t1 t2 t3 t4 t5 t6 phi1 phi1a phi1e phi2 phil
 + vrefp vrefn vcm vcmi ibias vdd vss stage
 Xnext res_p res_n phi2 phi2_bar phi2e vcm vcmi vdd vss next_stage
 
+* SIMULATOR
+* Trapezoidal steps up to 200 ps, as in the stage record. Paired at the four corners against
+* gear and 100 ps, the held residues agreed within 5.3 uV input-referred (doc/runs.rst).
+.option method=trap
+
 .control
 set num_threads=1
 save v(res_p) v(res_n)
@@ -30,7 +35,7 @@ save v(res_p) v(res_n)
 
 * NORMAL HOLD
 * residue 47.9 ns into conversions 3 to 8, just ahead of the phi2e edge
-tran 100p 451n uic
+tran 100p 451n 0 200p uic
 let vres = v(res_p) - v(res_n)
 meas tran short3 find vres at=198.9n
 meas tran short4 find vres at=248.9n
@@ -51,7 +56,7 @@ set short8 = $&short8
 alterparam nplain=3
 alterparam stretch=4
 reset
-tran 100p 901n uic
+tran 100p 901n 0 200p uic
 let vres = v(res_p) - v(res_n)
 meas tran long3 find vres at=273.9n
 meas tran long4 find vres at=398.9n

@@ -1,0 +1,23 @@
+# Sampling time constants of the drawn front at the slow corners
+
+## What failed
+
+On the schematic the sampling bench gave 100.5 ps for the MDAC path at slow_hot. On the extracted front it gives 154.3 ps for the MDAC path and 110.8 ps for the sub-ADC path there, against 100 ps for each and 30 ps between them (row sampling_tau_slow of `signoff/pending`). The sampled difference, the row that the time constants feed, is still met: 2.76 mV at slow_hot against 6 mV.
+
+## Cause
+
+The extraction was split by net class. Each variant is a copy of the slow_hot run's netlist with the extracted capacitors of one class of nets removed, run through the same sampling deck and `measure/sampling.py` (one run each, no mismatch, this revision):
+
+| extracted capacitance removed | tau_mdac_ps | tau_sub_ps | difference_mv |
+|---|---|---|---|
+| none (the extraction as drawn) | 154.3 | 110.8 | 2.76 |
+| on the eight MDAC top-plate nets | 119.1 | 103.2 | 2.22 |
+| on the MDAC generators' nets and their boosted gates | 130.9 | 113.2 | 3.02 |
+| on the summing nodes | 153.8 | 110.7 | 2.69 |
+| on the input nets | 149.6 | 106.8 | 2.75 |
+
+The top plates carry 110 to 158 fF of wiring each. About a third of it on top plates 0 and 2 is coupling to the same plate of the other half (32.9 and 33.8 fF). The plates cross the p/n axis on two adjacent spines of equal length, and a differential step sees that coupling twice. The rest is coupling to vrefp, vrefn, vcm and vss along the straps. The boosted gate of each MDAC generator carries 101 fF of wiring, which lowers the boost. From the capacitance ratio alone (an estimate, not a simulated level), the boot capacitor (24.5 um square, about 0.9 pF) lifts the gate by about 0.79 of vdd above the input instead of about 0.89.
+
+## Fix
+
+Not made yet. A fifth variant, the same extraction with all four boot capacitors of twice the area (34.65 um square), gave 137.3 and 104.0 ps and 1.70 mV. The next drawing needs a vss spine between the p and n top-plate spines, shorter top-plate straps, and a larger boot capacitor, which the generator band has no room for today.
