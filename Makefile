@@ -48,11 +48,16 @@ pytest: setup netlists
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# every configuration runs whole, and the pending list is printed whatever the verdicts
+# every configuration runs whole, and the pending list is printed whatever the verdicts;
+# the configurations run side by side, so that the front's four runs do not leave cores idle,
+# and each one's output is printed whole after both have ended
 test: pytest balance
-	@status=0; for config in $(CONFIGS); do start=$$(date +%s); \
-	  signoff run $$config || status=$$?; \
-	  echo "signoff run $$config: $$(( $$(date +%s) - start )) s wall"; done; \
+	@mkdir -p build/ci; pids=""; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); signoff run $$config > build/ci/$$name.log 2>&1; code=$$?; \
+	    echo "signoff run $$config: exit $$code, $$(( $$(date +%s) - start )) s wall" >> build/ci/$$name.log; \
+	    exit $$code ) & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/ci/$$(basename $$config .toml).log; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 stage-typ: setup netlists

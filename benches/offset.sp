@@ -27,7 +27,11 @@ xsampling vin_p vin_n gate_p gate_n tap9 tap7 g_p g_n vcmi phi1a_t phi1a_n phi1e
 * THE OTHER FIVE COMPARATOR SAMPLING NETWORKS
 * Each generator drives the input switches of all six sampling networks, as in the sub-ADC,
 * with the row's wire estimates. The five other networks' gates carry their preamps, wired as
-* in the comparator: gates crossed, each auto-zero port on the drain its gate drives.
+* in the comparator: gates crossed, each auto-zero port on the drain its gate drives. A run
+* takes about 55 % longer than with the earlier hand-drawn load (143 s against 92 s, seed 1 at
+* typ, in one batch on 8 cores). One leaf of multiplicity 4 for comparators 1, 2, 5 and 6 on
+* one tap pair loaded the ladder unevenly (three trial runs all gave before_mv = 15), so each
+* network is instantiated.
 Xrow vin_p vin_n gate_p gate_n tap3 tap5 tap7 tap9 tap11 tap13 g1_p g1_n g2_p g2_n g3_p g3_n
 + g5_p g5_n g6_p g6_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss sampling_row
 Xpreamp1 g1_n g1_p outp1 outn1 outn1 outp1 phi1a_t phi1a_n vbn_cmp vdd vss preamp

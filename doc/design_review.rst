@@ -292,3 +292,27 @@ row says so and the item stands in ``signoff/pending``.
        50 mV of its level 2.1 to 2.7 ns after phi1 at slow_cold.
      - Sampling and stage benches at slow_cold on the extraction, ``make
        stress`` (``doc/failure-sampling-boot-kick-cold.md``).
+   * - 30
+     - The offset bench loaded each bootstrap generator with five hand-drawn
+       4u switches and 100 fF plates, a copy of the comparator's input that
+       had gone stale when its switches became 6u. The stability bench held
+       the comparator's input switches on from vdd.
+     - moderate
+     - The offset bench loads each generator with the five other
+       ``cmp_sampling`` leaves through ``sampling_row`` (with its wire
+       estimates) and their preamps, as the sampling bench does. A run takes
+       about 55 % longer. The stability bench drives the comparator's input
+       switches from the sub-ADC path's two bootstrap generators.
+     - Offset bench (rows comparator_offset and comparator_offset_raw, 30
+       samples at four corners) and stability bench (row
+       preamp_phase_margin).
+   * - 31
+     - On the extracted front the MDAC path's sampling time constant is
+       154 ps at slow_hot against 100 ps: the top plates carry 110 to 158 fF
+       of wiring, a third of it to the other half's plate on adjacent axis
+       spines, and the boosted gates 101 fF.
+     - moderate
+     - Open. Split by net class in ``doc/failure-layout-sampling-tau.md``.
+       The sampled difference that the time constants feed is met.
+     - Sampling bench, tau_mdac_ps and tau_sub_ps at the slow corners
+       (``sampling_tau_slow`` in ``signoff/pending``).

@@ -513,6 +513,94 @@ any change of the integration, so a paired run of 120 searches will rarely
 give the same results. The settling, sampling and stability benches keep
 gear and were not paired.
 
+Simulator settings tried for the CPU budget
+-------------------------------------------
+
+On revision 56882bc, before the offset bench's load was changed. The
+stage and settling pairs ran as four runs a variant, at the four corners,
+with the extracted front and no mismatch, sharing 8 cores with the other
+variant. Their wall times are from the same batch, so they compare with
+each other only.
+
+.. list-table:: Paired at four corners
+   :header-rows: 1
+
+   * - Bench, variant against its CI setting
+     - Codes
+     - Largest level difference, input-referred
+     - Wall time a run
+     - Taken
+   * - settling, trapezoidal and 200 ps against gear and 100 ps
+     - same residues
+     - 5.3 uV (held residues); error_mv within 2.1 uV
+     - 1,127 to 1,225 s against 1,528 to 1,608 s
+     - yes
+   * - stage, trapezoidal, 200 ps and reltol 1e-3 against reltol 1e-4
+     - same
+     - 185 uV at typ, 138 uV at fast_cold, 33 uV at slow_cold,
+       7.5 uV at slow_hot
+     - 431 to 471 s against 834 to 911 s
+     - no
+
+The settling figures of that pair were 0.0211, 0.6071, 0.0191 and
+0.0049 mV with trapezoidal steps against 0.0232, 0.6078, 0.0191 and
+0.0053 mV with gear, at typ, slow_hot, slow_cold and fast_cold.
+
+The offset bench was run with seed 1 at typ, three or four variants at a
+time on 8 cores. The gate difference is read 0.1 ns before the strobe of
+the first search step without auto-zero (4.742 mV in the CI setting), and
+is referred to the input through k (0.764).
+
+.. list-table:: Offset bench, seed 1, typ
+   :header-rows: 1
+
+   * - Variant (gear, 100 ps and reltol 1e-4 unless named)
+     - after_mv, before_mv
+     - Gate difference moved, input-referred
+     - Wall time, against the CI setting in the same batch
+   * - CI setting
+     - -0.25, 3
+     - 0
+     - 110.4 s and 93.4 s in two batches
+   * - reltol 1e-3
+     - -0.25, 3
+     - 34 uV
+     - 65.1 s (batch of 110.4 s)
+   * - reltol 3e-4
+     - -0.25, 3
+     - 18 uV
+     - 84.5 s (batch of 110.4 s)
+   * - trapezoidal, 200 ps
+     - -0.25, 3
+     - 0.8 uV
+     - 87.4 s (batch of 110.4 s)
+   * - trtol 20
+     - -0.25, 3
+     - 21 uV
+     - 76.4 s (batch of 93.4 s)
+   * - trtol 40
+     - -0.25, 3
+     - 35 uV
+     - 60.1 s (batch of 93.4 s)
+   * - reltol 1e-3, gear, 200 ps
+     - -0.25, 3
+     - 35 uV
+     - 60.2 s (batch in which reltol 1e-3 took 61.1 s)
+   * - reltol 1e-3, trapezoidal, 100 ps
+     - -0.75, 3
+     - 478 uV
+     - 55.3 s (same batch)
+   * - reltol 1e-3, trapezoidal, 200 ps
+     - -0.75, 3
+     - 474 uV
+     - 37.2 s (same batch)
+
+Only trapezoidal steps up to 200 ps keep the gate level within 10 uV on
+this seed, and an earlier pairing of that variant moved one search at
+slow_hot by one step (see above), so the offset bench keeps its setting.
+Every looser tolerance moves the held levels by more than the 10 uV that a
+paired run may move them, so none was taken.
+
 Crossings
 ---------
 

@@ -59,7 +59,7 @@ The sampling front is drawn by one Magic script, `layout/sampling_front.tcl`, as
 - The eight MDAC units sit in the middle of a 6 x 4 array of cap_cmim with floating dummies around them, p and n units alternating, and the script checks that both sides share the array's centroid. Every unit carries the same wiring capacitance to the summing nodes within 0.1 fF.
 - The summing-node tracks are shielded by vss rails, so sum_p and sum_n couple 23 fF to each other and 0.27 fF to the references.
 
-The wires from the front to the five comparators that are not drawn carry per-length estimates (0.12 fF/um, one 40 um pitch per comparator) in the sampling_row level of `spice/sub_adc.spice`. The drawn leaves carry no wire estimates. In `signoff/stage.toml` the front is listed with its layout, so every stage bench that instantiates it simulates its extraction. `signoff/front.toml` holds the drawn cell to zero DRC errors, an LVS match and the locked sampled-difference row on its extraction (`benches/front.sp`, 3 + 25 conversions).
+The wires from the front to the five comparators that are not drawn carry per-length estimates (0.12 fF/um, one 40 um pitch per comparator) in the sampling_row level of `spice/sub_adc.spice`. The drawn leaves carry no wire estimates. In `signoff/stage.toml` the front is listed with its layout, so every stage bench that instantiates it simulates its extraction. `signoff/front.toml` holds the drawn cell to zero DRC errors, an LVS match and the locked sampled-difference row on its extraction, with the stage's sampling deck (`benches/sampling.sp`, 3 + 13 conversions).
 
 ## Interface
 
@@ -116,7 +116,7 @@ CI runs `.ci/run`, which calls `make test`. The following targets are recorded r
 | xschem/ | leaf cells (schematic and symbol), netlisted into build/xschem/ |
 | spice/ | hand-written levels: sampling_front, comparator, sub_adc with the sampling row, stage |
 | layout/ | the Magic script of the sampling front, its picture script and the coupling balance check |
-| benches/ | ngspice decks: sampling, front, offset, settling, stage, mismatch, startup, stability, and the offline stress and latch_offset decks, with shared bench sources, levels, clocks and the next-stage load |
+| benches/ | ngspice decks: sampling, offset, settling, stage, mismatch, startup, stability, and the offline stress and latch_offset decks, with shared bench sources, levels, clocks and the next-stage load |
 | measure/ | Python measurement scripts run after the decks |
 | tests/ | pytest tests of the scripts and of the DAC selection logic; planted faults in tests/faults/ |
 | signoff/ | the stage and front configurations, the locked limits and the pending list |
