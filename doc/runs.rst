@@ -12,15 +12,20 @@ and are kept as its records.
 Whole CI run
 ------------
 
-``.ci/run`` on a fresh clone of commit 165ef23 with an empty HOME took
-3,643 s (61 minutes) on 8 cores. pytest passed 70 tests and ``make balance``
-passed. ``signoff run signoff/front.toml`` took 698 s: lock, DRC, LVS, pex
-and the planted layout fault passed, and its one spec row is open because
-signoff judges it only once every block of the bench is drawn. ``signoff
-run signoff/stage.toml`` took 2,904 s and ended SIGNOFF OPEN: lock and the
+``.ci/run`` on a fresh clone of commit c46f20d with an empty HOME took
+4,573 s (76 minutes) on 8 cores. pytest passed 70 tests and ``make balance``
+passed. ``make test`` ran both configurations side by side.
+``signoff run signoff/front.toml`` took 876 s: lock, DRC, LVS, pex and the
+planted layout fault passed, and its one spec row is open because signoff
+judges it only once every block of the bench is drawn. ``signoff run
+signoff/stage.toml`` took 4,510 s and ended SIGNOFF OPEN: lock and the
 planted amplifier fault passed, and the spec rows that failed are the model
 and logic rows listed in ``signoff/pending``. Later revisions change only
 documents and the pending list.
+
+The same decks as in the run of 165ef23 (stage, mismatch, startup) took 12
+to 37 % longer a run on this machine than they did then, so the times below
+compare with that run's only roughly.
 
 .. list-table:: Figures of that run, per corner
    :header-rows: 1
@@ -45,57 +50,51 @@ documents and the pending list.
      - 2.66
    * - settling.error_mv
      - 2
-     - 0.023
-     - 0.608
+     - 0.021
+     - 0.607
      - 0.019
      - 0.005
-   * - sampling.difference_mv, stage (3 + 13)
+   * - sampling.difference_mv, stage and front (3 + 13)
      - 6
      - 3.68
      - 2.76
      - 3.07
      - 4.92
-   * - sampling.difference_mv, front (3 + 25)
-     - 6, extracted
-     - 3.69
-     - 2.80
-     - 3.16
-     - 4.96
-   * - sampling.sfdr_db, stage
+   * - sampling.sfdr_db
      - 66 min
      - 104.7
      - 96.0
      - 91.4
      - 110.1
-   * - sampling tau_mdac_ps / tau_sub_ps, front
+   * - sampling tau_mdac_ps / tau_sub_ps
      - 100, within 30 ps
-     - 117.2 / 90.0
-     - 154.2 / 110.7
-     - 151.9 / 110.4
-     - 98.0 / 79.4
+     - 117.3 / 90.1
+     - 154.3 / 110.8
+     - 152.2 / 110.6
+     - 98.1 / 79.5
    * - offset.after_mv, sigma of 30
      - 3
-     - 2.29
-     - 2.42
-     - 1.94
-     - 2.20
+     - 1.99
+     - 2.13
+     - 1.65
+     - 2.01
    * - offset.before_mv, sigma of 30
      - reported
-     - 7.67
-     - 8.26
-     - 7.77
-     - 8.06
+     - 8.29
+     - 8.35
+     - 7.64
+     - 8.33
    * - stability.amp_pm_deg
      - 60 min
      - 65.94
      - 65.04
-     - 67.84
+     - 67.95
      - 66.72
    * - stability.cmfb_pm_deg
      - 45 min
      - 57.85
      - 57.59
-     - 68.96
+     - 68.89
      - 58.29
    * - stability.preamp_pm_deg
      - 60 min
@@ -107,19 +106,19 @@ documents and the pending list.
      - 60 min (own row)
      - 74.78
      - 74.35
-     - 63.64
-     - 74.40
+     - 63.72
+     - 74.41
    * - stability.a0_db at +-0.25 V per side
      - 70 typ, 66
      - 70.13
-     - 66.12
+     - 66.13
      - 71.63
      - 72.76
    * - stability amp_crossover_mhz, beta
      - 65
      - 90.4, 0.199
      - 67.1, 0.204
-     - 84.4, 0.204
+     - 84.5, 0.204
      - 122, 0.193
    * - startup.conversions
      - 10
@@ -136,97 +135,124 @@ documents and the pending list.
 
 Benches that instantiate the front (stage, settling, sampling, front,
 startup, mismatch) simulate its extraction, and the offset and stability
-benches are schematic only. The settling error at slow_hot rose from
-0.124 mV before the front was drawn to 0.608 mV, in the vcm select and the
-late decision. The comparator offset rose from 1.37 to 1.80 mV to 1.94 to
-2.42 mV. Two devices were added to each generator and the wire estimates
-were removed from the leaves, which changes the kit's mismatch draw for
-every seed, so the 30 samples are a new set. How much of the rise is real
-has not been separated.
+benches are schematic only. The front's configuration now runs the stage's
+sampling deck (3 + 13 conversions) in place of its own 3 + 25 record, so
+both configurations give the same sampling figures; the 3 + 25 record gave
+3.69, 2.80, 3.16 and 4.96 mV in the run of 165ef23.
+
+The offset bench now loads each bootstrap generator with the five other
+comparator sampling networks and their preamps (``sampling_row``) in place
+of five hand-drawn 4u switches with 100 fF plates. That redraws the kit's
+mismatch for every seed again, and the after-auto-zero sigma went from 1.94
+to 2.42 mV in the run of 165ef23 to 1.65 to 2.13 mV. The 30 samples are a
+new set each time, so neither change is separated from the draw. The
+stability bench drives the comparator's input switches from the sub-ADC
+path's two generators in place of vdd. Its figures moved by at most
+0.11 deg from the run of 165ef23, all at slow_cold (amp 67.95 against 67.84,
+CMFB 68.89 against 68.96, null 63.72 against 63.64 deg) except the null
+margin at fast_cold (74.41 against 74.40) and A0 at slow_hot (66.13 against
+66.12 dB). The preamp margins did not move.
+
+The settling bench now runs trapezoidal steps up to 200 ps (paired below);
+its figures moved by at most 2 uV from the run of 165ef23.
 
 The 1 kHz loop gain of the hold loop lies 1.89 dB below a0_mid_db plus
-20 log beta at typ and 8.44 dB below at fast_cold (0.78 and 0.74 dB at the
-slow corners), against the script's 1 dB check, because a leakage path on
-the summing nodes lowers beta at low frequency.
+20 log beta at typ and 8.44 dB below at fast_cold, against the script's 1 dB
+check, because a leakage path on the summing nodes lowers beta at low
+frequency.
 
 Core-seconds per bench
 ----------------------
 
-One ngspice run takes one thread. The time of each run is its wall time in
-the run above, from its deck to its last file, with up to 8 runs sharing
-8 cores. The front's four runs shared the machine with nothing else.
+One ngspice run takes one thread. The wall time of each run is from its
+deck to its last file. For the first 15 minutes the front's four runs ran
+beside the stage's, 12 runs on 8 cores, so the wall times of the front's
+runs, the stage's sampling runs and the first 27 offset runs overstate
+their CPU time by up to half. From then on a sampler read each ngspice
+process's CPU time every 5 s; there, CPU time was 94 to 99 % of wall time.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Core-seconds
+     - Wall time, summed
+     - CPU time, where sampled
      - Longest run
      - Plan
    * - offset
      - 120
-     - 9,789
-     - 110 s
+     - 19,274 s
+     - 13,285 s for 93 runs (143 s a run)
+     - 313 s
      - 3,600
-   * - settling
-     - 4
-     - 3,835
-     - 986 s
-     - 1,300
    * - mismatch
      - 8
-     - 2,737
-     - 348 s
+     - 3,359 s
+     - 3,317 s
+     - 438 s
      - 1,400
    * - front sampling, extracted
      - 4
-     - 2,638
-     - 691 s
+     - 3,141 s
+     - not sampled (12 runs on 8 cores)
+     - 861 s
      - 1,400 with DRC, LVS and extraction
+   * - sampling
+     - 4
+     - 3,113 s
+     - not sampled (12 runs on 8 cores)
+     - 821 s
+     - 1,200
+   * - settling
+     - 4
+     - 2,973 s
+     - 2,946 s
+     - 805 s
+     - 1,300
    * - stage
      - 4
-     - 2,576
-     - 681 s
+     - 2,880 s
+     - 2,846 s
+     - 763 s
      - 1,200
    * - startup
      - 4
-     - 1,483
-     - 384 s
+     - 2,012 s
+     - 1,986 s
+     - 526 s
      - 1,000
-   * - sampling
-     - 4
-     - 1,295
-     - 348 s
-     - 1,200
    * - stability
      - 4
-     - 186
-     - 50 s
+     - 313 s
+     - 293 s
+     - 87 s
      - 100
    * - fault amp_no_nulling_resistor
      - 4
-     - 173
-     - 46 s
+     - 287 s
+     - 275 s
+     - 74 s
      - 500 for four faults
    * - DRC, LVS, extraction, layout fault
      -
-     - about 20
+     - about 30 s
+     -
      -
      -
    * - total
      - 156
-     - about 24,700
+     - 37,352 s
+     - about 33,000 s, counting the 27 unsampled offset runs at 143 s and
+       the two sampling benches at 8/12 of their wall time
      -
      - 13,500
 
-The whole CI is over the plan's budget. On a 2-core machine it would take
-about 3.4 hours, so the miss stands in ``signoff/pending`` as
-``cpu_budget``. Trapezoidal steps up to 200 ps took about 30 % off the
-stage, mismatch and startup benches (see the pairing below). The extraction
-of the front adds about 14 % to each stage run, and the front's own bench
-adds 2,638 core-seconds. The offset bench, at 82 s a run, is the largest
-item. It keeps gear and 100 ps because a paired run moved one search step.
+The whole CI is far over the plan's budget: on a 2-core machine it would
+take about 4.6 hours, so the miss stands in ``signoff/pending`` as
+``cpu_budget``. The offset bench, 120 runs of 11 conversions, is half of
+it, and its real generator load made each run about 55 % longer. The
+attempts at the budget are in the table of rows out of reach.
 
 Mismatch of the stage
 ---------------------
@@ -605,8 +631,10 @@ Crossings
 ---------
 
 ``make -k -j8 crossings`` runs each bench once without mismatch, at the
-crossing corners of ``offline/offline.toml``. It ran whole on the committed
-revision, after the CI run above, with the front extracted.
+crossing corners of ``offline/offline.toml``. It ran whole on revision
+7d6962a, after the CI run of 165ef23, with the front extracted. It was not
+run again after the offset bench gained its real generator load and the
+stability bench its sub-ADC generators.
 
 .. list-table::
    :header-rows: 1
@@ -692,3 +720,20 @@ Attempts at rows out of reach
    * -
      - dummies on both devices
      - worse than the kept pmos dummy; kept design 0.2 mV (0.17 %)
+   * - CPU budget of the whole CI (13,500 core-seconds)
+     - trapezoidal steps up to 200 ps on the stage record (kept)
+     - about 31 % off the stage, mismatch and startup benches; 24,700
+       core-seconds in the CI run of 165ef23
+   * -
+     - trapezoidal steps up to 200 ps, reltol 1e-3 or trtol 20 to 40 on the
+       offset bench, and reltol 1e-3 on the stage record (not kept)
+     - 20 to 66 % off a run, but each moved a held level by more than 10 uV
+       input-referred or a search by one step (section above)
+   * -
+     - trapezoidal steps up to 200 ps on the settling bench (kept), the
+       front's configuration on the 3 + 13 record, both configurations side
+       by side
+     - about 33,000 core-seconds in the run of c46f20d (37,352 s of run
+       wall time summed), with the offset bench's real generator load and a
+       machine that ran the unchanged decks 12 to 37 % slower; the lowest
+       figure so far is the 24,700 of 165ef23, with the hand-drawn load

@@ -20,33 +20,35 @@ In both paths one switch between the p and n bottom plates sets the sampling ins
 
 ## Results
 
-All figures come from one whole CI run (`.ci/run` on a fresh clone with an empty HOME, 3,643 s on 8 cores), which runs `signoff run` on `signoff/front.toml` and `signoff/stage.toml`. The sampling front is simulated from its extraction in every bench that instantiates it, and every other block from its schematic. The offset and stability benches contain no front, so their figures are schematic only. Per-corner values and the core-seconds of each bench are in `doc/runs.rst`. Only a run whose last line is `SIGNOFF PASS` is signed off. Both configurations ended `SIGNOFF OPEN`, because the model and logic rows are not built and because signoff judges the front's own row only once every block of its bench is drawn (`signoff/pending`).
+All figures come from one whole CI run (`.ci/run` on a fresh clone of c46f20d with an empty HOME, 4,573 s on 8 cores), which runs `signoff run` on `signoff/front.toml` and `signoff/stage.toml` side by side. The sampling front is simulated from its extraction in every bench that instantiates it, and every other block from its schematic. The offset and stability benches contain no front, so their figures are schematic only. Per-corner values and the core-seconds of each bench are in `doc/runs.rst`. Only a run whose last line is `SIGNOFF PASS` is signed off. Both configurations ended `SIGNOFF OPEN`, because the model and logic rows are not built and because signoff judges the front's own row only once every block of its bench is drawn (`signoff/pending`).
 
 | row | figure | limit | worst corner | value | from |
 |---|---|---|---|---|---|
 | rebuilt_error_typ | stage.error_mv | 1.0 mV at typ | typ | 0.174 mV | extracted front, other blocks schematic |
 | rebuilt_error | stage.error_mv | 1.5 mV | slow_hot | 0.350 mV | extracted front, other blocks schematic |
 | power | stage.power_mw | 3.5 mW at typ | typ | 2.10 mW | extracted front, other blocks schematic |
-| settling_error | settling.error_mv | 2 mV | slow_hot | 0.608 mV | extracted front, other blocks schematic |
-| sampled_difference (front.toml) | sampling.difference_mv, 3 + 25 conversions | 6 mV, extracted | fast_cold | 4.96 mV | extracted front, its loads schematic; pending for that reason |
+| settling_error | settling.error_mv | 2 mV | slow_hot | 0.607 mV | extracted front, other blocks schematic |
+| sampled_difference (front.toml) | sampling.difference_mv, 3 + 13 conversions | 6 mV, extracted | fast_cold | 4.92 mV | extracted front, its loads schematic; pending for that reason |
 | sampled_difference (stage.toml) | sampling.difference_mv, 3 + 13 conversions | 6 mV | fast_cold | 4.92 mV | extracted front, other blocks schematic |
 | sampled_sfdr | sampling.sfdr_db | 66 dB min | slow_cold | 91.4 dB | extracted front, other blocks schematic |
-| comparator_offset | offset.after_mv, sigma of 30 seeded samples | 3 mV | slow_hot | 2.42 mV | schematic |
-| comparator_offset_raw | offset.before_mv, sigma of 30 seeded samples | reported | | 7.67 to 8.26 mV | schematic |
+| comparator_offset | offset.after_mv, sigma of 30 seeded samples | 3 mV | slow_hot | 2.13 mV | schematic |
+| comparator_offset_raw | offset.before_mv, sigma of 30 seeded samples | reported | | 7.64 to 8.35 mV | schematic |
 | amp_phase_margin | stability.amp_pm_deg | 60 deg min | slow_hot | 65.0 deg | schematic |
 | cmfb_phase_margin | stability.cmfb_pm_deg | 45 deg min | slow_hot | 57.6 deg | schematic |
 | preamp_phase_margin | stability.preamp_pm_deg | 60 deg min | slow_cold | 99.4 deg | schematic |
 | startup_conversions | startup.conversions | 10 max | slow_cold | 2 | extracted front, other blocks schematic |
-| null_phase_margin (project row) | stability.null_pm_deg | 60 deg min | slow_cold | 63.6 deg | schematic |
+| null_phase_margin (project row) | stability.null_pm_deg | 60 deg min | slow_cold | 63.7 deg | schematic |
 | mismatch_error (project row) | mismatch.error_mv, 8 seeded samples at typ | 1.0 mV every sample | typ, seed 1 | 0.55 mV | extracted front, other blocks schematic |
 | model_agreement, model_sndr | model.* | 1 mV rms, 60 dB | | not built yet | |
 | logic and flow rows | logic.*, flow.* | | | not built yet | |
 
-The front row comes from the configuration of the drawn cell: 3.69, 2.80, 3.16 and 4.96 mV at typ, slow_hot, slow_cold and fast_cold. Most of it is a gain difference of 0.5 to 0.8 % between the MDAC's held values and the comparators', whose cause is not traced yet. The MDAC path's sampling time constant is 154 ps at slow_hot on the extraction, above the plan's 100 ps (listed).
+The front row comes from the configuration of the drawn cell, which runs the stage's sampling deck: 3.68, 2.76, 3.07 and 4.92 mV at typ, slow_hot, slow_cold and fast_cold. Most of it is a gain difference of 0.5 to 0.8 % between the MDAC's held values and the comparators', whose cause is not traced yet. The MDAC path's sampling time constant is 154 ps at slow_hot on the extraction, above the plan's 100 ps (listed); `doc/failure-layout-sampling-tau.md` splits it by net class.
 
 The mismatch bench runs the whole stage with the kit's mismatch libraries, fixed seeds 1 to 8, three warm-up conversions and the levels -0.05, +0.05, -0.3 and +0.3 V, each behind a full-scale level of the other sign. Every sample stays within 0.55 mV (0.13 to 0.55 mV). Most of what is left follows the input, as the unit capacitors' ratio mismatch does, and the amplifier's offset is held by the null loop. The first cut, which had no null loop, gave 2.96 and 4.53 mV on the same bench.
 
-The comparator offset after auto-zero rose from 1.37 to 1.80 mV in the previous whole run to 1.94 to 2.42 mV in this one. The generator gained two devices and the leaves lost their wire estimates, which changes the kit's mismatch draw for each seed, so the 30 samples are a new set. Whether part of the rise is real is not yet separated.
+The offset bench loads each bootstrap generator with the five other comparator sampling networks and their preamps, as the sub-ADC does. The comparator offset after auto-zero is 1.65 to 2.13 mV over the four corners (30 seeded samples each). The load change redraws the kit's mismatch for every seed, as the previous whole run's change did (1.94 to 2.42 mV there, 1.37 to 1.80 mV before), so how much of each move is real is not separated.
+
+The whole CI took about 33,000 core-seconds of CPU against the plan's 13,500, half of it in the offset bench's 120 runs; it is listed as `cpu_budget` (`doc/runs.rst`).
 
 Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
 
@@ -94,7 +96,7 @@ Two commands do all the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make stage-typ` | netlists the leaves and runs the stage bench at the typical corner |
-| `make test` | netlists the leaves, runs the pytest tests, draws the front and checks its coupling balance (`make balance`), runs `signoff run` whole on every configuration in `signoff/` and prints `signoff/pending` |
+| `make test` | netlists the leaves, runs the pytest tests, draws the front and checks its coupling balance (`make balance`), runs `signoff run` whole on every configuration in `signoff/`, side by side, prints each one's output after both end, and prints `signoff/pending` |
 
 CI runs `.ci/run`, which calls `make test`. The following targets are recorded runs outside CI. The latch-alone bench and the crossing corners are in `offline/offline.toml`, which includes `signoff/stage.toml`.
 

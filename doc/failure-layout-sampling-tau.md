@@ -6,7 +6,7 @@ On the schematic the sampling bench gave 100.5 ps for the MDAC path at slow_hot.
 
 ## Cause
 
-The extraction was split by net class. Each variant is a copy of the slow_hot run's netlist with the extracted capacitors of one class of nets removed, run through the same sampling deck and `measure/sampling.py` (one run each, no mismatch, this revision):
+The extraction was split by net class. Each variant is a copy of the slow_hot run's netlist with the extracted capacitors of one class of nets removed, run through the same sampling deck and `measure/sampling.py` (one run each at slow_hot, no mismatch, on revision 56882bc, whose front is the one drawn now):
 
 | extracted capacitance removed | tau_mdac_ps | tau_sub_ps | difference_mv |
 |---|---|---|---|
