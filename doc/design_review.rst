@@ -302,15 +302,18 @@ row says so and the item stands in ``signoff/pending``.
        ``cmp_sampling`` leaves through ``sampling_row`` (with its wire
        estimates) and their preamps, as the sampling bench does. A run takes
        about 55 % longer. The stability bench drives the comparator's input
-       switches from the sub-ADC path's two bootstrap generators.
+       switches from the sub-ADC path's two bootstrap generators. At the
+       slow_passives_fast crossing their AC operating point leaves the
+       switches off, and the null loop's margin there fell from 60.3 to
+       47.48 deg (``crossing_slow_passives_fast`` in ``signoff/pending``).
      - Offset bench (rows comparator_offset and comparator_offset_raw, 30
        samples at four corners) and stability bench (row
        preamp_phase_margin).
    * - 31
      - On the extracted front the MDAC path's sampling time constant is
        154 ps at slow_hot against 100 ps: the top plates carry 110 to 158 fF
-       of wiring, a third of it to the other half's plate on adjacent axis
-       spines, and the boosted gates 101 fF.
+       of wiring, about 30 % of it on plates 0 and 2 to the other half's
+       plates on adjacent axis spines, and the boosted gates 101 fF.
      - moderate
      - Open. Split by net class in ``doc/failure-layout-sampling-tau.md``.
        The sampled difference that the time constants feed is met.

@@ -632,9 +632,9 @@ Crossings
 
 ``make -k -j8 crossings`` runs each bench once without mismatch, at the
 crossing corners of ``offline/offline.toml``. It ran whole on revision
-7d6962a, after the CI run of 165ef23, with the front extracted. It was not
-run again after the offset bench gained its real generator load and the
-stability bench its sub-ADC generators.
+fb4849c, after the CI run of c46f20d, with the front extracted. The
+stability row at slow_passives_fast is also given for revision 56882bc,
+whose stability bench held the comparator's input switches on from vdd.
 
 .. list-table::
    :header-rows: 1
@@ -645,15 +645,16 @@ stability bench its sub-ADC generators.
      - slow_passives_fast (ss, bcs)
      - fast_passives_slow (ff, wcs)
    * - stability
-     - amp 67.84, CMFB 68.96, preamp 99.39, null 63.64 deg
+     - amp 67.95, CMFB 68.89, preamp 99.39, null 63.72 deg
      - no figure: the 1 kHz loop gain is not negative feedback
-     - amp 62.11, CMFB 66.83, preamp 101.4, null 60.3 deg
-     - amp 70.99, CMFB 61.0, preamp 99.07, null 78.4 deg
+     - amp 62.23, CMFB 66.76, preamp 101.4, null 47.48 deg (56882bc: 62.11,
+       66.83, 101.4, 60.3)
+     - amp 71.0, CMFB 61.0, preamp 99.07, null 78.4 deg
    * - offset, nominal
-     - after 1.25 mV, before 3 mV, k 0.781
-     - -0.25, -3, k 0.742
-     - 0.75, 3, k 0.743
-     - -0.25, -3, k 0.778
+     - after -0.75 mV, before -3 mV, k 0.781
+     - -1.25, -3, k 0.742
+     - -0.75, -3, k 0.743
+     - -2.25, -3, k 0.778
    * - sampling
      - 3.07 mV, 91.4 dB
      - 4.50 mV, 101.2 dB
@@ -665,13 +666,24 @@ stability bench its sub-ADC generators.
      - 0.213, 1.62
      - 0.187, 2.63
 
-Every bench works at every crossing except the stability bench at
-fast_hot_low. There the hold common mode is right (0.287 V in, 0.602 V
-out), but the hold loop's gain at 1 kHz, the lowest frequency read, is not
-negative feedback, so no margin can be read. Leakage on the summing nodes at
-105 C lowers the feedback at low frequency, as ``amp_loop_gain_check``
-shows at fast_cold. The stage converts there within 0.464 mV, so the loop
-works in the time domain.
+The sampling and stage figures are the same as on 7d6962a to the printed
+digit; neither bench changed. Two cases miss:
+
+- fast_hot_low, stability: the hold common mode is right (0.287 V in,
+  0.602 V out), but the hold loop's gain at 1 kHz, the lowest frequency
+  read, is not negative feedback, so no margin can be read. Leakage on the
+  summing nodes at 105 C lowers the feedback at low frequency, as
+  ``amp_loop_gain_check`` shows at fast_cold. The stage converts there
+  within 0.464 mV, so the loop works in the time domain.
+- slow_passives_fast, stability: the null loop's margin is 47.48 deg
+  against 60 deg. It was 60.3 deg on 56882bc, before the comparator's input
+  switches were driven by the sub-ADC generators. At the AC operating point
+  the boot capacitors hold no charge, and there both generators' gates sit
+  at 0.85 V (MDAC path 0.84 V) with the input at 0.6 V, so every input
+  switch is off, where in tracking it is boosted on. At typ the same
+  operating point gives 1.15 V. How the comparator's switches move the null
+  loop is not traced. The margin at the four corners of the CI run moved by
+  at most 0.08 deg.
 
 An earlier whole run, on the first drawing of the front with the slow
 generator, failed the sampling and stage benches at slow_cold and

@@ -16,7 +16,7 @@ The extraction was split by net class. Each variant is a copy of the slow_hot ru
 | on the summing nodes | 153.8 | 110.7 | 2.69 |
 | on the input nets | 149.6 | 106.8 | 2.75 |
 
-The top plates carry 110 to 158 fF of wiring each. About a third of it on top plates 0 and 2 is coupling to the same plate of the other half (32.9 and 33.8 fF). The plates cross the p/n axis on two adjacent spines of equal length, and a differential step sees that coupling twice. The rest is coupling to vrefp, vrefn, vcm and vss along the straps. The boosted gate of each MDAC generator carries 101 fF of wiring, which lowers the boost. From the capacitance ratio alone (an estimate, not a simulated level), the boot capacitor (24.5 um square, about 0.9 pF) lifts the gate by about 0.79 of vdd above the input instead of about 0.89.
+The top plates carry 110 to 158 fF of wiring each. On top plates 0 and 2 about 30 % of it is coupling to the other half's top plates: 32.9 fF to the same plate and 11.4 fF to the other one on top plate 0, 33.8 and 11.5 fF on top plate 2. The plates cross the p/n axis on two adjacent spines of equal length, and a differential step sees that coupling twice. The rest is coupling to vrefp, vrefn, vcm and vss along the straps. The boosted gate of each MDAC generator carries 101 fF of wiring, which lowers the boost. From the capacitance ratio alone (an estimate, not a simulated level), the boot capacitor (24.5 um square, about 0.9 pF) lifts the gate by about 0.79 of vdd above the input instead of about 0.89.
 
 ## Fix
 
