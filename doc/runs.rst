@@ -681,8 +681,10 @@ digit; neither bench changed. Two cases miss:
   the boot capacitors hold no charge, and there both generators' gates sit
   at 0.85 V (MDAC path 0.84 V) with the input at 0.6 V, so every input
   switch is off, where in tracking it is boosted on. At typ the same
-  operating point gives 1.15 V. How the comparator's switches move the null
-  loop is not traced. The margin at the four corners of the CI run moved by
+  operating point gives 1.15 V. A scratch copy of that run's deck with the
+  generators in place but the comparator's gates on vdd gave 60.39 deg, so
+  the switches' state moves the margin, not the generators' presence. How
+  the comparator's switches reach the null loop is not traced. The margin at the four corners of the CI run moved by
   at most 0.08 deg.
 
 An earlier whole run, on the first drawing of the front with the slow
