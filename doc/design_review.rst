@@ -312,8 +312,8 @@ row says so and the item stands in ``signoff/pending``.
    * - 31
      - On the extracted front the MDAC path's sampling time constant is
        154 ps at slow_hot against 100 ps: the top plates carry 110 to 158 fF
-       of wiring, most of it to the references, vcm and vss along the
-       straps, and the boosted gates 101 fF.
+       of wiring to the references, vcm, vss, res and the other half's
+       plates, and the boosted gates 101 fF.
      - moderate
      - Open. Split by net class in ``doc/failure-layout-sampling-tau.md``.
        The sampled difference that the time constants feed is met.
