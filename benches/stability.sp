@@ -128,8 +128,9 @@ Lnull_close_n null_close_n xamp.null_n {lclose}
 * Comparator 4's sampling network and preamp, wired as in the comparator, with a probe
 * between each auto-zero port and the drain it returns to. The input switches are driven by
 * the sub-ADC path's two bootstrap generators, in track as phi1 sets them. The AC operating
-* point leaves no charge on the boot capacitors, so the gates sit near 1.15 V at typ rather
-* than at the boosted level, with the switches on either way.
+* point leaves no charge on the boot capacitors, so the gates sit below the boosted level:
+* 1.15 V at typ, where the switches conduct, but 0.85 V with the input at 0.6 V at the
+* slow_passives_fast crossing, where they are off (doc/runs.rst, Crossings).
 .param pre_v=0 pre_i=0
 xboot_sub_p vin_p gsub_p phi1_t phi1_n vdd vss bootstrap_switch
 xboot_sub_n vin_n gsub_n phi1_t phi1_n vdd vss bootstrap_switch
