@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LAYOUT_LEAVES := $(foreach leaf,bootstrap_switch mdac_caps cmp_sampling,build/xschem/$(leaf).spice)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists layout layout-picture balance pytest test stage-typ stage-reverse stress latch-offset signoff mismatch-corners crossings clean
+.PHONY: all setup netlists layout layout-picture balance pytest test stage-typ stage-reverse overrange stress latch-offset signoff mismatch-corners crossings clean
 all: netlists
 
 # xschem wants a .xschem folder in HOME, which a fresh machine lacks
@@ -28,7 +28,12 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; cat build/xschem/$*.log; rm -f $@; exit 1; }
 
 # LAYOUT
-layout: build/layout/sampling_front.gds
+# The front's configuration takes its schematic as one file, the level with its three leaves.
+layout: build/layout/sampling_front.gds build/sampling_front.spice
+
+build/sampling_front.spice: spice/sampling_front.spice $(LAYOUT_LEAVES)
+	@mkdir -p build
+	cat $^ > $@
 
 build/layout/sampling_front.gds: layout/sampling_front.tcl spice/sampling_front.spice $(LAYOUT_LEAVES)
 	@mkdir -p build/layout
@@ -60,12 +65,17 @@ test: pytest balance
 	for config in $(CONFIGS); do cat build/ci/$$(basename $$config .toml).log; done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
-stage-typ: setup netlists
+stage-typ: setup netlists layout
 	signoff sim signoff/stage.toml stage --corner typ
 
 # the sixteen levels backwards, to compare level by level with stage-typ
-stage-reverse: setup netlists
+stage-reverse: setup netlists layout
 	signoff sim signoff/stage.toml stage --corner typ --at reverse=1 --out build/signoff/stage-reverse
+
+# inputs of +-0.9 V and +-0.6 V against the +-0.5 V full scale, each followed by in-range levels, at typ, outside CI
+overrange: setup netlists layout
+	signoff sim signoff/stage.toml stage --corner typ --at level9=0.9 --at level10=-0.9 --at level13=0.6 --at level14=-0.6 \
+	  --out build/signoff/overrange
 
 # terminal voltages of the bootstrap generators at fast_cold, outside CI
 stress: netlists
@@ -78,17 +88,17 @@ stress: netlists
 	@grep '^stress_' build/stress/stress.log || { echo "no stress figures in build/stress/stress.log"; exit 1; }
 
 # the latch alone at every corner, 30 seeded samples, outside CI
-latch-offset: setup netlists
+latch-offset: setup netlists layout
 	signoff sim offline/offline.toml latch_offset --corner typ,slow_hot,slow_cold,fast_cold --samples 30 -j 2 --out build/signoff/latch-offset
 
-signoff: netlists
+signoff: netlists layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # 30 seeded samples of the mismatch bench at each sign-off corner, outside CI
 SIGNOFF_CORNERS := typ slow_hot slow_cold fast_cold
 comma := ,
 space := $(empty) $(empty)
-mismatch-corners: setup netlists
+mismatch-corners: setup netlists layout
 	signoff sim signoff/stage.toml mismatch --corner $(subst $(space),$(comma),$(SIGNOFF_CORNERS)) --samples 30 -j 8 \
 	  --out build/signoff/mismatch-corners
 
@@ -100,8 +110,8 @@ CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHE
 crossings: $(CROSSING_RUNS:%=crossing-%)
 crossing-%: setup netlists layout
 	@mkdir -p build/crossings
-	signoff sim offline/offline.toml $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 \
-	  --out build/crossings/$* > build/crossings/$*.log 2>&1
+	signoff sim $(if $(filter sampling.%,$*),offline/front.toml,offline/offline.toml) $(basename $*) \
+	  --corner $(subst .,,$(suffix $*)) --samples 0 --out build/crossings/$* > build/crossings/$*.log 2>&1
 
 clean:
 	rm -rf build

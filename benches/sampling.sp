@@ -1,5 +1,16 @@
 * Sampling bench: charge held by the MDAC and the six comparator sampling networks on a coherent full-scale tone
 .include $ROOT/spice/sampling_front.spice
+
+* OTHER BLOCKS
+* The front's configuration lists the drawn cell alone, so the deck brings every other block in.
+.include $ROOT/build/xschem/bias.spice
+.include $ROOT/build/xschem/ladder.spice
+.include $ROOT/build/xschem/clock_buffers.spice
+.include $ROOT/build/xschem/dac_logic.spice
+.include $ROOT/build/xschem/cmp_sampling.spice
+.include $ROOT/build/xschem/preamp.spice
+.include $ROOT/build/xschem/latch.spice
+.include $ROOT/build/xschem/mdac_amp.spice
 .include $ROOT/benches/supplies.spice
 .include $ROOT/benches/clocks.spice
 .include $ROOT/benches/next_stage.spice
