@@ -4,10 +4,12 @@ Design review of the stage plan
 The plan was reviewed before the first schematic by reading and arithmetic
 only. A second reading of the plan later added two cases (R1 and R2). The
 first cut was then reviewed as a design, with small runs of single leaves,
-and the revised plan read again; rows 13 to 26 come from that. Each case below
-held for the plan or the first cut. We give the fix that the design carries
-now and the test or run that covers it. Where the cover is not built yet, the
-row says so and the item stands in ``signoff/pending``.
+and the revised plan read again; rows 13 to 26 come from that. Rows 27 to 31
+were met while the front was drawn and its benches mended, and rows 32 to 34
+come from the review of the drawn front and of the plan revised after it. Each
+case below held for the plan or the design of its time. We give the fix that
+the design carries now and the test or run that covers it. Where the cover is
+not built yet, the row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -319,3 +321,41 @@ row says so and the item stands in ``signoff/pending``.
        The sampled difference that the time constants feed is met.
      - Sampling bench, tau_mdac_ps and tau_sub_ps at the slow corners
        (``sampling_tau_slow`` in ``signoff/pending``).
+   * - 32
+     - The front's configuration listed the undrawn leaves as cells with no
+       layout, so signoff held its sampled-difference row on the schematic
+       ("has no layout yet; met on the schematic"), and the pending row that
+       blamed the tool for it was not true.
+     - serious
+     - ``signoff/front.toml`` lists the drawn cell alone, with its three
+       leaves in one schematic file (``build/sampling_front.spice``, made by
+       ``make layout``), and its deck includes every other block's netlist
+       itself. The row is now judged on the extraction, and the tool row is
+       gone.
+     - Front configuration in CI: rows sampled_difference and sampled_sfdr
+       on the extracted front at four corners.
+   * - 33
+     - The planted fault that halves the amplifier's first-stage tail was
+       expected to move the rebuilt input at typ only to about 0.9 mV and to
+       improve the phase margin, so that only a crossover row could catch
+       it. On the circuit, half the tail current takes the common-mode
+       feedback out of its range. The steering device turns off, the outputs
+       go to vdd, and the stage at typ rebuilds within 75.1 mV. The stability
+       bench then finds no loop gain above one and gives no figure.
+     - moderate
+     - The fault is aimed at rebuilt_error_typ, which it fails by a measured
+       figure. The crossover row amp_crossover (65 MHz at every corner, the
+       hold's settling budget) is added to ``signoff/stage.toml`` all the
+       same, because nothing held the crossover before.
+     - Fault amp_tail_halved in CI; row amp_crossover on the stability
+       bench at four corners.
+   * - 34
+     - End-of-hold residues cannot see a wrong time constant in the model.
+       At typ the residue settles to about e^-12 by the end of the hold, so a
+       model whose time constant is 1.8 times too long is off by only
+       0.56 mV there.
+     - moderate
+     - The model bench also compares the residues halfway through every
+       hold (12 ns after phi2 rises) and prints the worst level beside each
+       rms. The project row model_midhold holds that rms to 5 mV.
+     - Model bench at four corners, rows model_agreement and model_midhold.
