@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LAYOUT_LEAVES := $(foreach leaf,bootstrap_switch mdac_caps cmp_sampling,build/xschem/$(leaf).spice)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists layout layout-picture balance pytest test stage-typ stage-reverse overrange stress latch-offset signoff mismatch-corners crossings clean
+.PHONY: all setup netlists layout layout-picture balance pytest test stage-typ stage-reverse overrange plots stress latch-offset signoff mismatch-corners crossings clean
 all: netlists
 
 # xschem wants a .xschem folder in HOME, which a fresh machine lacks
@@ -78,6 +78,12 @@ overrange: setup netlists layout
 	-signoff sim signoff/stage.toml stage --corner typ --at level9=0.9 --at level10=-0.9 --at level13=0.6 --at level14=-0.6 \
 	  --out build/signoff/overrange
 	cat build/signoff/overrange/spec/stage/*/post.log
+
+# the datasheet's plots from a whole run of signoff/stage.toml, outside CI
+# (OVERRANGE=build/signoff/overrange adds the levels of make overrange)
+RUN ?= build/signoff/stage
+plots: setup
+	$(PYTHON) measure/plots.py --run $(RUN) --label "$(LABEL)" --out doc $(if $(OVERRANGE),--overrange $(OVERRANGE))
 
 # terminal voltages of the bootstrap generators at fast_cold, outside CI
 stress: netlists
