@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 from matplotlib.figure import Figure
 
+import model
 import stage
 
 CORNERS = ("typ", "slow_hot", "slow_cold", "fast_cold")
@@ -30,6 +31,9 @@ MIN_HOLD_POINTS = 20
 OFFSET_FIGURES = ("after_mv", "before_mv")
 BIN_MV = {"after_mv": 0.5, "before_mv": 6.0}
 SAMPLES = 30
+
+# MODEL TONE (measure/model.py)
+SPECTRUM_CORNER = "typ"
 
 # PICTURES
 SIZE = (8.0, 5.0)
@@ -193,6 +197,30 @@ def sigma(values):
     return float(np.std(values, ddof=1))
 
 
+def model_tone(run):
+    """The model bench's 4096-point tone at typ, rebuilt with its ideal back end, and its vref."""
+    folder = bench_folder(run, "model", SPECTRUM_CORNER)
+    parameters = folder / "model_tone.params"
+    if not parameters.is_file():
+        raise PlotError(f"no model parameters {parameters}")
+    vref = None
+    for line in parameters.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] == "vref":
+            try:
+                vref = float(fields[1])
+            except ValueError:
+                raise PlotError(f"{parameters}: vref is no number")
+    if vref is None or not 0.4 < vref < 0.6:
+        raise PlotError(f"{parameters}: no usable vref")
+    rows = model.read_record(folder / "model_tone.record")
+    rows = rows[model.TONE_WARMUP:]
+    if len(rows) != model.TONE_POINTS:
+        raise PlotError(f"model tone has {len(rows)} conversions after its warm-up, not {model.TONE_POINTS}")
+    samples = model.rebuilt_tone(rows, vref)
+    return {"samples": samples, "sndr": model.sndr_db(samples, model.TONE_CYCLES)}
+
+
 # DRAWING
 
 def footnote(figure, text):
@@ -295,6 +323,27 @@ def draw_offset(figures, source, count, label, path):
     save(figure, path, label)
 
 
+def draw_spectrum(tone, label, path):
+    samples = tone["samples"] - np.mean(tone["samples"])
+    spectrum = np.abs(np.fft.rfft(samples * np.hanning(len(samples)))) ** 2
+    spectrum_db = 10 * np.log10(spectrum / np.max(spectrum) + 1e-30)
+    frequency_mhz = np.arange(len(spectrum)) * 20.0 / len(samples)
+    figure = Figure(figsize=SIZE)
+    axes = figure.subplots()
+    axes.plot(frequency_mhz[1:], spectrum_db[1:], color="tab:blue", linewidth=0.7)
+    axes.set_ylim(-130, 5)
+    axes.set_xlim(0, 10)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("power relative to the tone (dB)")
+    axes.set_title(f"Model output, {model.TONE_POINTS}-point tone in {model.TONE_CYCLES} cycles at 20 MS/s, "
+                   f"ideal {model.BACKEND_BITS}-bit back end: SNDR {tone['sndr']:.1f} dB", fontsize=10)
+    axes.grid(True, color="0.93")
+    footnote(figure, f"measure/plots.py from {label}, model bench at {SPECTRUM_CORNER}, real-number model with "
+                     f"parameters from that run's block simulations; noise is a .noise estimate, Hann window")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    save(figure, path, label)
+
+
 # MAIN
 
 def collect(run, samples, overrange, overrange_label):
@@ -313,7 +362,8 @@ def collect(run, samples, overrange, overrange_label):
         vin, residue = stage_levels(folder)
         extra = {"vin": vin, "residue": residue, "source": netlist_source([folder]),
                  "label": overrange_label or f"the run in {overrange}"}
-    return levels, traces, stage_source, offsets, offset_source, extra
+    tone = model_tone(run)
+    return levels, traces, stage_source, offsets, offset_source, extra, tone
 
 
 def main(argv=None):
@@ -333,7 +383,7 @@ def main(argv=None):
 
     # every input is read before any picture is written, so a bad run leaves the old ones
     try:
-        levels, traces, stage_source, offsets, offset_source, extra = collect(
+        levels, traces, stage_source, offsets, offset_source, extra, tone = collect(
             args.run, args.samples, args.overrange, args.overrange_label)
     except (PlotError, stage.MeasureError) as error:
         print(f"plots failed: {error}", file=sys.stderr)
@@ -345,6 +395,7 @@ def main(argv=None):
     draw_transfer(levels, extra, stage_source, args.label, args.out / "residue_transfer.png")
     draw_settling(traces, stage_source, args.label, args.out / "settling.png")
     draw_offset(offsets, offset_source, args.samples, args.label, args.out / "comparator_offset.png")
+    draw_spectrum(tone, args.label, args.out / "model_spectrum.png")
     return 0
 
 

@@ -17,7 +17,7 @@ SAMPLES = 3
 AFTER_MV = {"typ": [-1.75, 0.75, 2.25], "slow_hot": [0.25, -2.75, 1.25],
             "slow_cold": [3.25, -0.25, 0.75], "fast_cold": [-0.75, 1.75, -2.25]}
 BEFORE_MV = {"typ": [-3, 9, 15], "slow_hot": [-9, 3, -15], "slow_cold": [21, -3, 3], "fast_cold": [-27, 9, 3]}
-NAMES = ("residue_transfer.png", "settling.png", "comparator_offset.png")
+NAMES = ("residue_transfer.png", "settling.png", "comparator_offset.png", "model_spectrum.png")
 
 
 def offset_log(after, before):
@@ -29,6 +29,20 @@ def stage_run(folder, levels=BENCH_LEVELS, **shape):
     folder.mkdir(parents=True)
     write_table(folder / "stage.txt", levels, **shape)
     shutil.copy(CASES / "plots_cells_extracted.spice", folder / "cells.spice")
+
+
+def model_run(folder, vref=0.5):
+    """An ideal stage on the model bench's coherent tone, with its warm-up conversions."""
+    folder.mkdir(parents=True)
+    lines = []
+    count = plots.model.TONE_WARMUP + plots.model.TONE_POINTS
+    for index in range(count):
+        vin = plots.model.TONE_AMPLITUDE * np.sin(2 * np.pi * plots.model.TONE_CYCLES
+                                                 * (index - plots.model.TONE_WARMUP) / plots.model.TONE_POINTS)
+        bits, residue = ideal(vin, vref)
+        lines.append(f"{index} {vin:.9e} " + " ".join(map(str, bits)) + f" {residue:.9e} {residue:.9e}")
+    (folder / "model_tone.record").write_text("\n".join(lines) + "\n")
+    (folder / "model_tone.params").write_text(f"vref {vref}\ngain_error 0\n")
 
 
 @pytest.fixture(scope="module")
@@ -43,6 +57,7 @@ def clean_run(tmp_path_factory):
             folder.mkdir(parents=True)
             (folder / "run.log").write_text(offset_log(AFTER_MV[corner][number - 1], BEFORE_MV[corner][number - 1]))
             shutil.copy(CASES / "plots_cells_schematic.spice", folder / "cells.spice")
+    model_run(run / "spec" / "model" / "typ")
     return run
 
 
@@ -59,6 +74,10 @@ def make_plots(run, out, *extra):
 
 
 # KNOWN ANSWERS
+
+def test_ideal_model_tone_is_quantisation_limited(run):
+    tone = plots.model_tone(run)
+    assert 60.0 < tone["sndr"] < 63.0
 
 def test_ideal_transfer_matches_the_stage_rule():
     vin = np.array([-0.5, -0.33, -0.2, -0.05, 0.05, 0.075, 0.2, 0.3, 0.33, 0.5])
@@ -197,6 +216,17 @@ def damage_missing_log(run):
     return "no log"
 
 
+def damage_missing_model_record(run):
+    (run / "spec" / "model" / "typ" / "model_tone.record").unlink()
+    return "no model record"
+
+
+def damage_short_model_record(run):
+    path = run / "spec" / "model" / "typ" / "model_tone.record"
+    path.write_text("\n".join(path.read_text().splitlines()[:2000]) + "\n")
+    return "not 4096"
+
+
 def damage_missing_run(run):
     shutil.rmtree(run)
     return "no run folder"
@@ -205,7 +235,8 @@ def damage_missing_run(run):
 @pytest.mark.parametrize("damage", [
     damage_missing_stage_table, damage_missing_corner, damage_garbled_table, damage_missing_column,
     damage_short_table, damage_missing_cell_list, damage_missing_figure, damage_garbled_figure,
-    damage_missing_sample, damage_missing_log, damage_missing_run,
+    damage_missing_sample, damage_missing_log, damage_missing_model_record, damage_short_model_record,
+    damage_missing_run,
 ])
 def test_bad_run_fails_and_draws_nothing(run, tmp_path, capsys, damage):
     message = damage(run)

@@ -89,20 +89,22 @@ phi1r is made inside clock_buffers from phi1 and a delayed copy. It is high for 
 
 ## Tools
 
-The project needs ngspice 45 with the kit's OSDI models, xschem, Magic 8.3 with the kit's Magic set-up, KLayout's Python module for the layout picture, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with NumPy and pytest (`requirements.txt`). Sign-off is done by `signoff`, the sign-off command installed on the design machines. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` a run ends with `SIGNOFF OPEN` at best.
+The project needs ngspice 45 with the kit's OSDI models, xschem, Magic 8.3 with the kit's Magic set-up, KLayout's Python module for the layout picture, Icarus Verilog for the model and the logic benches, Yosys and OpenROAD with the stock OpenROAD flow (ORFS, `FLOW_HOME`, /opt/orfs/flow by default) for the logic, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with NumPy, Matplotlib and pytest (`requirements.txt`). The output logic goes through the flow by `python3 flow/flow.py`, which writes into its run folder and times the routed layout at the kit's slow and fast Liberty corners, one at a time, with a 5 % derate. Sign-off is done by `signoff`, the sign-off command installed on the design machines. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` a run ends with `SIGNOFF OPEN` at best.
 
 Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make stage-typ` | netlists the leaves and runs the stage bench at the typical corner |
+| `make stage-typ` | netlists the leaves, draws the front and runs the stage bench at the typical corner on its extraction |
 | `make test` | netlists the leaves, runs the pytest tests, draws the front and checks its coupling balance (`make balance`), runs `signoff run` whole on every configuration in `signoff/`, side by side, prints each one's output after both end, and prints `signoff/pending` |
 
-CI runs `.ci/run`, which calls `make test`. The following targets are recorded runs outside CI. The latch-alone bench and the crossing corners are in `offline/offline.toml`, which includes `signoff/stage.toml`.
+CI runs `.ci/run`, which calls `make test`. The following targets are recorded runs outside CI. The latch-alone bench and the crossing corners are in `offline/offline.toml`, which includes `signoff/stage.toml`, and the front's bench at the crossings runs from `offline/front.toml`.
 
 | command | what it does |
 |---|---|
 | `make stage-reverse` | the sixteen stage levels backwards at typ, to compare level by level with the forward order |
+| `make overrange` | the stage bench at typ with inputs of +-0.9 V and +-0.6 V against the +-0.5 V full scale, each followed by in-range levels |
+| `make plots RUN=build/signoff/stage LABEL="CI run of ..."` | draws doc/residue_transfer.png, doc/settling.png, doc/comparator_offset.png and doc/model_spectrum.png from a whole run of `signoff/stage.toml` with `measure/plots.py`; `OVERRANGE=build/signoff/overrange` adds the levels of `make overrange` |
 | `make mismatch-corners` | the mismatch bench with 30 seeded samples at the four sign-off corners |
 | `make latch-offset` | the latch alone, 30 seeded samples at the four corners |
 | `make stress` | the worst gate-source, gate-drain and drain-source voltage over the bootstrap generators' devices at fast_cold |
@@ -118,9 +120,12 @@ CI runs `.ci/run`, which calls `make test`. The following targets are recorded r
 | xschem/ | leaf cells (schematic and symbol), netlisted into build/xschem/ |
 | spice/ | hand-written levels: sampling_front, comparator, sub_adc with the sampling row, stage |
 | layout/ | the Magic script of the sampling front, its picture script and the coupling balance check |
-| benches/ | ngspice decks: sampling, offset, settling, stage, mismatch, startup, stability, and the offline stress and latch_offset decks, with shared bench sources, levels, clocks and the next-stage load |
-| measure/ | Python measurement scripts run after the decks |
+| benches/ | ngspice decks: sampling, offset, settling, stage, mismatch, startup, stability, the model's block and stage decks, and the offline stress and latch_offset decks, with shared bench sources, levels, clocks and the next-stage load; the SystemVerilog testbenches of the output logic (logic_tb.sv around the model, logic_reset_tb.sv) |
+| model/ | the real-number SystemVerilog model of the stage and its Icarus bench |
+| rtl/ | the output logic, synthesisable SystemVerilog |
+| flow/ | the OpenROAD flow configuration, constraints and the script that runs it and reads its figures |
+| measure/ | Python measurement scripts run after the decks, the model bench's runner, the logic runner and the datasheet's plot generator |
 | tests/ | pytest tests of the scripts and of the DAC selection logic; planted faults in tests/faults/ |
 | signoff/ | the stage and front configurations, the locked limits and the pending list |
 | offline/ | the configuration of the recorded runs outside CI |
-| doc/ | design review, run records and notes on design failures |
+| doc/ | datasheet and its plots, design review, run records and notes on design failures |
