@@ -79,11 +79,15 @@ overrange: setup netlists layout
 	  --out build/signoff/overrange
 	cat build/signoff/overrange/spec/stage/*/post.log
 
-# the datasheet's plots from a whole run of signoff/stage.toml, outside CI
+# the datasheet's plots and table of rows from a whole run of both configurations, outside CI
 # (OVERRANGE=build/signoff/overrange adds the levels of make overrange)
 RUN ?= build/signoff/stage
+FRONT_RUN ?= build/signoff/front
 plots: setup
 	$(PYTHON) measure/plots.py --run $(RUN) --label "$(LABEL)" --out doc $(if $(OVERRANGE),--overrange $(OVERRANGE))
+	$(PYTHON) measure/datasheet_table.py --values $(RUN)/spec/values.csv $(FRONT_RUN)/spec/values.csv \
+	  --limits signoff/stage.limits.toml signoff/stage.toml signoff/front.limits.toml --label "$(LABEL)" \
+	  --out doc/datasheet_table.rst
 
 # terminal voltages of the bootstrap generators at fast_cold, outside CI
 stress: netlists

@@ -341,14 +341,16 @@ not built yet, the row says so and the item stands in ``signoff/pending``.
        it. On the circuit, half the tail current takes the common-mode
        feedback out of its range. The steering device turns off, the outputs
        go to vdd, and the stage at typ rebuilds within 75.1 mV. The stability
-       bench then finds no loop gain above one and gives no figure.
+       bench then finds no loop gain above one and gives no figure, and the
+       model bench fits a gain error of 0.971 against 0.0021.
      - moderate
      - The fault is aimed at rebuilt_error_typ, which it fails by a measured
        figure. The crossover row amp_crossover (65 MHz at every corner, the
        hold's settling budget) is added to ``signoff/stage.toml`` all the
        same, because nothing held the crossover before.
-     - Fault amp_tail_halved in CI; row amp_crossover on the stability
-       bench at four corners.
+     - Fault amp_tail_halved in CI (75.13 mV in the run of 9694e7c); row
+       amp_crossover on the stability bench at four corners (67.1 to
+       122 MHz).
    * - 34
      - End-of-hold residues cannot see a wrong time constant in the model.
        At typ the residue settles to about e^-12 by the end of the hold, so a
@@ -359,3 +361,5 @@ not built yet, the row says so and the item stands in ``signoff/pending``.
        hold (12 ns after phi2 rises) and prints the worst level beside each
        rms. The project row model_midhold holds that rms to 5 mV.
      - Model bench at four corners, rows model_agreement and model_midhold.
+       model_midhold misses at slow_cold (13.15 mV), listed in
+       ``signoff/pending``.

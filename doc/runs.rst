@@ -5,12 +5,210 @@ The sampling front is drawn and extracted. Every stage bench that
 instantiates it simulates its extraction, and every other block is a
 schematic netlist: xschem leaves with the kit's junction areas and
 hand-written SPICE above them. The five comparator sampling networks outside
-the front carry per-length estimates of the wires from the front. No figure
-comes from a model. Runs named after a revision were made on that revision
-and are kept as its records.
+the front carry per-length estimates of the wires from the front. The model
+bench compares the real-number model with the transistors, and its figures
+say so. Runs named after a revision were made on that revision and are kept
+as its records.
 
 Whole CI run
 ------------
+
+``.ci/run`` on a fresh clone of commit 9694e7c with ../shared beside it and
+an empty HOME, under ``/usr/bin/time``, took 3,412 s (57 minutes) on
+8 cores and 23,639 core-seconds (user 23,562 s, system 77 s). It exited 0.
+pytest passed 174 tests and ``make balance`` passed. ``signoff run
+signoff/front.toml`` took 616 s and ended SIGNOFF PASS: lock, DRC, LVS, pex,
+both spec rows on the extracted front and the planted layout fault.
+``signoff run signoff/stage.toml`` took 3,344 s and ended SIGNOFF OPEN: lock
+and the three planted faults passed, 18 of 19 spec items passed, and the
+open one is the project row model_midhold at slow_cold, listed in
+``signoff/pending``. Later revisions change only documents, the datasheet's
+generators and the pending list.
+
+.. list-table:: Figures of that run, per corner
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - sampling.difference_mv, front (3 + 13)
+     - 6
+     - 3.68
+     - 2.76
+     - 3.07
+     - 4.92
+   * - sampling.sfdr_db, front
+     - 66 min
+     - 104.7
+     - 96.0
+     - 91.4
+     - 110.1
+   * - model.residue_rms_mv
+     - 1
+     - 0.090
+     - 0.585
+     - 0.758
+     - 0.104
+   * - model.midhold_rms_mv
+     - 5 (own row)
+     - 2.63
+     - 3.55
+     - 13.15
+     - 1.39
+   * - model.sndr_db
+     - 60 min, stretch
+     - 59.99
+     - 57.31
+     - 60.12
+     - 60.19
+   * - stability.amp_crossover_mhz
+     - 65 min (own row)
+     - 90.4
+     - 67.1
+     - 84.5
+     - 122.0
+
+Every other figure of the stage (rebuilt input, power, settling, offset,
+stability margins, start-up, mismatch) came out exactly as in the run of
+c46f20d below, because no circuit, deck or seed changed. The logic bench
+gave 0 failures over 192 conversions, the reset test 0 unknown outputs, and
+the flow 20.131 ns of setup slack (slow corner), 0.159 ns of hold slack
+(fast corner) and 0 routing violations. The datasheet's table lists every
+row at every corner (``doc/datasheet_table.rst``, made by ``make plots``
+from this run's values).
+
+The planted faults:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Row
+     - Caught by
+     - Run time
+   * - amp_no_nulling_resistor
+     - amp_phase_margin
+     - 57.56 to 58.48 deg at the four corners
+     - 74 s
+   * - amp_tail_halved
+     - rebuilt_error_typ
+     - 75.13 mV in one stage run at typ
+     - 428 s
+   * - logic_bubble_term
+     - logic_bench
+     - 96 failures
+     - 2 s
+   * - front_mirror_wire
+     - LVS of the front
+     - LVS
+     - 5 s
+
+Halving the amplifier's tail takes the common-mode feedback out of its
+range and the outputs to vdd. ``signoff sim signoff/stage.toml model
+--corner typ`` on a clone of 9694e7c with the patch applied fitted a gain
+error of 0.971 (0.0021 on the healthy stage), a slew rate of 0.0101 V/ns
+(0.2095) and a time constant of 3.95 ns (2.38), and then stopped with "no
+clear after a large residue to time".
+
+Core-seconds of that run
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The run's CPU time is split here by each bench's summed run time (from each
+run's deck to its last file). The model bench runs two decks at once, so its
+own printed CPU time is given for it. Run times sum to 25,837 s against
+23,639 core-seconds for the whole, because runs also wait for cores. After
+the model's printed time and about 250 core-seconds outside the benches,
+every other bench gets 0.888 of its summed run time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Wall time, summed
+     - CPU time
+     - Plan
+   * - offset
+     - 120
+     - 13,841 s
+     - about 12,300
+     - 9,600
+   * - front sampling, extracted
+     - 4
+     - 2,293 s
+     - about 2,000
+     - 2,900
+   * - settling
+     - 4
+     - 2,010 s
+     - about 1,750
+     - 1,400
+   * - mismatch
+     - 8
+     - 1,981 s
+     - about 1,750
+     - 1,550
+   * - stage
+     - 4
+     - 1,957 s
+     - about 1,750
+     - 1,400
+   * - model
+     - 4
+     - 1,484 s
+     - 1,771 s, printed by the bench (452, 424, 439 and 456 s)
+     - 2,000
+   * - startup
+     - 4
+     - 1,519 s
+     - about 1,350
+     - 950
+   * - stability
+     - 4
+     - 186 s
+     - about 165
+     - 300
+   * - flow
+     - 1
+     - 57 s
+     - about 50 (70 measured alone)
+     - 500 with the logic
+   * - logic
+     - 1
+     - 1 s
+     - about 1
+     -
+   * - faults
+     - 4
+     - 508 s
+     - about 450
+     - 300
+   * - pytest, layout, balance, DRC, LVS, extraction
+     -
+     -
+     - about 250
+     - 100
+
+The model, logic, flow and the two new faults add about 2,200 core-seconds,
+within the 2,800 allowed for them. The whole is 23,639 against 22,000 for
+the run of de7178d, which ran the tone record twice; the step of the plan is
+21,000 and the aim 13,500 (``cpu_budget``).
+
+Overrange record
+~~~~~~~~~~~~~~~~
+
+``make overrange`` (the stage bench at typ with levels of +-0.9 V and
++-0.6 V) was run on the circuit of de7178d, which no later revision changes.
+At +-0.6 V the residue reached +900.4 and -900.6 mV and the input rebuilt
+within 0.53 mV. At +-0.9 V the residue clipped at +-1.181 V and the rebuilt
+input was 230 mV short. The next conversions (+-0.325 V) rebuilt within
+0.14 mV.
+
+Whole CI run of c46f20d
+-----------------------
 
 ``.ci/run`` on a fresh clone of commit c46f20d with an empty HOME took
 4,573 s (76 minutes) on 8 cores. pytest passed 70 tests and ``make balance``

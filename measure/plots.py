@@ -336,10 +336,10 @@ def draw_spectrum(tone, label, path):
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("power relative to the tone (dB)")
     axes.set_title(f"Model output, {model.TONE_POINTS}-point tone in {model.TONE_CYCLES} cycles at 20 MS/s, "
-                   f"ideal {model.BACKEND_BITS}-bit back end: SNDR {tone['sndr']:.1f} dB", fontsize=10)
+                   f"ideal {model.BACKEND_BITS}-bit back end: SNDR {tone['sndr']:.2f} dB", fontsize=10)
     axes.grid(True, color="0.93")
-    footnote(figure, f"measure/plots.py from {label}, model bench at {SPECTRUM_CORNER}, real-number model with "
-                     f"parameters from that run's block simulations; noise is a .noise estimate, Hann window")
+    footnote(figure, f"measure/plots.py from {label}, model bench at {SPECTRUM_CORNER}, model with that run's block "
+                     f"figures,\nnoise a .noise estimate, Hann window")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     save(figure, path, label)
 

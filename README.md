@@ -1,6 +1,6 @@
 # cruet-stage
 
-The first stage of a 10-bit, 20 MS/s pipeline ADC on IHP SG13G2, at transistor level. It is a SHA-less 2.5-bit stage: it takes a 1.0 Vpp differential input, resolves it into seven levels with six comparators, and hands the decision D (-3 to +3) and the residue Vres = 4 vin - D Vref (Vref = vrefp - vrefn = 0.5 V) to the back end. Only the 1.2 V devices are used, at 1.08 to 1.32 V and -40 to 105 C.
+The first stage of a 10-bit, 20 MS/s pipeline ADC on IHP SG13G2, at transistor level. It is a SHA-less 2.5-bit stage: it takes a 1.0 Vpp differential input, resolves it into seven levels with six comparators, and hands the decision D (-3 to +3) and the residue Vres = 4 vin - D Vref (Vref = vrefp - vrefn = 0.5 V) to the back end. Only the 1.2 V devices are used, at 1.08 to 1.32 V and -40 to 105 C. The output logic (`rtl/`) registers D + 3 for the back end, and a real-number SystemVerilog model (`model/`) stands for the stage in system simulation. Its datasheet is `doc/datasheet.rst`.
 
 A SHA-less front end normally has two faults: the MDAC and the sub-ADC sample different values, and the comparators keep their offsets. Both are removed with one sampling network in each comparator ("A low power 12-bit 30 MSPS CMOS pipeline ADC with on-chip voltage reference buffer", section 3.1). The comparator samples the input on C_S,signal exactly as the MDAC samples it on its unit capacitors, through a bootstrapped switch of the same style and a bottom-plate switch of the same style on the same early clock (phi1e). C_S,offset joins that bottom plate to the preamp input, and the preamp sits in unity feedback while the input is sampled (phi1a), so its offset is stored on C_S,offset and subtracted when the comparator decides.
 
@@ -20,7 +20,7 @@ In both paths one switch between the p and n bottom plates sets the sampling ins
 
 ## Results
 
-All figures come from one whole CI run (`.ci/run` on a fresh clone of c46f20d with an empty HOME, 4,573 s on 8 cores), which runs `signoff run` on `signoff/front.toml` and `signoff/stage.toml` side by side. The sampling front is simulated from its extraction in every bench that instantiates it, and every other block from its schematic. The offset and stability benches contain no front, so their figures are schematic only. Per-corner values and the core-seconds of each bench are in `doc/runs.rst`. Only a run whose last line is `SIGNOFF PASS` is signed off. Both configurations ended `SIGNOFF OPEN`, because the model and logic rows are not built and because signoff judges the front's own row only once every block of its bench is drawn (`signoff/pending`).
+All figures come from one whole CI run (`.ci/run` on a fresh clone of 9694e7c with an empty HOME, 3,412 s on 8 cores, 23,639 core-seconds), which runs `signoff run` on `signoff/front.toml` and `signoff/stage.toml` side by side. The sampling front is simulated from its extraction in every bench that instantiates it, and every other block from its schematic. The offset and stability benches contain no front, so their figures are schematic only. The datasheet (`doc/datasheet.rst`) gives every row at every corner, and `doc/runs.rst` the core-seconds of each bench. Only a run whose last line is `SIGNOFF PASS` is signed off. The front's configuration ended `SIGNOFF PASS`, with its rows judged on the extraction. The stage's ended `SIGNOFF OPEN`, because the project row model_midhold misses at slow_cold (`signoff/pending`).
 
 | row | figure | limit | worst corner | value | from |
 |---|---|---|---|---|---|
@@ -28,27 +28,35 @@ All figures come from one whole CI run (`.ci/run` on a fresh clone of c46f20d wi
 | rebuilt_error | stage.error_mv | 1.5 mV | slow_hot | 0.350 mV | extracted front, other blocks schematic |
 | power | stage.power_mw | 3.5 mW at typ | typ | 2.10 mW | extracted front, other blocks schematic |
 | settling_error | settling.error_mv | 2 mV | slow_hot | 0.607 mV | extracted front, other blocks schematic |
-| sampled_difference (front.toml) | sampling.difference_mv, 3 + 13 conversions | 6 mV, extracted | fast_cold | 4.92 mV | extracted front, its loads schematic; pending for that reason |
-| sampled_difference (stage.toml) | sampling.difference_mv, 3 + 13 conversions | 6 mV | fast_cold | 4.92 mV | extracted front, other blocks schematic |
-| sampled_sfdr | sampling.sfdr_db | 66 dB min | slow_cold | 91.4 dB | extracted front, other blocks schematic |
+| sampled_difference (front.toml) | sampling.difference_mv, 3 + 13 conversions | 6 mV | fast_cold | 4.92 mV | extracted front, other blocks schematic |
+| sampled_sfdr (front.toml) | sampling.sfdr_db | 66 dB min | slow_cold | 91.4 dB | extracted front, other blocks schematic |
 | comparator_offset | offset.after_mv, sigma of 30 seeded samples | 3 mV | slow_hot | 2.13 mV | schematic |
 | comparator_offset_raw | offset.before_mv, sigma of 30 seeded samples | reported | | 7.64 to 8.35 mV | schematic |
 | amp_phase_margin | stability.amp_pm_deg | 60 deg min | slow_hot | 65.0 deg | schematic |
 | cmfb_phase_margin | stability.cmfb_pm_deg | 45 deg min | slow_hot | 57.6 deg | schematic |
 | preamp_phase_margin | stability.preamp_pm_deg | 60 deg min | slow_cold | 99.4 deg | schematic |
 | startup_conversions | startup.conversions | 10 max | slow_cold | 2 | extracted front, other blocks schematic |
+| model_agreement | model.residue_rms_mv, 3 + 8 conversions | 1 mV rms | slow_cold | 0.758 mV | model against transistors (extracted front, other blocks schematic) |
+| model_sndr (stretch) | model.sndr_db, 4096-point tone, ideal 8-bit back end | 60 dB min | slow_hot | 57.3 dB, missed | model with .noise estimates |
+| logic_bench | logic.failures, 64 codes three times | 0 | | 0 | RTL with the model in Icarus |
+| logic_reset | logic.unknown_outputs | 0 | | 0 | RTL in Icarus |
+| logic_setup_slack | flow.setup_slack_ns, 20 MHz, 5 % derate | 0 ns min | slow | 20.13 ns | routed layout, kit Liberty |
+| logic_hold_slack | flow.hold_slack_ns, 5 % derate | 0 ns min | fast | 0.159 ns | routed layout, kit Liberty |
+| logic_route_violations | flow.route_violations | 0 | | 0 | routed layout |
 | null_phase_margin (project row) | stability.null_pm_deg | 60 deg min | slow_cold | 63.7 deg | schematic |
+| amp_crossover (project row) | stability.amp_crossover_mhz | 65 MHz min | slow_hot | 67.1 MHz | schematic |
 | mismatch_error (project row) | mismatch.error_mv, 8 seeded samples at typ | 1.0 mV every sample | typ, seed 1 | 0.55 mV | extracted front, other blocks schematic |
-| model_agreement, model_sndr | model.* | 1 mV rms, 60 dB | | not built yet | |
-| logic and flow rows | logic.*, flow.* | | | not built yet | |
+| model_midhold (project row) | model.midhold_rms_mv, 12 ns into every hold | 5 mV rms | slow_cold | 13.15 mV, missed | model against transistors (extracted front, other blocks schematic) |
 
-The front row comes from the configuration of the drawn cell, which runs the stage's sampling deck: 3.68, 2.76, 3.07 and 4.92 mV at typ, slow_hot, slow_cold and fast_cold. Most of it is a gain difference of 0.5 to 0.8 % between the MDAC's held values and the comparators', whose cause is not traced yet. The MDAC path's sampling time constant is 154 ps at slow_hot on the extraction, above the plan's 100 ps (listed); `doc/failure-layout-sampling-tau.md` splits it by net class.
+The front's rows come from its own configuration, which lists the drawn cell alone and runs the stage's sampling deck: 3.68, 2.76, 3.07 and 4.92 mV at typ, slow_hot, slow_cold and fast_cold. Most of it is a gain difference of 0.5 to 0.6 % between the MDAC's held values and the comparators', whose cause is not traced yet. The MDAC path's sampling time constant is 154 ps at slow_hot on the extraction, above the plan's 100 ps (listed); `doc/failure-layout-sampling-tau.md` splits it by net class.
+
+The model agrees with the transistors within 0.09 to 0.76 mV rms at the end of the hold. Halfway through the hold it agrees within 1.4 to 3.6 mV except at slow_cold, where the amplifier rings after a large step and the model's two poles with a slew limit do not follow it (13.15 mV, `doc/failure-model-midhold-slow-cold.md`). Its stretch SNDR of 57.3 to 60.2 dB is set by the noise estimate of the amplifier in hold.
 
 The mismatch bench runs the whole stage with the kit's mismatch libraries, fixed seeds 1 to 8, three warm-up conversions and the levels -0.05, +0.05, -0.3 and +0.3 V, each behind a full-scale level of the other sign. Every sample stays within 0.55 mV (0.13 to 0.55 mV). Most of what is left follows the input, as the unit capacitors' ratio mismatch does, and the amplifier's offset is held by the null loop. The first cut, which had no null loop, gave 2.96 and 4.53 mV on the same bench.
 
-The offset bench loads each bootstrap generator with the five other comparator sampling networks and their preamps, as the sub-ADC does. The comparator offset after auto-zero is 1.65 to 2.13 mV over the four corners (30 seeded samples each). The load change redraws the kit's mismatch for every seed, as the previous whole run's change did (1.94 to 2.42 mV there, 1.37 to 1.80 mV before), so how much of each move is real is not separated.
+The offset bench loads each bootstrap generator with the five other comparator sampling networks and their preamps, as the sub-ADC does. The comparator offset after auto-zero is 1.65 to 2.13 mV over the four corners (30 seeded samples each).
 
-The whole CI took about 33,000 core-seconds of CPU against the plan's 13,500, half of it in the offset bench's 120 runs; it is listed as `cpu_budget` (`doc/runs.rst`).
+The whole CI took 23,639 core-seconds of CPU (user and system time of `.ci/run` under `/usr/bin/time`) against the plan's 13,500, and 57 minutes on 8 cores. The offset bench's 120 runs are more than half of it. The model bench added about 1,770 core-seconds, the logic, flow and the two new faults about 430, and the tone record now runs once, in the front's configuration. A 2-core machine would need more than CI's 120 minutes, so `cpu_budget` stays listed (`doc/runs.rst`).
 
 Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
 
@@ -104,7 +112,7 @@ CI runs `.ci/run`, which calls `make test`. The following targets are recorded r
 |---|---|
 | `make stage-reverse` | the sixteen stage levels backwards at typ, to compare level by level with the forward order |
 | `make overrange` | the stage bench at typ with inputs of +-0.9 V and +-0.6 V against the +-0.5 V full scale, each followed by in-range levels |
-| `make plots RUN=build/signoff/stage LABEL="CI run of ..."` | draws doc/residue_transfer.png, doc/settling.png, doc/comparator_offset.png and doc/model_spectrum.png from a whole run of `signoff/stage.toml` with `measure/plots.py`; `OVERRANGE=build/signoff/overrange` adds the levels of `make overrange` |
+| `make plots RUN=build/signoff/stage FRONT_RUN=build/signoff/front LABEL="CI run of ..."` | draws doc/residue_transfer.png, doc/settling.png, doc/comparator_offset.png and doc/model_spectrum.png from a whole run of `signoff/stage.toml` with `measure/plots.py`, and writes the datasheet's table of rows (doc/datasheet_table.rst) from both configurations' values with `measure/datasheet_table.py`; `OVERRANGE=build/signoff/overrange` adds the levels of `make overrange` |
 | `make mismatch-corners` | the mismatch bench with 30 seeded samples at the four sign-off corners |
 | `make latch-offset` | the latch alone, 30 seeded samples at the four corners |
 | `make stress` | the worst gate-source, gate-drain and drain-source voltage over the bootstrap generators' devices at fast_cold |

@@ -10,4 +10,4 @@ The configuration listed every undrawn leaf as a cell with `layout = ""` so that
 
 ## Fix
 
-`signoff/front.toml` lists sampling_front alone. Its schematic file, `build/sampling_front.spice`, is the level from `spice/` followed by the netlists of its three leaves, and `make layout` writes it. The sampling deck includes the netlists of every other block itself. The typ run of the front's bench then reported its rows on the extracted netlist (3.68 mV and 104.7 dB), and the pending row was removed.
+`signoff/front.toml` lists sampling_front alone. Its schematic file, `build/sampling_front.spice`, is the level from `spice/` followed by the netlists of its three leaves, and `make layout` writes it. The sampling deck includes the netlists of every other block itself. In the CI run of 9694e7c the front's configuration ended SIGNOFF PASS with both rows on the extracted netlist (3.07 to 4.92 mV and 91.4 to 110.1 dB at the four corners), and the pending row was removed.
