@@ -107,12 +107,11 @@ def stage_table(folder):
     return stage.read_table(str(folder / "stage.txt"))
 
 
-def stage_levels(folder):
-    table = stage_table(folder)
+def stage_levels(table, path):
     try:
         records = stage.conversions(table, WARMUP, LEVELS)
     except stage.MeasureError as error:
-        raise PlotError(f"{folder / 'stage.txt'}: {error}")
+        raise PlotError(f"{path}: {error}")
     vin = np.array([record["vin"] for record in records])
     residue = np.array([record["residue"] for record in records])
     return vin, residue
@@ -133,9 +132,7 @@ def hold_trace(table, index, path):
     return (times[inside] - start - PHI2_RISE) * 1e9, residue[inside]
 
 
-def settling_traces(folder):
-    path = folder / "stage.txt"
-    table = stage_table(folder)
+def settling_traces(table, path):
     traces = []
     for offset, level in enumerate(SETTLING_LEVELS):
         index = WARMUP + LEVELS - len(SETTLING_LEVELS) + offset
@@ -350,8 +347,11 @@ def collect(run, samples, overrange, overrange_label):
     if not run.is_dir():
         raise PlotError(f"no run folder {run}")
     stage_folders = [bench_folder(run, "stage", corner) for corner in CORNERS]
-    levels = {corner: stage_levels(folder) for corner, folder in zip(CORNERS, stage_folders)}
-    traces = {corner: settling_traces(folder) for corner, folder in zip(CORNERS, stage_folders)}
+    levels, traces = {}, {}
+    for corner, folder in zip(CORNERS, stage_folders):
+        table = stage_table(folder)
+        levels[corner] = stage_levels(table, folder / "stage.txt")
+        traces[corner] = settling_traces(table, folder / "stage.txt")
     stage_source = netlist_source(stage_folders)
     offsets, offset_source = offset_samples(run, samples)
     extra = None
@@ -359,7 +359,7 @@ def collect(run, samples, overrange, overrange_label):
         if not overrange.is_dir():
             raise PlotError(f"no overrange folder {overrange}")
         folder = overrange_folder(overrange)
-        vin, residue = stage_levels(folder)
+        vin, residue = stage_levels(stage_table(folder), folder / "stage.txt")
         extra = {"vin": vin, "residue": residue, "source": netlist_source([folder]),
                  "label": overrange_label or f"the run in {overrange}"}
     tone = model_tone(run)

@@ -68,6 +68,14 @@ def run(clean_run, tmp_path):
     return copy
 
 
+def stage_levels(folder):
+    return plots.stage_levels(plots.stage_table(folder), folder / "stage.txt")
+
+
+def settling_traces(folder):
+    return plots.settling_traces(plots.stage_table(folder), folder / "stage.txt")
+
+
 def make_plots(run, out, *extra):
     out.mkdir(exist_ok=True)
     return plots.main(["--run", str(run), "--label", "test run", "--out", str(out), "--samples", str(SAMPLES), *extra])
@@ -86,14 +94,14 @@ def test_ideal_transfer_matches_the_stage_rule():
 
 
 def test_levels_are_read_at_the_sampling_instant(clean_run):
-    vin, residue = plots.stage_levels(clean_run / "spec" / "stage" / "typ")
+    vin, residue = stage_levels(clean_run / "spec" / "stage" / "typ")
     assert vin == pytest.approx(BENCH_LEVELS[3:], abs=1e-6)
     assert residue[:2] == pytest.approx([-0.2, 0.2], abs=1e-6)
     assert residue == pytest.approx(plots.ideal_residue(vin), abs=1e-6)
 
 
 def test_settling_starts_at_the_rise_of_phi2(clean_run):
-    traces = plots.settling_traces(clean_run / "spec" / "stage" / "typ")
+    traces = settling_traces(clean_run / "spec" / "stage" / "typ")
     assert [trace[0] for trace in traces] == [0.5, -0.5]
     for level, times, residue, final in traces:
         assert times[0] == pytest.approx(0.0, abs=0.11)
@@ -105,7 +113,7 @@ def test_settling_starts_at_the_rise_of_phi2(clean_run):
 def test_settling_refuses_other_levels(tmp_path):
     stage_run(tmp_path / "typ", BENCH_LEVELS[:-2] + [-0.5, 0.5])
     with pytest.raises(plots.PlotError, match="not \\+0.5 V"):
-        plots.settling_traces(tmp_path / "typ")
+        settling_traces(tmp_path / "typ")
 
 
 def test_offset_figures_from_the_run_log(clean_run):
@@ -145,7 +153,7 @@ def test_overrange_levels_are_added(run, tmp_path):
     levels = BENCH_LEVELS[:11] + [0.9, -0.9, 0.325, -0.325, 0.6, -0.6, 0.5, -0.5]
     stage_run(overrange / "spec" / "stage" / "typ_level10_-0.9_level13_0.6_level14_-0.6_level9_0.9", levels)
     assert make_plots(run, tmp_path / "doc", "--overrange", str(overrange)) == 0
-    vin, _ = plots.stage_levels(plots.overrange_folder(overrange))
+    vin, _ = stage_levels(plots.overrange_folder(overrange))
     assert vin[8:10] == pytest.approx([0.9, -0.9], abs=1e-6)
 
 
