@@ -164,18 +164,6 @@ def differential(table, name_p, name_n, time):
     return stage.value_at(table, name_p, time) - stage.value_at(table, name_n, time)
 
 
-def cap_levels(bits):
-    """The level of each DAC capacitor by the rule of dac_logic (t1 first)."""
-    t = dict(zip(range(1, 7), bits))
-    return [1 if t[3 + j] else (0 if t[4 - j] else -1) for j in (1, 2, 3)]
-
-
-def conversion_bits(table, start):
-    when = start + T_RESIDUE
-    vdd = stage.value_at(table, "v(vdd)", when)
-    return [stage.logic_level(stage.value_at(table, f"v(t{k})", when), vdd) for k in range(1, 7)]
-
-
 def held(table, names_p, names_n, time):
     """A path's held value: the mean differential voltage across its sampling capacitors."""
     total = 0.0
@@ -332,17 +320,17 @@ def hold_block(table, vref_nominal):
     for index in range(HOLD_WARMUP, HOLD_WARMUP + HOLD_COUNT):
         start = TSTART + index * TPERIOD
         vdd = stage.value_at(table, "v(vdd)", start + T_RESIDUE)
-        bits = conversion_bits(table, start)
+        bits = stage.decisions(table, start + T_RESIDUE)
         strobe = crossing(table, "v(phil)", start + 25e-9, start + 28e-9, vdd / 2)
         ready = crossing(table, "v(ready1)", start + 20e-9, start + 30e-9, vdd / 2) - start
         ready4 = crossing(table, "v(ready4)", strobe, start + 40e-9, vdd / 2) - start
         selects = []
         for j in (1, 2, 3):
-            name = {1: "hi", 0: "mid", -1: "lo"}[cap_levels(bits)[j - 1]]
+            name = {1: "hi", 0: "mid", -1: "lo"}[stage.cap_levels(bits)[j - 1]]
             selects.append(crossing(table, f"v({name}{j})", start + T_PHI2, start + T_RESIDUE, vdd / 2) - start)
         instant = sampling_instant(table, start)
         records.append({
-            "index": index, "start": start, "bits": bits, "levels": cap_levels(bits),
+            "index": index, "start": start, "bits": bits, "levels": stage.cap_levels(bits),
             "vin": differential(table, "v(vin_p_src)", "v(vin_n_src)", start + T_SAMPLE),
             "previous": differential(table, "v(res_p)", "v(res_n)", start - TPERIOD + T_RESIDUE),
             "end": differential(table, "v(res_p)", "v(res_n)", start + T_RESIDUE),

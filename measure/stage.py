@@ -70,15 +70,21 @@ def logic_level(voltage, vdd):
     raise UndecidedError(f"decision at {voltage:.3f} V is no logic level (vdd {vdd:.3f} V)")
 
 
+def cap_levels(bits):
+    """The level of each DAC capacitor by the selection rule of dac_logic (t1 first)."""
+    t = dict(zip(range(1, 7), bits))
+    return [1 if t[3 + j] else (0 if t[4 - j] else -1) for j in (1, 2, 3)]
+
+
 def dac_level(bits):
     """Levels the DAC subtracts, by the selection rule of dac_logic (t1 first)."""
-    t = dict(zip(range(1, 7), bits))
-    level = 0
-    for j in (1, 2, 3):
-        high = t[3 + j]
-        low = not t[4 - j] and not t[3 + j]
-        level += int(high) - int(low)
-    return level
+    return sum(cap_levels(bits))
+
+
+def decisions(table, when):
+    """t1 to t6 as logic levels at one instant."""
+    vdd = value_at(table, "v(vdd)", when)
+    return [logic_level(value_at(table, f"v(t{k})", when), vdd) for k in range(1, 7)]
 
 
 def rebuild(level, residue, vref):
@@ -89,10 +95,9 @@ def conversion(table, index):
     start = TSTART + index * TPERIOD
     vin = value_at(table, "v(vin_p_src)", start + T_SAMPLE) - value_at(table, "v(vin_n_src)", start + T_SAMPLE)
     when = start + T_RESIDUE
-    vdd = value_at(table, "v(vdd)", when)
     residue = value_at(table, "v(res_p)", when) - value_at(table, "v(res_n)", when)
     vref = value_at(table, "v(vrefp)", when) - value_at(table, "v(vrefn)", when)
-    bits = [logic_level(value_at(table, f"v(t{k})", when), vdd) for k in range(1, 7)]
+    bits = decisions(table, when)
     level = dac_level(bits)
     rebuilt = rebuild(level, residue, vref)
     return {"index": index, "vin": vin, "bits": bits, "level": level,

@@ -149,7 +149,7 @@ def test_backend_clips_at_its_range():
 def gain_records(gain_error=2e-3, dac_gain_error=1e-3, offset=1e-4, sign=1):
     records = []
     for vin, level in ((0.45, 3), (-0.45, -3), (0.075, 1), (0.03, 0), (-0.2, -2)):
-        levels = model.cap_levels(BITS[level])
+        levels = stage.cap_levels(BITS[level])
         end = 4 * vin * (1 - gain_error) - level * 0.5 * (1 - dac_gain_error) + offset
         records.append({"vin": vin, "levels": [sign * x for x in levels], "vref": 0.5, "end": end})
     return records
@@ -179,16 +179,16 @@ def test_gain_fit_fails_without_dac_levels():
 
 
 def test_cap_levels_follow_dac_logic():
-    assert model.cap_levels(BITS[2]) == [1, 1, 0]
-    assert model.cap_levels(BITS[-2]) == [-1, -1, 0]
-    assert model.cap_levels([0, 0, 1, 0, 0, 0]) == [0, -1, -1]
+    assert stage.cap_levels(BITS[2]) == [1, 1, 0]
+    assert stage.cap_levels(BITS[-2]) == [-1, -1, 0]
+    assert stage.cap_levels([0, 0, 1, 0, 0, 0]) == [0, -1, -1]
 
 
 # HOLD DYNAMICS
 
 def step_response(tau, tau2, level=1, select=26e-9):
     parameters = dict(TIMING, tau=tau, tau2=tau2)
-    grid, out = model.hold_response(parameters, [0.1], [0.0], [model.cap_levels(BITS[level])],
+    grid, out = model.hold_response(parameters, [0.1], [0.0], [stage.cap_levels(BITS[level])],
                                     [[select] * 3], 25e-9, 47.9e-9, 0.5)
     return grid, out
 
