@@ -103,7 +103,7 @@ save v(vin_p_src) v(vin_n_src) v(res_p) v(res_n) v(vrefp) v(vrefn) v(vdd) v(phi2
 + v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(ready1) v(ready4) v(hi1) v(mid1) v(lo1) v(hi2) v(mid2) v(lo2) v(hi3) v(mid3) v(lo3)
 + v(sum_p) v(sum_n) v(xfront.xcaps_p_top0) v(xfront.xcaps_p_top1) v(xfront.xcaps_p_top2) v(xfront.xcaps_p_top3)
 + v(xfront.xcaps_n_top0) v(xfront.xcaps_n_top1) v(xfront.xcaps_n_top2) v(xfront.xcaps_n_top3)
-+ v(xfront.xcmp4_plate_p) v(xfront.xcmp4_bottom_p) v(xfront.xcmp4_plate_n) v(xfront.xcmp4_bottom_n)
++ v(xfront.xcmp4_plate_p) v(xfront.bottom4_p) v(xfront.xcmp4_plate_n) v(xfront.bottom4_n)
 + v(phil) v(tap3) v(tap5) v(vtap7) v(vtap9) v(tap11) v(tap13)
 
 * As in the stage record, the run starts from every node at zero. The bias and the boot
@@ -115,7 +115,7 @@ wrdata model_hold.txt v(vin_p_src) v(vin_n_src) v(res_p) v(res_n) v(vrefp) v(vre
 + v(phi1e_t) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(ready1) v(ready4) v(hi1) v(mid1) v(lo1) v(hi2) v(mid2) v(lo2) v(hi3) v(mid3) v(lo3)
 + v(sum_p) v(sum_n) v(xfront.xcaps_p_top0) v(xfront.xcaps_p_top1) v(xfront.xcaps_p_top2) v(xfront.xcaps_p_top3)
 + v(xfront.xcaps_n_top0) v(xfront.xcaps_n_top1) v(xfront.xcaps_n_top2) v(xfront.xcaps_n_top3)
-+ v(xfront.xcmp4_plate_p) v(xfront.xcmp4_bottom_p) v(xfront.xcmp4_plate_n) v(xfront.xcmp4_bottom_n)
++ v(xfront.xcmp4_plate_p) v(xfront.bottom4_p) v(xfront.xcmp4_plate_n) v(xfront.bottom4_n)
 + v(phil) v(tap3) v(tap5) v(vtap7) v(vtap9) v(tap11) v(tap13)
 .endc
 .end

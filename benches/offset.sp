@@ -22,7 +22,7 @@ Rinn vinn_src vin_n 25
 * SAMPLING NETWORK
 xbootp vin_p gate_p phi1_t phi1_n vdd vss bootstrap_switch
 xbootn vin_n gate_n phi1_t phi1_n vdd vss bootstrap_switch
-xsampling vin_p vin_n gate_p gate_n tap9 tap7 g_p g_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
+xsampling vin_p vin_n gate_p gate_n tap9 tap7 g_p g_n bottom_p bottom_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
 
 * THE OTHER FIVE COMPARATOR SAMPLING NETWORKS
 * Each generator drives the input switches of all six sampling networks, as in the sub-ADC,

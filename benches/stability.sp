@@ -134,7 +134,7 @@ Lnull_close_n null_close_n xamp.null_n {lclose}
 .param pre_v=0 pre_i=0
 xboot_sub_p vin_p gsub_p phi1_t phi1_n vdd vss bootstrap_switch
 xboot_sub_n vin_n gsub_n phi1_t phi1_n vdd vss bootstrap_switch
-xcmp vin_p vin_n gsub_p gsub_n vtap9 vtap7 g_p g_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
+xcmp vin_p vin_n gsub_p gsub_n vtap9 vtap7 g_p g_n bottom_p bottom_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
 Xladder vrefp vrefn tap3 tap5 vtap7 vtap9 tap11 tap13 vss ladder
 Xpreamp g_n g_p pre_p pre_n az_p az_n phi1a_t phi1a_n vbn_cmp vdd vss preamp
 Xlatch pre_p pre_n phil_t q qb ready vdd vss latch

@@ -40,11 +40,11 @@ Xdac vdd vdd vdd vss vss vss vdd vdd vdd vdd vdd vdd phi2_t
 Xfront vin_p vin_n sum_p sum_n res_p res_n gsub_p gsub_n g4_p g4_n tap9 tap7
 + hi1 hi1_n mid1 mid1_n lo1 lo1_n hi2 hi2_n mid2 mid2_n lo2 lo2_n hi3 hi3_n mid3 mid3_n lo3 lo3_n
 + vrefp vrefn vcm vcmi phi1_t phi1_n phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss sampling_front
-Xsampling1 vin_p vin_n gsub_p gsub_n tap3 tap13 g1_p g1_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
-Xsampling2 vin_p vin_n gsub_p gsub_n tap5 tap11 g2_p g2_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
-Xsampling3 vin_p vin_n gsub_p gsub_n tap7 tap9 g3_p g3_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
-Xsampling5 vin_p vin_n gsub_p gsub_n tap11 tap5 g5_p g5_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
-Xsampling6 vin_p vin_n gsub_p gsub_n tap13 tap3 g6_p g6_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
+Xsampling1 vin_p vin_n gsub_p gsub_n tap3 tap13 g1_p g1_n bottom1_p bottom1_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
+Xsampling2 vin_p vin_n gsub_p gsub_n tap5 tap11 g2_p g2_n bottom2_p bottom2_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
+Xsampling3 vin_p vin_n gsub_p gsub_n tap7 tap9 g3_p g3_n bottom3_p bottom3_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
+Xsampling5 vin_p vin_n gsub_p gsub_n tap11 tap5 g5_p g5_n bottom5_p bottom5_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
+Xsampling6 vin_p vin_n gsub_p gsub_n tap13 tap3 g6_p g6_n bottom6_p bottom6_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
 
 * PREAMP LOADS
 Xbias ibias vbp vcasp vcasn vbn vbn_cmp vdd vss bias

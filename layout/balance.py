@@ -8,7 +8,7 @@ from collections import defaultdict
 # p and n nets of the front, with the nets that mirror each other between the sides
 PAIRS = [("sum_p", "sum_n"), ("gmdac_p", "gmdac_n"), ("gsub_p", "gsub_n"), ("res_p", "res_n"),
          ("vin_p", "vin_n"), ("g4_p", "g4_n"),
-         ("xcmp4_bottom_p", "xcmp4_bottom_n"), ("xcmp4_plate_p", "xcmp4_plate_n")]
+         ("bottom4_p", "bottom4_n"), ("xcmp4_plate_p", "xcmp4_plate_n")]
 PAIRS += [(f"xcaps_p_top{j}", f"xcaps_n_top{j}") for j in range(4)]
 MIRRORED = dict(PAIRS + [(n, p) for p, n in PAIRS] + [("vrefp", "vrefn"), ("vrefn", "vrefp"),
                 ("vtap9", "vtap7"), ("vtap7", "vtap9")])
@@ -19,7 +19,7 @@ SWING = {"phi1_t": 1.2, "phi1_n": 1.2, "phi1a_t": 1.2, "phi1a_n": 1.2, "phi1e_t"
 PREFIXES = {"": 1e15, "f": 1.0, "p": 1e3, "a": 1e-3}
 
 # largest coupling difference to one aggressor in fF, 1 fF for the other pairs
-SENSITIVE = {"sum_p": 0.5, "xcmp4_bottom_p": 0.5, "xcmp4_plate_p": 0.5, "g4_p": 0.5}
+SENSITIVE = {"sum_p": 0.5, "bottom4_p": 0.5, "xcmp4_plate_p": 0.5, "g4_p": 0.5}
 
 # MDAC units: unit 0 is the feedback capacitor, units 1 to 3 the DAC units
 UNITS_PER_SIDE = 4

@@ -144,7 +144,7 @@ proc mirror_net {net} {
         if {[string first $p_part $net] == 0} {return [string map [list $p_part $n_part] $net]}
         if {[string first $n_part $net] == 0} {return [string map [list $n_part $p_part] $net]}
     }
-    if {[regexp {^(vin|sum|res|gmdac|gsub|g4|xcmp4/bottom|xcmp4/plate)_([pn])$} $net -> stem half]} {
+    if {[regexp {^(vin|sum|res|gmdac|gsub|g4|bottom4|xcmp4/plate)_([pn])$} $net -> stem half]} {
         return ${stem}_[expr {$half eq "p" ? "n" : "p"}]
     }
     return $net

@@ -339,8 +339,8 @@ def hold_block(table, vref_nominal):
                          [(f"v(xfront.xcaps_n_top{j})", "v(sum_n)") for j in range(4)], instant),
             "hold_start": crossing(table, "v(phi2_t)", start + 20e-9, start + 30e-9, vdd / 2) - start,
             "ready": ready, "ready4": ready4, "strobe": strobe - start, "selects": selects,
-            "held_comparator": held(table, [("v(xfront.xcmp4_plate_p)", "v(xfront.xcmp4_bottom_p)")],
-                                    [("v(xfront.xcmp4_plate_n)", "v(xfront.xcmp4_bottom_n)")], instant),
+            "held_comparator": held(table, [("v(xfront.xcmp4_plate_p)", "v(xfront.bottom4_p)")],
+                                    [("v(xfront.xcmp4_plate_n)", "v(xfront.bottom4_n)")], instant),
             "thresholds": [stage.value_at(table, TAPS[k - 1], strobe) - stage.value_at(table, TAPS[6 - k], strobe)
                            for k in range(1, 7)],
             "clear_start": crossing(table, "v(phi1r_t)", start - 1e-9, start + 5e-9, vdd / 2) - start,

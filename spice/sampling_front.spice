@@ -20,6 +20,6 @@ xcaps_n vin_n gmdac_n sum_n sum_p res_n vrefn vcm vrefp vcmi
 + phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss mdac_caps
 
 * COMPARATOR 4 SAMPLING
-xcmp4 vin_p vin_n gsub_p gsub_n vtap9 vtap7 g4_p g4_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
+xcmp4 vin_p vin_n gsub_p gsub_n vtap9 vtap7 g4_p g4_n bottom4_p bottom4_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
 
 .ends sampling_front

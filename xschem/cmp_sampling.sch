@@ -12,6 +12,8 @@ C {devices/iopin.sym} -300 160 0 0 {name=p5 lab=vtap_p}
 C {devices/iopin.sym} -300 200 0 0 {name=p6 lab=vtap_n}
 C {devices/iopin.sym} -300 240 0 0 {name=p7 lab=g_p}
 C {devices/iopin.sym} -300 280 0 0 {name=p8 lab=g_n}
+C {devices/iopin.sym} -300 680 0 0 {name=p18 lab=bottom_p}
+C {devices/iopin.sym} -300 720 0 0 {name=p19 lab=bottom_n}
 C {devices/iopin.sym} -300 320 0 0 {name=p9 lab=vcmi}
 C {devices/ipin.sym} -300 600 0 0 {name=p16 lab=phi1a_t}
 C {devices/ipin.sym} -300 640 0 0 {name=p17 lab=phi1a_n}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -20 100 -20 100 200 -100 200 -100 -20 {}
+P 4 5 -100 -20 100 -20 100 220 -100 220 -100 -20 {}
 B 5 117.5 -2.5 122.5 2.5 {name=vin_p dir=inout}
 L 4 100 0 120 0 {}
 T {vin_p} 95 -6 0 1 0.2 0.2 {}
@@ -32,6 +32,12 @@ T {g_p} 95 74 0 1 0.2 0.2 {}
 B 5 117.5 97.5 122.5 102.5 {name=g_n dir=inout}
 L 4 100 100 120 100 {}
 T {g_n} 95 94 0 1 0.2 0.2 {}
+B 5 117.5 177.5 122.5 182.5 {name=bottom_p dir=inout}
+L 4 100 180 120 180 {}
+T {bottom_p} 95 174 0 1 0.2 0.2 {}
+B 5 117.5 197.5 122.5 202.5 {name=bottom_n dir=inout}
+L 4 100 200 120 200 {}
+T {bottom_n} 95 194 0 1 0.2 0.2 {}
 B 5 117.5 117.5 122.5 122.5 {name=vcmi dir=inout}
 L 4 100 120 120 120 {}
 T {vcmi} 95 114 0 1 0.2 0.2 {}
