@@ -9,7 +9,7 @@ xladder vrefp vrefn tap3 tap5 vtap7 vtap9 tap11 tap13 vss ladder
 * Comparator j takes tap(2j+1) on its p side and tap(15-2j) on its n side. Comparator 4
 * samples in the sampling front, which passes its gates in as g4_p and g4_n.
 xrow vin_p vin_n gate_p gate_n tap3 tap5 vtap7 vtap9 tap11 tap13 g1_p g1_n g2_p g2_n g3_p g3_n
-+ g5_p g5_n g6_p g6_n bottom6_p bottom6_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss sampling_row
++ g5_p g5_n g6_p g6_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss sampling_row
 
 * COMPARATORS
 xcomparator1 g1_p g1_n t1 ready1 phi1a_t phi1a_n phil_t phil_n vbn_cmp vdd vss comparator
@@ -22,12 +22,12 @@ xcomparator6 g6_p g6_n t6 ready6 phi1a_t phi1a_n phil_t phil_n vbn_cmp vdd vss c
 
 * The five comparator sampling networks outside the front, in one row with comparator 4's
 .subckt sampling_row vin_p vin_n gate_p gate_n tap3 tap5 tap7 tap9 tap11 tap13 g1_p g1_n g2_p g2_n g3_p g3_n
-+ g5_p g5_n g6_p g6_n bottom6_p bottom6_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss
++ g5_p g5_n g6_p g6_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss
 xsampling1 vin_p vin_n gate_p gate_n tap3 tap13 g1_p g1_n bottom1_p bottom1_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
 xsampling2 vin_p vin_n gate_p gate_n tap5 tap11 g2_p g2_n bottom2_p bottom2_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
 xsampling3 vin_p vin_n gate_p gate_n tap7 tap9 g3_p g3_n bottom3_p bottom3_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
 xsampling5 vin_p vin_n gate_p gate_n tap11 tap5 g5_p g5_n bottom5_p bottom5_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
-xsampling6 vin_p vin_n gate_p gate_n tap13 tap3 g6_p g6_n bottom6_p bottom6_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
+xsampling6 vin_p vin_n gate_p gate_n tap13 tap3 g6_p g6_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
 
 * WIRES FROM THE FRONT
 * The input and boosted-gate wires leave the front at comparator 4 and run along the row on
