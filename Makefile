@@ -106,13 +106,15 @@ latch-offset: setup netlists layout
 signoff: netlists layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# 30 seeded samples of the mismatch bench at each sign-off corner, outside CI
+# 30 seeded samples of the mismatch bench at each sign-off corner, outside CI; typ is held to 1.0 mV
+# and the other corners to 1.5 mV (offline/mismatch_corners.toml), and the table of rows is printed
 SIGNOFF_CORNERS := typ slow_hot slow_cold fast_cold
 comma := ,
 space := $(empty) $(empty)
 mismatch-corners: setup netlists layout
-	signoff sim signoff/stage.toml mismatch --corner $(subst $(space),$(comma),$(SIGNOFF_CORNERS)) --samples 30 -j 8 \
-	  --out build/signoff/mismatch-corners
+	signoff sim offline/mismatch_corners.toml mismatch --corner $(subst $(space),$(comma),$(SIGNOFF_CORNERS)) --samples 30 -j 8 \
+	  --out build/signoff/mismatch-corners; status=$$?; \
+	  grep -i 'mismatch' build/signoff/mismatch-corners/spec/table.md; exit $$status
 
 # each block's shortest bench once, without mismatch, at the crossings of the specification's ranges, outside CI
 # (make -k -j8 crossings: a crossing that misses a row fails its own target and the others go on)

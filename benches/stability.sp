@@ -31,15 +31,18 @@ Vvin_n vin_n_src 0 {vcm}
 Rvin_n vin_n_src vin_n 25
 
 * MDAC WITHOUT THE COMPARATOR
-* Wired as in the sampling front. The DAC is held at D = 0: every capacitor goes to vcm
-* in phi2, as the DAC logic gated by phi2 would select it.
+* Wired as in the sampling front. The decisions are held at D = 0 (comparators 1 to 3 high,
+* 4 to 6 low, every one ready), so dac_logic sends every capacitor to vcm in phi2.
+Xdac vdd vdd vdd vss vss vss vdd vdd vdd vdd vdd vdd phi2_t
++ hi1 hi1_n mid1 mid1_n lo1 lo1_n hi2 hi2_n mid2 mid2_n lo2 lo2_n hi3 hi3_n mid3 mid3_n lo3 lo3_n
++ vdd vss dac_logic
 xboot_mdac_p vin_p gmdac_p phi1_t phi1_n vdd vss bootstrap_switch
 xboot_mdac_n vin_n gmdac_n phi1_t phi1_n vdd vss bootstrap_switch
 xcaps_p vin_p gmdac_p sum_p sum_n res_p vrefp vcm vrefn vcmi
-+ vss vdd phi2_t phi2_n vss vdd vss vdd phi2_t phi2_n vss vdd vss vdd phi2_t phi2_n vss vdd
++ hi1 hi1_n mid1 mid1_n lo1 lo1_n hi2 hi2_n mid2 mid2_n lo2 lo2_n hi3 hi3_n mid3 mid3_n lo3 lo3_n
 + phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss mdac_caps
 xcaps_n vin_n gmdac_n sum_n sum_p res_n vrefn vcm vrefp vcmi
-+ vss vdd phi2_t phi2_n vss vdd vss vdd phi2_t phi2_n vss vdd vss vdd phi2_t phi2_n vss vdd
++ hi1 hi1_n mid1 mid1_n lo1 lo1_n hi2 hi2_n mid2 mid2_n lo2 lo2_n hi3 hi3_n mid3 mid3_n lo3 lo3_n
 + phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss mdac_caps
 
 * AMPLIFIER
@@ -127,10 +130,7 @@ Lnull_close_n null_close_n xamp.null_n {lclose}
 * PREAMP IN AUTO-ZERO
 * Comparator 4's sampling network and preamp, wired as in the comparator, with a probe
 * between each auto-zero port and the drain it returns to. The input switches are driven by
-* the sub-ADC path's two bootstrap generators, in track as phi1 sets them. The AC operating
-* point leaves no charge on the boot capacitors, so the gates sit below the boosted level:
-* 1.15 V at typ, where the switches conduct, but 0.85 V with the input at 0.6 V at the
-* slow_passives_fast crossing, where they are off (doc/runs.rst, Crossings).
+* the sub-ADC path's two bootstrap generators, in track as phi1 sets them.
 .param pre_v=0 pre_i=0
 xboot_sub_p vin_p gsub_p phi1_t phi1_n vdd vss bootstrap_switch
 xboot_sub_n vin_n gsub_n phi1_t phi1_n vdd vss bootstrap_switch
@@ -143,6 +143,24 @@ Vaz_n az_n pre_p DC 0 AC {-pre_v}
 Iaz_p 0 pre_n DC 0 AC {pre_i}
 Iaz_n 0 pre_p DC 0 AC {-pre_i}
 
+* BOOSTED GATES IN TRACK
+* An AC operating point leaves the boot capacitors empty, so the input switches would sit
+* below their boosted level, or off, where tracking boosts them on. For the runs in phi1 each
+* boosted gate is closed at DC at the level that the transient held in track.
+.param gate_close=1e15 gmdac_p_level=0 gmdac_n_level=0 gsub_p_level=0 gsub_n_level=0
+Vgate_level_mp gate_level_mp 0 DC {gmdac_p_level}
+Rgate_close_mp gate_level_mp gate_close_mp {gate_close}
+Lgate_close_mp gate_close_mp gmdac_p {lclose}
+Vgate_level_mn gate_level_mn 0 DC {gmdac_n_level}
+Rgate_close_mn gate_level_mn gate_close_mn {gate_close}
+Lgate_close_mn gate_close_mn gmdac_n {lclose}
+Vgate_level_sp gate_level_sp 0 DC {gsub_p_level}
+Rgate_close_sp gate_level_sp gate_close_sp {gate_close}
+Lgate_close_sp gate_close_sp gsub_p {lclose}
+Vgate_level_sn gate_level_sn 0 DC {gsub_n_level}
+Rgate_close_sn gate_level_sn gate_close_sn {gate_close}
+Lgate_close_sn gate_close_sn gsub_n {lclose}
+
 * The comparator's plates and preamp gates float in hold, where only the amplifier is measured.
 * At slow_cold the AC operating points fail with 1e12 ohm. 1e11 ohm is still 150 times the
 * impedance of 1 pF at 1 kHz, the lowest frequency read.
@@ -153,7 +171,7 @@ Iaz_n 0 pre_p DC 0 AC {-pre_i}
 set num_threads=1
 save v(res_p) v(res_n) v(ainp) v(ainn) v(sum_p) v(sum_n) v(xamp.cmfb) i(vvdd) i(vprobe_p) i(vprobe_n)
 + v(pre_p) v(pre_n) v(az_p) v(az_n) i(vaz_p) i(vaz_n) v(xamp.null_p) v(xamp.null_n)
-+ i(vnull_sense_p) i(vnull_sense_n)
++ i(vnull_sense_p) i(vnull_sense_n) v(gmdac_p) v(gmdac_n) v(gsub_p) v(gsub_n)
 
 * SETTLED LEVELS FROM A SHORT TRANSIENT
 tran 50p 72n
@@ -167,6 +185,12 @@ meas tran out_diff avg out_dm from=65n to=72n
 meas tran null_p_held avg v(xamp.null_p) from=65n to=72n
 meas tran null_n_held avg v(xamp.null_n) from=65n to=72n
 meas tran idd avg i(vvdd) from=22n to=72n
+* phi1 runs from 25 ns to 48.5 ns, phi1r ends at 26.5 ns
+meas tran gmdac_p_track avg v(gmdac_p) from=40n to=47n
+meas tran gmdac_n_track avg v(gmdac_n) from=40n to=47n
+meas tran gsub_p_track avg v(gsub_p) from=40n to=47n
+meas tran gsub_n_track avg v(gsub_n) from=40n to=47n
+echo "tran_gate_track_v = $&gmdac_p_track"
 echo "tran_out_cm_v = $&out_cm"
 echo "tran_in_cm_v = $&in_cm"
 echo "tran_cmfb_v = $&cmfb_cm"
@@ -178,6 +202,10 @@ alterparam out_level = $&out_cm
 alterparam cmfb_level = $&cmfb_cm
 alterparam null_p_level = $&null_p_held
 alterparam null_n_level = $&null_n_held
+alterparam gmdac_p_level = $&gmdac_p_track
+alterparam gmdac_n_level = $&gmdac_n_track
+alterparam gsub_p_level = $&gsub_p_track
+alterparam gsub_n_level = $&gsub_n_track
 
 * DIFFERENTIAL LOOP, VOLTAGE THEN CURRENT INJECTION
 alterparam lclose = 1e12
@@ -231,6 +259,7 @@ alterparam cm_out = 0
 alterparam hold = 1e-18
 alterparam phase1 = 1
 alterparam null_close = 1e15
+alterparam gate_close = 1
 
 * NULL LOOP, OUTPUT IMPEDANCE AS IT IS AND WITH THE NULL GATES HELD
 alterparam null_out = 1

@@ -6,6 +6,12 @@ import numpy as np
 
 LOW_FREQUENCY_HZ = 1e3
 
+# The hold loop is read from 100 kHz up. Below about 30 kHz the gate current of the summing-node
+# dummy is a DC path on the isolated summing nodes in an AC run, which lowers beta and at
+# ff, 1.08 V, 105 C turns the 1 kHz loop gain's phase past 90 degrees. In the product that
+# current moves the summing nodes by a fraction of a millivolt in one hold.
+CHECK_FREQUENCY_HZ = 1e5
+
 
 class MeasureError(Exception):
     pass
@@ -38,10 +44,14 @@ def double_injection(tv, ti):
     return (tv * ti - 1) / (tv + ti + 2)
 
 
-def margin(frequency, loop):
-    """Unity crossing and phase margin of a return ratio that is positive at low frequency."""
+def margin(frequency, loop, start=0.0):
+    """Unity crossing and phase margin of a return ratio that is positive from start upward."""
+    keep = frequency >= start
+    if np.count_nonzero(keep) < 3:
+        raise MeasureError(f"fewer than three points at or above {start} Hz")
+    frequency, loop = frequency[keep], loop[keep]
     if loop[0].real <= 0 or abs(loop[0]) <= 1:
-        raise MeasureError("loop gain is not a negative feedback above one at the lowest frequency")
+        raise MeasureError(f"loop gain is not a negative feedback above one at {frequency[0]:.4g} Hz")
     magnitude = np.abs(loop)
     below = np.nonzero(magnitude < 1)[0]
     if len(below) == 0:
@@ -68,7 +78,7 @@ def differential(folder):
     frequency, (vx, vy, vo, iyv, iy, ix, vyi, voi) = read_complex(
         os.path.join(folder, 'stability_dm.txt'), names)
     loop = double_injection(-vx / vy, ix / iy)
-    crossover, phase_margin = margin(frequency, loop)
+    crossover, phase_margin = margin(frequency, loop, CHECK_FREQUENCY_HZ)
 
     # feedback factor with the amplifier input included, from both runs
     input_admittance = iyv / vy
@@ -78,12 +88,16 @@ def differential(folder):
     network, feedback = np.linalg.solve(matrix, rhs[..., None])[..., 0].T
     beta = np.abs(feedback / (network + input_admittance))
     gain = vo / vy
+    loop_check = abs(at_frequency(frequency, loop, CHECK_FREQUENCY_HZ))
+    a_beta_check = abs(at_frequency(frequency, gain * beta, CHECK_FREQUENCY_HZ))
     return {
         'amp_pm_deg': phase_margin,
         'amp_crossover_mhz': crossover / 1e6,
         'loop_gain_lf_db': 20 * math.log10(abs(at_frequency(frequency, loop, LOW_FREQUENCY_HZ))),
         'a0_mid_db': 20 * math.log10(abs(at_frequency(frequency, gain, LOW_FREQUENCY_HZ))),
         'beta': float(at_frequency(frequency, beta, 1e6)),
+        'loop_gain_100k_db': 20 * math.log10(loop_check),
+        'loop_gain_check_db': abs(20 * math.log10(loop_check / a_beta_check)),
     }
 
 

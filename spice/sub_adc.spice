@@ -27,7 +27,7 @@ xsampling1 vin_p vin_n gate_p gate_n tap3 tap13 g1_p g1_n bottom1_p bottom1_n vc
 xsampling2 vin_p vin_n gate_p gate_n tap5 tap11 g2_p g2_n bottom2_p bottom2_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
 xsampling3 vin_p vin_n gate_p gate_n tap7 tap9 g3_p g3_n bottom3_p bottom3_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
 xsampling5 vin_p vin_n gate_p gate_n tap11 tap5 g5_p g5_n bottom5_p bottom5_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
-xsampling6 vin_p vin_n gate_p gate_n tap13 tap3 g6_p g6_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
+xsampling6 vin_p vin_n gate_p gate_n tap13 tap3 g6_p g6_n bottom6_p bottom6_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
 
 * WIRES FROM THE FRONT
 * The input and boosted-gate wires leave the front at comparator 4 and run along the row on

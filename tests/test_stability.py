@@ -48,6 +48,9 @@ def test_case_figures():
     assert figures['loop_gain_lf_db'] == pytest.approx(20 * math.log10(1000.0), abs=0.05)
     assert figures['a0_mid_db'] == pytest.approx(20 * math.log10(4000.0), abs=0.05)
     assert figures['beta'] == pytest.approx(0.25, rel=1e-3)
+    assert figures['loop_gain_check_db'] == pytest.approx(0.0, abs=0.05)
+    assert figures['loop_gain_100k_db'] == pytest.approx(
+        20 * math.log10(abs(two_pole(1e5, 1000.0, 1e5, 3e8))), abs=0.05)
     assert figures['a0_db'] == pytest.approx(70.0, abs=0.01)
     crossover, margin = two_pole_margin(300.0, 2e5, 5e7)
     assert figures['cmfb_pm_deg'] == pytest.approx(margin, abs=0.3)
@@ -141,3 +144,15 @@ def test_swapped_columns_fail(tmp_path):
     (tmp_path / 'stability_cm.txt').write_text(header + '\n' + rest)
     with pytest.raises(stability.MeasureError):
         stability.main(str(tmp_path))
+
+
+def test_hold_loop_is_read_from_100_khz():
+    frequency = np.logspace(3, 10, 281)
+    loop = two_pole(frequency, 1000.0, 1e4, 3e8)
+    leak = (1j * frequency / 3e3) / (1 + 1j * frequency / 3e3)
+    with pytest.raises(stability.MeasureError):
+        stability.margin(frequency, loop * leak ** 2)
+    crossover, margin = stability.margin(frequency, loop * leak ** 2, stability.CHECK_FREQUENCY_HZ)
+    expected_crossover, expected_margin = two_pole_margin(1000.0, 1e4, 3e8)
+    assert crossover == pytest.approx(expected_crossover, rel=0.01)
+    assert margin == pytest.approx(expected_margin, abs=0.3)

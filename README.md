@@ -106,14 +106,14 @@ Two commands do all the set-up on a fresh machine:
 | `make stage-typ` | netlists the leaves, draws the front and runs the stage bench at the typical corner on its extraction |
 | `make test` | netlists the leaves, runs the pytest tests, draws the front and checks its coupling balance (`make balance`), runs `signoff run` whole on every configuration in `signoff/`, side by side, prints each one's output after both end, and prints `signoff/pending` |
 
-CI runs `.ci/run`, which calls `make test`. The following targets are recorded runs outside CI. The latch-alone bench and the crossing corners are in `offline/offline.toml`, which includes `signoff/stage.toml`, and the front's bench at the crossings runs from `offline/front.toml`.
+CI runs `.ci/run`, which calls `make test` under GNU time and prints the core-seconds of the whole run at its end. The whole CI needs a machine with 8 cores until it comes near the plan's 13,500 core-seconds: on 2 cores it would take longer than CI's 120 minutes. The following targets are recorded runs outside CI. The latch-alone bench and the crossing corners are in `offline/offline.toml`, which includes `signoff/stage.toml`, and the front's bench at the crossings runs from `offline/front.toml`.
 
 | command | what it does |
 |---|---|
 | `make stage-reverse` | the sixteen stage levels backwards at typ, to compare level by level with the forward order |
 | `make overrange` | the stage bench at typ with inputs of +-0.9 V and +-0.6 V against the +-0.5 V full scale, each followed by in-range levels |
 | `make plots RUN=build/signoff/stage FRONT_RUN=build/signoff/front LABEL="CI run of ..."` | draws doc/residue_transfer.png, doc/settling.png, doc/comparator_offset.png and doc/model_spectrum.png from a whole run of `signoff/stage.toml` with `measure/plots.py`, and writes the datasheet's table of rows (doc/datasheet_table.rst) from both configurations' values with `measure/datasheet_table.py`; `OVERRANGE=build/signoff/overrange` adds the levels of `make overrange` |
-| `make mismatch-corners` | the mismatch bench with 30 seeded samples at the four sign-off corners |
+| `make mismatch-corners` | the mismatch bench with 30 seeded samples at the four sign-off corners, typ held to 1.0 mV and the others to 1.5 mV (`offline/mismatch_corners.toml`) |
 | `make latch-offset` | the latch alone, 30 seeded samples at the four corners |
 | `make stress` | the worst gate-source, gate-drain and drain-source voltage over the bootstrap generators' devices at fast_cold |
 | `make -k -j8 crossings` | the stability, offset, sampling and stage benches once at slow_cold, at ff 1.08 V 105 C, and with the passives' corner opposite to the transistors' |
