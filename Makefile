@@ -10,7 +10,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 LAYOUT_LEAVES := $(foreach leaf,bootstrap_switch mdac_caps cmp_sampling,build/xschem/$(leaf).spice)
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists layout layout-picture balance pytest test stage-typ stage-reverse overrange plots stress latch-offset signoff mismatch-corners crossings clean
+.PHONY: all setup netlists layout layout-picture balance wire-loads pytest test stage-typ stage-reverse overrange plots stress latch-offset signoff mismatch-corners crossings clean
 all: netlists
 
 # xschem wants a .xschem folder in HOME, which a fresh machine lacks
@@ -47,6 +47,11 @@ layout-picture: build/layout/sampling_front.gds
 balance: layout
 	signoff extract signoff/front.toml sampling_front
 	$(PYTHON) layout/balance.py --top 10 --max 0.5 --unit-spread 0.1
+
+# bottom-node wiring of the drawn comparator network, for the schematic networks of sub_adc and the offset bench
+wire-loads: layout
+	signoff extract signoff/front.toml sampling_front
+	$(PYTHON) layout/wire_loads.py build/extracted/sampling_front.spice --out spice/cmp_wire_loads.spice
 
 pytest: setup netlists
 	$(PYTHON) -m pytest -q tests
@@ -106,13 +111,11 @@ latch-offset: setup netlists layout
 signoff: netlists layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# 30 seeded samples of the mismatch bench at each sign-off corner, outside CI; typ is held to 1.0 mV
-# and the other corners to 1.5 mV (offline/mismatch_corners.toml), and the table of rows is printed
-SIGNOFF_CORNERS := typ slow_hot slow_cold fast_cold
-comma := ,
-space := $(empty) $(empty)
+# 30 seeded samples of the mismatch bench at each sign-off corner, outside CI; each row runs at its own
+# corners, so typ is held to 1.0 mV and the other corners to 1.5 mV (offline/mismatch_corners.toml), and
+# the table of rows is printed. A --corner list would put every row at every listed corner.
 mismatch-corners: setup netlists layout
-	signoff sim offline/mismatch_corners.toml mismatch --corner $(subst $(space),$(comma),$(SIGNOFF_CORNERS)) --samples 30 -j 8 \
+	signoff sim offline/mismatch_corners.toml mismatch --samples 30 -j 8 \
 	  --out build/signoff/mismatch-corners; status=$$?; \
 	  grep -i 'mismatch' build/signoff/mismatch-corners/spec/table.md; exit $$status
 

@@ -4,6 +4,7 @@ Comparator 4 offset with and without auto-zero, binary search of the threshold
 .include $ROOT/benches/clocks.spice
 .include $ROOT/spice/comparator.spice
 .include $ROOT/spice/sub_adc.spice
+.include $ROOT/spice/cmp_wire_loads.spice
 
 * CLOCKS
 Xclocks phi1 phi1a phi1e phi2 phil phi1_t phi1_n phi1a_t phi1a_n phi1e_t phi1e_n
@@ -23,6 +24,13 @@ Rinn vinn_src vin_n 25
 xbootp vin_p gate_p phi1_t phi1_n vdd vss bootstrap_switch
 xbootn vin_n gate_n phi1_t phi1_n vdd vss bootstrap_switch
 xsampling vin_p vin_n gate_p gate_n tap9 tap7 g_p g_n bottom_p bottom_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
+
+* BOTTOM-NODE WIRING
+* The drawn network's bottom-node wiring, from the front's extraction, as on the sub-ADC's five
+* networks. The rest of each node's wiring, to clocks, taps and plates, is lumped to vss.
+Cbottom bottom_p bottom_n {cmp_wire_pn}
+Cbottom_p bottom_p vss {cmp_wire_p}
+Cbottom_n bottom_n vss {cmp_wire_n}
 
 * THE OTHER FIVE COMPARATOR SAMPLING NETWORKS
 * Each generator drives the input switches of all six sampling networks, as in the sub-ADC,
@@ -63,9 +71,16 @@ XRreplica vdd replica vss rppd w=0.5e-6 l=22.2e-6 m=1 b=0
 XMreplica replica replica replica_tail vss sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 XMreplica_tail replica_tail vbn_cmp vss vss sg13_lv_nmos w=12u l=1u ng=6 m=1
 
+* SIMULATOR
+* Trapezoidal steps up to 250 ps need a third fewer device evaluations than gear with 100 ps.
+* Their gate levels lie within 34 uV of a 25 ps, reltol 1e-5 run at typ and fast_cold, against
+* 61 uV for gear. Paired at the four corners on two seeded samples, both gave the same search
+* results (doc/runs.rst).
+.option method=trap
+
 .control
 set num_threads=1
-save t4 g_p g_n
+save t4 g_p g_n bottom_p bottom_n
 
 let vdd_value = @vvdd[dc]
 let vcm_value = @vvcm[dc]
@@ -96,7 +111,7 @@ let vp = vcm_value + ideal / 2
 let vn = vcm_value - ideal / 2
 alter vinp dc = $&vp
 alter vinn dc = $&vn
-tran 20p $&stop_time 0 100p uic
+tran 20p $&stop_time 0 250p uic
 
 * AFTER AUTO-ZERO
 let low = -after_range
@@ -121,14 +136,16 @@ let after_ok = (low gt -after_range) and (high lt after_range)
 let after_mv = 1000 * (low + high) / 2
 
 * BEFORE AUTO-ZERO
-* The replica resets both gates to one level in every phi1a, so the gates 0.1 ns
-* before the strobe in the first two steps (24 mV apart) give k without memory of
-* the previous decision.
+* The replica resets both gates to one level in every phi1a, so the gates and the
+* bottom nodes 0.1 ns before the strobe in the first two steps (24 mV apart) give k
+* without memory of the previous decision. k is the bottom-node difference per volt of
+* input, the figure taken on the drawn network, and gate_k the same at the preamp gates.
 alter vmode dc = 0
 alter vmoden dc = $&vdd_value
 let low = -before_range
 let high = before_range
 let gate_diff = vector(before_steps)
+let bottom_diff = vector(before_steps)
 let x_step = vector(before_steps)
 let step = 0
 while step < before_steps
@@ -143,7 +160,10 @@ while step < before_steps
   let strobe = (warmup + after_steps + step) * period + 27.4n
   meas tran gate_p_step find v(g_p) at=$&strobe
   meas tran gate_n_step find v(g_n) at=$&strobe
+  meas tran bottom_p_step find v(bottom_p) at=$&strobe
+  meas tran bottom_n_step find v(bottom_n) at=$&strobe
   let gate_diff[step] = gate_p_step - gate_n_step
+  let bottom_diff[step] = bottom_p_step - bottom_n_step
   if t4[last] gt vdd_value / 2
     let high = x
   else
@@ -151,13 +171,15 @@ while step < before_steps
   end
   let step = step + 1
 end
-let k = (gate_diff[0] - gate_diff[1]) / (x_step[1] - x_step[0])
+let k = (bottom_diff[0] - bottom_diff[1]) / (x_step[1] - x_step[0])
+let gate_k = (gate_diff[0] - gate_diff[1]) / (x_step[1] - x_step[0])
 let before_ok = (low gt -before_range) and (high lt before_range)
 let before_mv = 1000 * (low + high) / 2
 
 * FIGURES
 * A search that ended at its range limit prints no figure, so its row fails.
 echo "k = $&k"
+echo "gate_k = $&gate_k"
 if after_ok
   echo "after_mv = $&after_mv"
 else

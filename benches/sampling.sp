@@ -1,4 +1,4 @@
-* Sampling bench: charge held by the MDAC and the six comparator sampling networks on a coherent full-scale tone
+* Sampling bench: the stage on a coherent full-scale tone, read as the charge held on each isolated node
 .include $ROOT/spice/sampling_front.spice
 
 * OTHER BLOCKS
@@ -11,11 +11,11 @@
 .include $ROOT/build/xschem/preamp.spice
 .include $ROOT/build/xschem/latch.spice
 .include $ROOT/build/xschem/mdac_amp.spice
+* stage.spice includes comparator.spice and sub_adc.spice itself.
+.include $ROOT/spice/stage.spice
 .include $ROOT/benches/supplies.spice
 .include $ROOT/benches/clocks.spice
 .include $ROOT/benches/next_stage.spice
-.include $ROOT/spice/comparator.spice
-.include $ROOT/spice/sub_adc.spice
 
 * M = 3 cycles in N = 13 conversions at 20 MS/s (4.62 MHz)
 .param cycles=3 record=13

@@ -5,7 +5,7 @@ The plan was reviewed before the first schematic by reading and arithmetic
 only. A second reading of the plan later added two cases (R1 and R2). The
 first cut was then reviewed as a design, with small runs of single leaves,
 and the revised plan read again; rows 13 to 26 come from that. Rows 27 to 31
-were met while the front was drawn and its benches mended, and rows 32 to 34
+were met while the front was drawn and its benches mended, and rows 32 to 43
 come from the review of the drawn front and of the plan revised after it. Each
 case below held for the plan or the design of its time. We give the fix that
 the design carries now and the test or run that covers it. Where the cover is
@@ -363,3 +363,117 @@ not built yet, the row says so and the item stands in ``signoff/pending``.
      - Model bench at four corners, rows model_agreement and model_midhold.
        model_midhold misses at slow_cold (13.15 mV), listed in
        ``signoff/pending``.
+   * - 35
+     - The drawn comparator network halved k: 49 fF between its bottom nodes
+       and 34 fF from each to vss, against 100 fF of C_S, gave 0.36 against
+       0.79 on the schematic. The layout script gave every pair that crossed
+       the p/n axis two adjacent spines, and the balance check compared p
+       with n only. The offset bench simulates a schematic network and could
+       not see it.
+     - serious
+     - The front is redrawn with the differential switch across the axis and
+       C_S beside it, and C_off over a plane on the sampled plate's net. The
+       bottom nodes now couple 2.6 fF to each other and carry 10 fF of other
+       wiring. The balance check bounds each sensitive pair's coupling to
+       each other and each net's total wiring.
+     - Project row drawn_k of ``signoff/front.toml`` (0.7 at every corner on
+       the extraction: 0.733 to 0.772 in the runs before CI) and
+       ``make balance``.
+   * - 36
+     - The front's sampling bench decided with B-sources that computed the
+       ideal code of the tone, an ideal part between blocks, so its hold phase
+       was not the product's.
+     - serious
+     - The bench is the stage on the tone, with its own six comparators and
+       dac_logic deciding, and the next stage as its load.
+     - Front configuration in CI, rows sampled_difference and sampled_sfdr.
+   * - 37
+     - The sampled difference was a voltage across C_S read just after
+       isolation, not the held charge. On the drawn network the isolated node
+       carried 1.8 times C_S of other capacitance.
+     - moderate
+     - The script reads the charge on each isolated summing or bottom node
+       from every capacitor on it in the simulated netlist, fits the
+       capacitance that no element carries so that the charge stays constant
+       through the hold, takes off the state stored in auto-zero, and prints
+       the drawn comparator apart. The 0.5 % gain left in the schematic
+       comparators is the kick of the bottom switch, 60 % of it through the
+       input switches' body effect (``doc/failure-sampling-comparator-kick.md``).
+     - ``tests/test_sampling.py``: known charge on a node with hidden
+       capacitance; a factor of 2, a swapped side and a read at the wrong
+       edge fail.
+   * - 38
+     - The boosted gates and top plates of the first drawing carried so much
+       wiring that the MDAC path's sampling time constant was 154 ps at the
+       slow corners against 100 ps, 44 ps from the comparator path's.
+     - moderate
+     - Redrawn: each top plate carries 24 to 26 fF, each boosted gate 35 to
+       41 fF, with no coupling to clocks, DAC selects or the other side's
+       plates, and the boot capacitor is 27 um square. The two paths lie
+       within 2 ps of each other. The MDAC path is 114 ps at slow_hot and
+       109 ps at slow_cold, still over 100 ps, which the schematic itself
+       nearly reaches (``doc/failure-layout-sampling-tau.md``).
+     - Sampling bench, tau_mdac_ps and tau_sub_ps (``sampling_tau_slow`` in
+       ``signoff/pending``).
+   * - 39
+     - The layout script assigned tracks and spines by rule, which made row 35
+       and 23 fF between the summing nodes; Cf sat in its own column, so the
+       array cancelled a gradient between p and n only.
+     - moderate
+     - The script places every device and writes every route by coordinates.
+       Cf and the DAC units of each rank sit point-symmetric about the
+       column's centre on the axis, which the script checks, with vss-tied
+       dummies between them. The script is 960 lines, longer than the one it
+       replaces.
+     - The script's device-list, mirror and point-symmetry checks in every
+       ``make layout``; ``make balance``.
+   * - 40
+     - The loop-gain check at 1 kHz missed by up to 8.4 dB, and the
+       fast_hot_low crossing gave no margin, because the summing-node
+       dummy's gate current is a DC path on the isolated summing nodes in an
+       AC run. The stability bench's AC point also left the boot capacitors
+       empty, so the input switches were off where tracking turns them on.
+     - moderate
+     - The hold loop is read from 100 kHz up, and its loop gain is checked
+       against A beta at 100 kHz. The runs in phi1 close every boosted gate
+       at DC at its tracking level from the transient. The DAC selects come
+       from dac_logic.
+     - Project row amp_loop_gain_check (1 dB) on the stability bench; the
+       crossings run on the redrawn front (``doc/runs.rst``).
+   * - 41
+     - The whole CI took 22,000 to 23,600 core-seconds against 13,500, and
+       more than half of it was the offset bench. A machine with 2 cores
+       would need more than CI's 120 minutes.
+     - serious
+     - The offset bench runs trapezoidal steps up to 250 ps, paired at four
+       corners with every search the same (36 % fewer core-seconds). The
+       tone record runs once, in the front's configuration. ``.ci/run``
+       prints its core-seconds, and the README says that CI needs 8 cores.
+     - Core-seconds of each whole run in ``doc/runs.rst``; ``cpu_budget`` in
+       ``signoff/pending`` until 13,500 is met.
+   * - 42
+     - The schematic networks of the sub-ADC and of the offset bench carried
+       no wiring, so the offset row was judged on a network with k = 0.79
+       while the drawn one had 0.36.
+     - serious
+     - Each schematic network carries the drawn bottom-node wiring, taken
+       from the extraction by ``make wire-loads``. The offset bench prints k
+       beside after_mv. The drawn network's 24 fF to its own plate lies
+       inside the leaf and is left out, so the schematic networks read
+       k = 0.72 against the drawn 0.76.
+     - Offset bench (rows comparator_offset and comparator_offset_raw) read
+       beside drawn_k.
+   * - 43
+     - One mismatch draw, seed 14, put the stage at 0.99 mV against 1.0 mV at
+       typ, an input offset of 0.82 mV. Of it 0.65 mV came from the two
+       summing-node dummies, 0.42 mV through the kit's length deviation,
+       which is drawn once for each finger. The subset runs that had traced
+       the first cut skipped the kit's draws and were other samples.
+     - moderate
+     - The dummies are drawn in sixteen fingers a side, and the phi1e_t riser
+       sits where the summing nodes' couplings to the two clocks cancel.
+       Subsets are traced on a copy of the kit's models that keeps every draw.
+       The worst of 30 samples at typ is 0.75 mV, 25 % margin against the
+       30 % asked for.
+     - ``make mismatch-corners`` (typ run recorded in ``doc/runs.rst``);
+       mismatch_error in CI; ``mismatch_margin`` in ``signoff/pending``.

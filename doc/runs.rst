@@ -460,8 +460,11 @@ warm-up conversions and the levels -0.05, +0.05, -0.3 and +0.3 V, each behind
 a full-scale level of the other sign. Every conversion after the warm-up is
 rebuilt. Besides the eight samples of CI, these runs were made at typ with
 seeds 1 and 2. The variants with some transistors free of mismatch are
-scratch copies of the sample's deck with ``mm_ok=0`` on those instances; the
-kit still draws their random numbers, so the other devices keep their draw.
+scratch copies of the sample's deck with ``mm_ok=0`` on those instances.
+The kit's ``agauss`` skips the draw of a device with ``mm_ok=0``, so every
+later device in those variants took another device's draw: the rows marked
+"free of mismatch" and "only" below are other samples, not parts of seed 1
+(``doc/failure-mismatch-subset-draws.md``).
 
 .. list-table:: Worst rebuilt error in mV, mismatch bench at typ
    :header-rows: 1
@@ -490,6 +493,98 @@ kit still draws their random numbers, so the other devices keep their draw.
    * - 16.6u/0.39u dummies (scratch copies of the runs)
      - 0.47
      - 0.57
+
+The worst of the 30 samples at typ in ``make mismatch-corners`` on de7178d
+was seed 14 at every corner, an input-referred offset of +0.61 to +0.99 mV
+on every level at typ. It was traced at typ on scratch copies of its deck
+(mismatch bench of revision becf87a, extraction of the drawn front of
+de7178d) with a copy of the kit's model folder in which a freed device's
+deviation is divided by 1e12, so that every device keeps its own draw. Each
+run took about 160 core-seconds. Every row named "only" keeps the
+capacitors' and resistors' mismatch.
+
+.. list-table:: Seed 14 at typ, devices with mismatch
+   :header-rows: 1
+
+   * - Devices with mismatch
+     - Rebuilt error at the seven levels, mV
+     - Worst, mV
+   * - every device
+     - +0.85 +0.98 +0.76 +0.61 +0.71 +0.99 +0.86
+     - 0.99
+   * - none
+     - +0.05 +0.13 -0.06 -0.15 -0.04 +0.14 +0.00
+     - 0.15
+   * - every device but the front's
+     - +0.21 +0.33 +0.11 -0.03 +0.07 +0.35 +0.22
+     - 0.34
+   * - every device but the amplifier's
+     - +0.68 +0.81 +0.59 +0.44 +0.54 +0.82 +0.69
+     - 0.82
+   * - the front's only
+     - +0.69 +0.77 +0.60 +0.49 +0.53 +0.78 +0.72
+     - 0.78
+   * - the four summing-node dummy fingers only
+     - +0.69 +0.77 +0.59 +0.49 +0.53 +0.78 +0.72
+     - 0.78
+   * - the dummies, threshold only
+     - +0.28 +0.36 +0.18 +0.08 +0.12 +0.37 +0.31
+     - 0.37
+   * - the dummies, width and length only
+     - +0.46 +0.54 +0.36 +0.26 +0.30 +0.55 +0.49
+     - 0.55
+   * - capacitors and resistors only
+     - +0.05 +0.13 -0.05 -0.15 -0.11 +0.14 +0.08
+     - 0.15
+   * - the front's bottom-plate switches, its common-mode switches, its
+       boosted-gate devices, its generators or comparator 4's network only
+     - within 0.003 mV of "capacitors and resistors only" at every level
+     - 0.15
+
+The offset is the summing-node dummies' (16.6u/0.39u, two fingers a side):
+0.65 mV of the 0.82 mV, 0.42 mV of it from the kit's 2 nm length deviation,
+which is drawn for each finger whatever its width, and 0.24 mV from the
+threshold. The rest of the stage adds 0.18 mV. The same seed with each dummy
+finger at 4.15u/0.78u (same gate area) gave 0.89 mV, and 0.20 mV without
+mismatch, against 0.15 mV: the longer finger halves the length share, but
+half the width leaves the dummy half the overlap charge, and the error then
+follows the input more. The dummy was therefore drawn in more fingers, which keeps the nominal
+circuit and its overlap and lets the kit's per-finger length deviations
+average.
+
+.. list-table:: Mismatch bench, 30 seeded samples at typ
+   :header-rows: 1
+
+   * - Revision
+     - Rebuilt error, every sample
+     - Sigma
+     - Worst
+     - Core-seconds
+   * - first drawing (de7178d, make mismatch-corners)
+     - 0.13 to 0.99 mV
+     -
+     - seed 14
+     -
+   * - first drawing, dummy in eight fingers a side
+     - 0.08 to 0.74 mV
+     - 0.14 mV
+     - seed 10 (-0.43 of its -0.57 mV offset from the dummies)
+     - 4,982
+   * - redrawn front, sixteen fingers a side, phi1e_t riser at 3.6 um
+     - 0.20 to 0.80 mV
+     - 0.13 mV
+     - seed 7
+     - 5,104
+   * - same, riser at 4.4 um (committed)
+     - 0.16 to 0.75 mV
+     - 0.13 mV
+     - seed 7, -0.41 to -0.75 mV
+     - 4,801
+
+Every sample is inside the 1.0 mV limit at typ. The worst leaves 25 % margin
+against the 30 % asked for (``mismatch_margin`` in ``signoff/pending``,
+``doc/failure-mdac-dummy-fingers.md``). The three other corners were not run
+on the redrawn front.
 
 Without mismatch the stage bench at typ gave 0.17 mV with the short dummies,
 0.52 mV without dummies and 0.30 mV with the long ones. The failure and its
@@ -669,10 +764,30 @@ revision, at typ unless named, with the schematic of every other block.
      - 1.705
      - 4.40; slow_hot 4.58; fast_cold 5.08
      - error of +0.5 mV per unit of D, a DAC-weight error of 0.4 %
-   * - units' wiring equalized, summing nodes shielded (committed)
+   * - units' wiring equalized, summing nodes shielded (CI run of 9694e7c)
      - 0.174
+     - 3.68 (voltage across C_S, ideal decisions)
+     - unit extra capacitance 1.009 to 1.103 fF, sum_p to sum_n 23 fF,
+       comparator 4's bottom nodes 49 fF to each other
+   * - redrawn with placed routes and local sensitive nets, boot capacitor
+       27 um, summing-node dummy in two fingers a side
+     - 0.296
+     - not run on this revision
+     - k 0.763 (typ), 0.776 (slow_cold and slow_hot) from the record's
+       bottom and plate steps; tau_mdac 87.8, 108.5 and 113.8 ps
+   * - same, summing-node dummy in sixteen fingers a side
+     - 0.328
+     - 1.37 (held charge, the stage's own comparators); slow_hot 1.13,
+       slow_cold 1.04, fast_cold 1.79
+     - drawn_k 0.757, 0.772, 0.770, 0.733; tau_mdac 88.0, 114.1, 109.4,
+       73.5 ps; an input offset of -0.115 mV from the summing nodes' coupling
+       to phi1e_t (0.09 fF more on sum_n)
+   * - same, phi1e_t riser moved from 3.6 to 4.4 um beyond the column
+       (committed)
+     - 0.248
      - in the CI run
-     - unit extra capacitance 1.009 to 1.103 fF, sum_p to sum_n 23 fF
+     - differential charge on the summing nodes from phi1e_t and phi1e_n
+       0.00 fC (0.11 fC before); input offset about -0.07 mV
 
 The schematic gave 0.245 mV on the same bench and revision of every other
 block (single run at typ). The causes and fixes are in
@@ -681,6 +796,24 @@ block (single run at typ). The causes and fixes are in
 comes from a gain difference between the MDAC and the comparators of 0.5 to
 0.8 % (a straight-line fit of the MDAC's held values against each
 comparator's), not from an offset, and its cause is not yet traced.
+
+In the redrawn front the summing nodes couple 16.1 fF to each other and
+carry 38.6 fF of other wiring (187 fF on the first drawing), each top plate
+24 to 26 fF (110 to 159 fF), each MDAC boosted gate 40.5 fF (101 fF, of it
+13.5 fF to phi1_t, now 0.00 fF), and comparator 4's bottom nodes 2.6 fF to
+each other and 10 fF of other wiring (49 and 34 fF). The redrawn cell is
+195.6 x 339.7 um. The first redrawing gave k = 0.697 at typ, because
+C_off's Metal5 plate, which is on the bottom node, has about 4 fF to
+substrate and a 16 um strap added more; a plane on the sampled plate's net
+under C_off turns that into coupling across C_S (a Metal3 plane gave 0.739,
+Metal4 0.763). With the boot capacitor at 24.5 um the redrawn MDAC gate
+stood 0.912 V above a 0.85 V input at slow_cold on the first redrawing and
+0.928 V after the generator row was reordered, against 0.952 V on the
+schematic; at 27 um it stands 0.951 V above. ``make stress`` (schematic,
+fast_cold) with the 27 um boot capacitor gave 1.360, 1.361 and 1.360 V
+(worst Vgs, Vgd, Vds), as before. The planted fault front_mirror_wire,
+rewritten for the new script, passes the script's own checks and fails LVS.
+These runs took about 4,800 core-seconds.
 
 At slow_cold the first extraction also showed that the bootstrap generators
 started to boost only 12 ns after phi1 rose, or not at all in the first
@@ -825,12 +958,208 @@ slow_hot by one step (see above), so the offset bench keeps its setting.
 Every looser tolerance moves the held levels by more than the 10 uV that a
 paired run may move them, so none was taken.
 
+
+Offset bench: trapezoidal steps up to 250 ps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On revision 016b336 with the bottom-node wire loads of the drawn front of
+de7178d on the schematic networks, the offset bench ran two seeded samples
+at each of the four corners with its CI setting (gear, 100 ps) and with
+trapezoidal steps up to 250 ps (``.option method=trap`` in the deck), each
+as ``signoff sim signoff/stage.toml offset --samples 2 -j 3``. Every one of
+the 16 searches took the same decisions, so after_mv and before_mv are the
+same. The gate difference of the search without auto-zero moved by 18 to
+40 uV, and k by at most 0.48 % (slow_cold, sample 1). The eight runs took
+518.8 core-seconds with gear and 332.3 with trapezoidal steps, 64.8 and
+41.5 a run.
+
+.. list-table:: Offset bench, same eight seeded runs without wire loads, ngspice run directly on the signoff decks
+   :header-rows: 1
+
+   * - Setting
+     - Search results against gear, 100 ps
+     - Gate difference moved
+     - Core-seconds, 8 runs
+     - Newton iterations
+   * - gear, 100 ps (CI setting until now)
+     -
+     -
+     - 521.3
+     - 339,665
+   * - gear, 250 ps
+     - fast_cold sample 1 after_mv moved from -1.75 to -1.25
+     - 158 to 248 uV
+     - 432.5
+     - 293,560
+   * - gear, 500 ps
+     - the same search moved
+     - 158 to 278 uV
+     - 408.7
+     - 279,855
+   * - trapezoidal, 100 ps
+     - same
+     - 29 to 89 uV
+     - 407.7
+     - 273,647
+   * - trapezoidal, 250 ps (taken)
+     - same
+     - 13 to 49 uV
+     - 321.0
+     - 227,759
+   * - trapezoidal, 500 ps
+     - same
+     - 8 to 51 uV
+     - 329.1
+     - 212,786
+   * - trapezoidal, 1 ns
+     - same
+     - 8 to 53 uV
+     - 308.8
+     - 205,955
+
+Two tight runs (25 ps ceiling and reltol 1e-5, one trapezoidal and one
+gear) at typ and fast_cold, sample 1, agree with each other within 1.8 uV.
+Against them the gate levels of the search without auto-zero lie 61.2 and
+29.4 uV off with gear at 100 ps, about 300 and 185 uV with gear at 250 or
+500 ps, 4.0 and 9.7 uV with trapezoidal steps at 100 ps and 34.4 and 32.3 uV
+at 250 ps. Gear's error has one sign throughout, as numerical damping
+would give. The 250 ps ceiling with gear, measured earlier at typ and
+slow_cold only, does not hold at four corners: it moved one search at
+fast_cold.
+
+Two other means were tried and dropped. ngspice 45 cannot change the step
+ceiling between ``stop`` and ``resume`` (it has no ``maxstep`` command, and
+an ``option`` before ``resume`` left the resumed steps unchanged in a small
+test circuit), so the idle phases of each conversion, about 40 % of the time
+points, keep the ceiling. A better first guess of the search saves nothing,
+because the warm-up conversion costs as many points as any other.
+
+Any change of integration moves the gate levels by tens of microvolts, so a
+threshold that falls within a few microvolts of a search level can still
+flip a decision. An earlier trapezoidal pairing at 200 ps moved one search
+at slow_hot by one step on an older revision (above).
+
+
+Stability bench from the tracking state
+---------------------------------------
+
+The stability bench now takes the MDAC's selects from dac_logic, with the
+decisions held at D = 0, and closes each boosted gate at DC, through a large
+inductor, at the level that its transient held in track (1.644 V for the MDAC
+gates and 1.723 V for the comparator's at typ) for the AC runs in phi1. The
+hold loop's margin and crossover are read from 100 kHz up, and its loop
+gain there is checked against the amplifier's gain times beta from the same
+two injections (``loop_gain_check_db``, project row amp_loop_gain_check,
+1 dB). Single runs of ``signoff sim`` on revision becf87a against 016b336:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - amp_pm_deg
+     - cmfb_pm_deg
+     - null_pm_deg
+     - preamp_pm_deg
+     - loop_gain_check_db
+   * - typ, before
+     - 65.94
+     - 57.85
+     - 74.78
+     - 101.4
+     -
+   * - typ
+     - 65.93
+     - 57.85
+     - 74.77
+     - 101.4
+     - 0.0001
+   * - fast_cold, before
+     - 66.72
+     - 58.29
+     - 74.41
+     - 100.6
+     -
+   * - fast_cold
+     - 66.72
+     - 58.29
+     - 74.40
+     - 100.6
+     - 0.0001
+   * - slow_hot
+     - 65.04
+     - 57.59
+     - 74.35
+     -
+     - 0.0002
+   * - slow_cold
+     - 68.05
+     - 68.82
+     - 63.80
+     -
+     - 0.0002
+   * - slow_passives_fast (crossing)
+     - 62.34
+     - 66.68
+     - 60.49
+     -
+     - 0.0001
+   * - fast_hot_low (crossing)
+     - 61.15
+     - 57.08
+     - 72.40
+     - 104.5
+     - 0.0001
+
+At fast_hot_low the 1 kHz loop gain has a phase of 103 degrees and
+34.8 dB, and from 30 kHz up it is an ordinary loop (48.5 dB and -14 degrees
+at 100 kHz), so the margin is read there. At slow_passives_fast the null
+margin went from 47.48 deg, with the input switches off at the AC point, to
+60.49 deg with them on as in track.
+
 Crossings
 ---------
 
 ``make -k -j8 crossings`` runs each bench once without mismatch, at the
-crossing corners of ``offline/offline.toml``. It ran whole on revision
-fb4849c, after the CI run of c46f20d, with the front extracted. The
+crossing corners of ``offline/offline.toml``. On the redrawn front, with the
+stage on the tone as the front's bench and the stability bench from the
+tracking state, it ran whole (``make -k -j4 crossings``, 2,792 core-seconds)
+before the CI run recorded at the top. Every row is met at every crossing.
+
+.. list-table:: Redrawn front
+   :header-rows: 1
+
+   * - Bench
+     - slow_cold (ss, 1.08 V, -40 C)
+     - fast_hot_low (ff, 1.08 V, 105 C)
+     - slow_passives_fast (ss, bcs)
+     - fast_passives_slow (ff, wcs)
+   * - stability
+     - amp 66.09, CMFB 70.14, preamp 99.39, null 63.54 deg
+     - amp 61.11, CMFB 57.07, preamp 104.5, null 72.41 deg
+     - amp 60.18, CMFB 68.1, preamp 101.4, null 60.12 deg
+     - amp 70.99, CMFB 61.01, preamp 99.07, null 78.41 deg
+   * - offset, nominal, with the drawn wiring
+     - after -1.75 mV, before -3 mV, k 0.741
+     - -1.25, -3, k 0.699
+     - -0.75, -3, k 0.700
+     - -2.75, -3, k 0.739
+   * - sampling: difference, SFDR, drawn_k, tau_mdac
+     - 0.93 mV, 96.3 dB, 0.770, 109.4 ps
+     - 1.49 mV, 84.4 dB, 0.740, 89.4 ps
+     - 1.02 mV, 95.5 dB, 0.743, 96.9 ps
+     - 1.42 mV, 95.3 dB, 0.763, 85.4 ps
+   * - stage.error_mv, power_mw
+     - 0.311, 1.57
+     - 0.493, 1.90
+     - 0.339, 1.59
+     - 0.180, 2.60
+
+The amp_loop_gain_check row reads 7e-5 to 1.6e-4 dB at the crossings. The
+two crossings that missed before are met: fast_hot_low, read from 100 kHz
+up, and slow_passives_fast, with the input switches on at the AC point as
+in track. Both margins at slow_passives_fast are within 0.2 deg of 60 deg.
+
+The record below is the earlier run, on revision fb4849c, after the CI run of c46f20d, with the front extracted. The
 stability row at slow_passives_fast is also given for revision 56882bc,
 whose stability bench held the comparator's input switches on from vdd.
 

@@ -24,6 +24,21 @@ SENSITIVE = {"sum_p": 0.5, "bottom4_p": 0.5, "xcmp4_plate_p": 0.5, "g4_p": 0.5}
 # MDAC units: unit 0 is the feedback capacitor, units 1 to 3 the DAC units
 UNITS_PER_SIDE = 4
 
+# PAIR AND TOTAL BOUNDS
+# Largest coupling of each sensitive p net to its n partner, and largest wiring capacitance of either,
+# in fF, each about a quarter above the drawn front's extraction. A net's own sampled plate, where
+# named, is left out of its total: that coupling adds to the sampling capacitance, not to the load.
+BOUNDS = {
+    "sum_p": (20.0, 46.0, None),                # the bottom-plate switches' own strips make 16 fF of the pair
+    "bottom4_p": (3.2, 12.0, "xcmp4_plate_p"),  # each fF here lowers k by about 0.005, twice that across
+    "xcmp4_plate_p": (1.0, 60.0, None),         # 24 fF is the plane under Coff, which keeps k up
+    "g4_p": (1.0, 5.0, None),                   # in series with Coff, so it lowers k as the bottom node does
+    "gmdac_p": (1.0, 50.0, None),               # the boot capacitor is sized for the drawn gate load
+    "gsub_p": (1.0, 45.0, None),                # the same for the sub-ADC path
+}
+# each top plate's wiring adds to the MDAC path's time constant as its 250 fF unit does
+BOUNDS.update({f"xcaps_p_top{unit}": (1.0, 33.0, None) for unit in range(UNITS_PER_SIDE)})
+
 
 def mirror(net):
     if net in MIRRORED:
@@ -70,6 +85,38 @@ def unit_extras(coupling):
     return extras
 
 
+def totals(coupling):
+    """Each net's wiring capacitance, less the coupling to its own sampled plate where BOUNDS names one."""
+    excluded = {}
+    for p_net, (_, _, plate) in BOUNDS.items():
+        if plate:
+            excluded[p_net] = plate
+            excluded[mirror(p_net)] = mirror(plate)
+    total = defaultdict(float)
+    for (net, other), value in coupling.items():
+        if excluded.get(net) != other:
+            total[net] += value
+    return total
+
+
+def bound_failures(coupling):
+    """Sensitive pairs whose coupling to each other or whose total wiring exceeds BOUNDS."""
+    total = totals(coupling)
+    failures = []
+    for p_net, (pair_limit, total_limit, _) in BOUNDS.items():
+        n_net = mirror(p_net)
+        if p_net not in total or n_net not in total:
+            failures.append(f"{p_net}/{n_net} not in the extraction")
+            continue
+        pair = coupling.get((p_net, n_net), 0.0)
+        if pair > pair_limit:
+            failures.append(f"{p_net}/{n_net} couple by {pair:.2f} fF, above {pair_limit} fF")
+        for net in (p_net, n_net):
+            if total[net] > total_limit:
+                failures.append(f"{net} carries {total[net]:.2f} fF of wiring, above {total_limit} fF")
+    return failures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", nargs="?", default="build/extracted/sampling_front.spice")
@@ -112,6 +159,17 @@ def main(argv=None):
           f"to vrefn and vrefp")
     if args.unit_spread is not None and spread > args.unit_spread:
         print(f"balance: unit extra spread {spread:.3f} fF above {args.unit_spread} fF", file=sys.stderr)
+        failures += 1
+
+    # PAIRS AND TOTALS
+    total = totals(coupling)
+    print(f"{'p net':16} {'n net':16} {'pair fF':>8} {'limit':>6} {'p wiring':>8} {'n wiring':>8} {'limit':>6}")
+    for p_net, (pair_limit, total_limit, _) in BOUNDS.items():
+        n_net = mirror(p_net)
+        print(f"{p_net:16} {n_net:16} {coupling.get((p_net, n_net), 0.0):8.2f} {pair_limit:6.1f} "
+              f"{total.get(p_net, 0.0):8.2f} {total.get(n_net, 0.0):8.2f} {total_limit:6.1f}")
+    for failure in bound_failures(coupling):
+        print(f"balance: {failure}", file=sys.stderr)
         failures += 1
     return 1 if failures else 0
 

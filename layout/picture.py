@@ -25,4 +25,8 @@ for layer, colour in colours.items():
     node.dither_pattern = 0 if layer in ((31, 0), (67, 0)) else 1
     view.insert_layer(view.end_layers(), node)
 view.zoom_fit()
-view.save_image(png, 1000, 760)
+
+# The image takes the cell's own aspect, 1000 pixels along its longer side.
+box = view.active_cellview().cell.dbbox()
+scale = 1000 / max(box.width(), box.height())
+view.save_image(png, round(box.width() * scale) + 20, round(box.height() * scale) + 20)

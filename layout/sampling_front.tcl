@@ -91,46 +91,9 @@ proc local_net {name} {
     return $name
 }
 
-# PLACEMENT LIST
-# A row is a list of sections: nmos over substrate, or pmos in an nwell of the given bulk net.
-set generator_row {
-    {n vss {tap XMbot XMfollow XMpg XMkick XMpulse_a XMpulse_b XMcasc XMoff tap XMck_n XMdelay_n XMrelease_casc XMrelease_na
-            XMrelease_nb tap XMkdrive_casc XMkdrive_n XMoffdrive_na XMoffdrive_nb XMtrack_n tap}}
-    {p vdd {tap XMck_p XMdelay_p XMrelease_pa XMrelease_pb XMkdrive_p XMoffdrive_pa tap XMoffdrive_pb XMtrack_p XMpgoff
-            XMpgoff_casc XMmid tap}}
-    {p boot_top {tap XMcharge XMtop}}
-}
-set generator_caps {XCboot XCck XCdelay XCoff XCtrack XRck}
-
-# The first three devices of each side are mirror pairs: bottom-plate switch, common-mode switch, input switch.
-# The input switches sit between taps, away from the summing-node strips, and every one has the same neighbours.
-set mirrored_count 3
-set mdac_row {
-    {n vss {xcaps_p/XMdiff xcaps_p/XMcm xcaps_p/XMin0 tap xcaps_p/XMin1 xcaps_p/XMin2 xcaps_p/XMin3 tap xcaps_p/XMdummy tap
-            xcaps_p/XMfb_n xcaps_p/XMhi1_n xcaps_p/XMmid1_n xcaps_p/XMlo1_n xcaps_p/XMhi2_n xcaps_p/XMmid2_n tap
-            xcaps_p/XMlo2_n xcaps_p/XMhi3_n xcaps_p/XMmid3_n xcaps_p/XMlo3_n tap}}
-    {p xcaps_p/vdd {tap xcaps_p/XMfb_p xcaps_p/XMhi1_p xcaps_p/XMmid1_p xcaps_p/XMlo1_p xcaps_p/XMhi2_p tap xcaps_p/XMmid2_p
-            xcaps_p/XMlo2_p xcaps_p/XMhi3_p xcaps_p/XMmid3_p xcaps_p/XMlo3_p tap}}
-}
-set comparator_row {
-    {n vss {xcmp4/XMdiff xcmp4/XMcm_p xcmp4/XMin_p tap xcmp4/XMtap_np tap}}
-    {p xcmp4/vtap_p {tap xcmp4/XMtap_pp xcmp4/XMdum_pp}}
-}
-set comparator_caps {xcmp4/XCsig_p xcmp4/XCoff_p}
-
-# Unit capacitors, bottom row first: p and n units alternate so that both sides share one centroid.
-# The array is also its own mirror image about the p/n axis with p and n exchanged.
-set unit_array {
-    {dummy dummy dummy dummy dummy dummy}
-    {dummy xcaps_p/XCu0 xcaps_n/XCu1 xcaps_p/XCu2 xcaps_n/XCu3 dummy}
-    {dummy xcaps_n/XCu0 xcaps_p/XCu1 xcaps_n/XCu2 xcaps_p/XCu3 dummy}
-    {dummy dummy dummy dummy dummy dummy}
-}
-
-# HALVES
-# The p half is drawn above the axis y = 0 and the n half below it as its exact mirror image, with every
-# device and net exchanged for its partner. The MDAC path is drawn left of the input pins (side -1), the
-# sub-ADC path right of them, as its mirror image.
+# MIRROR IMAGES
+# The n half is drawn as the mirror image of the p half about the axis y = 0, with every device and net
+# exchanged for its partner.
 proc mirror_device {path} {
     set path [string map {xcaps_p/ xcaps_n/ xcaps_n/ xcaps_p/ xboot_mdac_p/ xboot_mdac_n/ xboot_mdac_n/ xboot_mdac_p/
                           xboot_sub_p/ xboot_sub_n/ xboot_sub_n/ xboot_sub_p/} $path]
@@ -152,43 +115,62 @@ proc mirror_net {net} {
 proc mirror_list {list} {
     return [lmap item $list {expr {[llength $item] > 1 ? [mirror_list $item] : [mirror_device $item]}}]
 }
-set halves [list \
-    [list 1 {xboot_mdac_p/ -1 xboot_sub_p/ 1} $mdac_row $comparator_row $comparator_caps {3 2}] \
-    [list -1 {xboot_mdac_n/ -1 xboot_sub_n/ 1} [mirror_list $mdac_row] [mirror_list $comparator_row] \
-        [mirror_list $comparator_caps] {0 1}]]
+
+# PLACEMENT LIST
+# A row is a list of sections: nmos over substrate, or pmos in an nwell of the given bulk net. The
+# devices of each row are given for the p half; the n half draws their mirror images.
+# The boosted gate's devices and the boot capacitor sit at the far end, where the gate drops to the
+# input switches, so that the gate track stays short.
+set generator_row {
+    {p vdd {tap XMck_p XMdelay_p XMrelease_pa XMrelease_pb XMkdrive_p XMoffdrive_pa tap XMoffdrive_pb XMtrack_p XMpgoff
+            XMpgoff_casc XMmid tap}}
+    {n vss {tap XMck_n XMdelay_n XMrelease_casc XMrelease_na XMrelease_nb tap XMkdrive_casc XMkdrive_n XMoffdrive_na
+            XMoffdrive_nb XMtrack_n tap XMoff XMcasc XMpulse_b XMpulse_a XMkick XMpg XMfollow XMbot tap}}
+    {p boot_top {tap XMtop XMcharge}}
+}
+set generator_caps {XCck XCdelay XCoff XCtrack XRck XCboot}
+
+# Each unit's switches sit in one row beside it, the input switch nearest the unit. Row 0 serves Cf.
+set unit_rows {
+    {{n vss {xcaps_p/XMin0 xcaps_p/XMfb_n tap}} {p xcaps_p/vdd {tap xcaps_p/XMfb_p tap}}}
+}
+foreach unit {1 2 3} {
+    lappend unit_rows [list \
+        [list n vss [list xcaps_p/XMin$unit xcaps_p/XMhi${unit}_n xcaps_p/XMmid${unit}_n xcaps_p/XMlo${unit}_n tap]] \
+        [list p xcaps_p/vdd [list tap xcaps_p/XMhi${unit}_p xcaps_p/XMmid${unit}_p xcaps_p/XMlo${unit}_p tap]]]
+}
+set comparator_row {
+    {n vss {xcmp4/XMin_p xcmp4/XMtap_np tap}}
+    {p xcmp4/vtap_p {tap xcmp4/XMtap_pp xcmp4/XMdum_pp tap}}
+}
+
+# Devices on the axis: the bottom-plate switches straddle it, the others sit beside them in each half.
+set axis_devices {xcaps_p/XMdiff xcaps_n/XMdiff xcmp4/XMdiff}
+set axis_half_devices {xcaps_p/XMdummy xcaps_p/XMcm xcmp4/XMcm_p}
+set column_caps {xcaps_p/XCu0 xcaps_p/XCu1 xcaps_p/XCu2 xcaps_p/XCu3}
+set comparator_caps {xcmp4/XCsig_p xcmp4/XCoff_p}
 
 # CHECK AGAINST THE SCHEMATIC
-set placed {}
-foreach half $halves {
-    lassign $half direction band mdac comparator caps
-    foreach {prefix side} $band {
+set placed $axis_devices
+foreach half {p n} {
+    set rows [concat $unit_rows [list $comparator_row]]
+    set singles [concat $axis_half_devices $column_caps $comparator_caps]
+    if {$half eq "n"} {
+        set rows [mirror_list $rows]
+        set singles [lmap path $singles {mirror_device $path}]
+    }
+    foreach prefix [list xboot_mdac_$half/ xboot_sub_$half/] {
         foreach section $generator_row {
             foreach item [lindex $section 2] {if {$item ne "tap"} {lappend placed $prefix$item}}
         }
         foreach item $generator_caps {lappend placed $prefix$item}
     }
-    foreach section [concat $mdac $comparator] {
-        foreach item [lindex $section 2] {if {$item ne "tap"} {lappend placed $item}}
+    foreach row $rows {
+        foreach section $row {
+            foreach item [lindex $section 2] {if {$item ne "tap"} {lappend placed $item}}
+        }
     }
-    lappend placed {*}$caps
-}
-foreach array_row $unit_array {
-    foreach item $array_row {if {$item ne "dummy"} {lappend placed $item}}
-}
-
-# A device that is its own mirror image (xcmp4/XMdiff) is drawn once, in the p half.
-foreach path [lsort -unique $placed] {
-    set image [mirror_device $path]
-    if {$image eq $path} {
-        set placed [lreplace $placed [lsearch -exact $placed $path] [lsearch -exact $placed $path]]
-        continue
-    }
-    lassign $schematic($path) model nets
-    set wanted [lmap net $nets {mirror_net $net}]
-    set found [lindex $schematic($image) 1]
-    if {$wanted ne $found && [lreplace $wanted 0 2 {*}[lreverse [lrange $wanted 0 2]]] ne $found} {
-        fail "$image on {$found} is not the mirror image of $path on {$nets}"
-    }
+    lappend placed {*}$singles
 }
 set missing [lmap path [lsort [array names schematic]] {expr {$path in $placed ? [continue] : $path}}]
 set extra [lmap path $placed {expr {[info exists schematic($path)] ? [continue] : $path}}]
@@ -197,51 +179,96 @@ if {$missing ne "" || $extra ne "" || $twice ne ""} {
     fail "placement differs from the schematic: missing {$missing} not in schematic {$extra} placed twice {[lsort -unique $twice]}"
 }
 
-proc centroid {side} {
-    global unit_array
-    set sum_column 0.0
-    set sum_row 0.0
-    set count 0
-    foreach array_row $unit_array row [lsearch -all $unit_array *] {
-        foreach item $array_row column [lsearch -all $array_row *] {
-            if {[string match $side/* $item]} {
-                set sum_column [expr {$sum_column + $column}]
-                set sum_row [expr {$sum_row + $row}]
-                incr count
-            }
-        }
-    }
-    return [list [expr {$sum_column / $count}] [expr {$sum_row / $count}] $count]
-}
-set rows [llength $unit_array]
-set columns [llength [lindex $unit_array 0]]
-set middle [list [expr {($columns - 1) / 2.0}] [expr {($rows - 1) / 2.0}]]
-foreach side {xcaps_p xcaps_n} {
-    lassign [centroid $side] column row count
-    if {$count != 4 || [list $column $row] != $middle} {fail "unit capacitors of $side are not common-centroid ($column, $row) against $middle"}
-}
-foreach array_row $unit_array row [lsearch -all $unit_array *] {
-    foreach item $array_row column [lsearch -all $array_row *] {
-        if {($row == 0 || $row == $rows - 1 || $column == 0 || $column == $columns - 1) && $item ne "dummy"} {
-            fail "unit array edge at ($column, $row) holds $item, not a dummy"
-        }
-    }
+# Every device of the n half must be the mirror image of its p partner, net for net.
+foreach path [lsort $placed] {
+    set image [mirror_device $path]
+    if {$image eq $path || ![string match *_p/* $path] && ![regexp {_p$} $path]} continue
+    lassign $schematic($path) model nets
+    set wanted [lmap net $nets {mirror_net $net}]
+    set found [lindex $schematic($image) 1]
+    if {$wanted ne $found} {fail "$image on {$found} is not the mirror image of $path on {$nets}"}
 }
 puts "sampling_front.tcl: [llength $placed] devices placed as in the schematic"
 
+# FLOORPLAN
+# Heights are distances y from the axis in the p half. Unit j of each side sits at height unit_y(j) in
+# one column at x = column_x, with its switch row beside it, and the comparator's capacitors sit in the
+# mirror-image column at x = -column_x. A ring of dummies closes the unit column.
+set unit [snap [microns [dict get [lindex $schematic(xcaps_p/XCu0) 2] w]]]
+set unit_pitch 22.0
+set dummy_pitch 17.0
+set column_x -31.0
+set row_start 57.0
+foreach j {0 1 2 3 4} {set unit_y($j) [expr {22.0 + $unit_pitch * $j}]}
+set generator_top 34.0
+set axis 166.0
+
+# CENTROID CHECK
+# Units of both sides share the array's centre, and each p unit's partner sits at its point image, so that
+# the differential gain cancels a linear gradient in both directions.
+set array {}
+foreach j {0 1 2 3} {
+    lappend array [list xcaps_p/XCu$j $column_x $unit_y($j)] [list xcaps_n/XCu$j $column_x [expr {-$unit_y($j)}]]
+}
+set dummies {}
+foreach j {0 1 2 3 4} {
+    foreach dx [list -$dummy_pitch 0 $dummy_pitch] {
+        if {$dx == 0 && $j < 4} continue
+        lappend dummies [list [expr {$column_x + $dx}] $unit_y($j)] [list [expr {$column_x + $dx}] [expr {-$unit_y($j)}]]
+    }
+}
+set xs [lmap item $dummies {lindex $item 0}]
+set ys [lmap item $dummies {lindex $item 1}]
+set centre_x [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+set centre_y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2.0}]
+foreach item $array {
+    lassign $item path x y
+    if {![string match xcaps_p/* $path]} continue
+    set partner [lsearch -inline -index 0 $array [mirror_device $path]]
+    lassign $partner - partner_x partner_y
+    if {abs($partner_x + $x - 2 * $centre_x) > 1e-6 || abs($partner_y + $y - 2 * $centre_y) > 1e-6} {
+        fail "[lindex $partner 0] at ($partner_x, $partner_y) is not the point image of $path about ($centre_x, $centre_y)"
+    }
+    foreach dummy $dummies {
+        if {abs([lindex $dummy 0] - $x) < $unit && abs([lindex $dummy 1] - $y) < $unit} {fail "a dummy overlaps $path"}
+    }
+}
+foreach item $array {
+    lassign $item path x y
+    foreach dx [list -$dummy_pitch $dummy_pitch] {
+        if {[lsearch -exact $dummies [list [expr {$x + $dx}] $y]] < 0} {fail "$path has no dummy beside it"}
+    }
+}
+foreach y [list $unit_y(4) -$unit_y(4)] {
+    if {[lsearch -exact $dummies [list $column_x $y]] < 0} {fail "the unit column is open at $y"}
+}
+puts "sampling_front.tcl: units point-symmetric about ($centre_x, $centre_y) within [llength $dummies] dummies"
+
 # DRAWING PRIMITIVES
-# A half is drawn in its own frame, from its generator band up to the axis at frame height $axis, and fy
-# maps it to the cell: upward for the n half, mirrored for the p half. Flip 0 draws in cell coordinates.
+# Rows and channels are drawn in a frame whose height f runs from the outer edge of a half (f = 0) to the
+# axis (f = axis). fy maps it to the cell: y = axis - f in the p half, its negative in the n half.
+# Flip 0 draws in cell coordinates.
 set flip 0
-set axis 0.0
 proc fy {y} {
     if {$::flip == 0} {return $y}
     return [expr {$::flip * ($::axis - $y)}]
+}
+# height h above the axis in the current half
+proc hy {h} {
+    if {$::flip == 0} {return $h}
+    return [expr {$::flip * $h}]
 }
 set vias {}
 proc rect {layer x1 y1 x2 y2} {
     set y1 [fy $y1]
     set y2 [fy $y2]
+    box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
+    paint $layer
+}
+# rectangle at cell heights in the current half
+proc hrect {layer x1 h1 x2 h2} {
+    set y1 [hy $h1]
+    set y2 [hy $h2]
     box values [snap [expr {min($x1, $x2)}]] [snap [expr {min($y1, $y2)}]] [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
     paint $layer
 }
@@ -251,8 +278,24 @@ proc cut {layer x y {half 0.1}} {
     set y [fy $y]
     lappend vias [list $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
 }
+proc hcut {layer x h {half 0.1}} {
+    global vias
+    set y [hy $h]
+    lappend vias [list $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]]
+}
 proc pad {layer x y {half 0.2}} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+proc hpad {layer x h {half 0.2}} {
+    hrect $layer [expr {$x - $half}] [expr {$h - $half}] [expr {$x + $half}] [expr {$h + $half}]
+}
+# via stack from Metal2 up to TopMetal1 at height h
+proc htop_stack {x h} {
+    foreach layer {metal2 metal3 metal4} {hpad $layer $x $h}
+    hpad metal5 $x $h 0.4
+    hrect metal6 [expr {$x - 0.82}] [expr {$h - 0.82}] [expr {$x + 0.82}] [expr {$h + 0.82}]
+    foreach level {2 3 4} {hcut via$level $x $h}
+    hcut via5 $x $h 0.31
 }
 proc stack {x y from to} {
     set metals {metal1 metal2 metal3 metal4 metal5}
@@ -267,6 +310,11 @@ proc place {cell x y {orientation 0}} {
     box values [snap $x] [snap $y] [snap $x] [snap $y]
     getcell $cell $orientation child 0 0 parent [snap $x] [snap $y]
 }
+proc hplace {cell x h} {
+    set orientation [expr {$::flip == -1 ? "v" : 0}]
+    box values [snap $x] [snap [hy $h]] [snap $x] [snap [hy $h]]
+    getcell $cell $orientation child 0 0 parent [snap $x] [snap [hy $h]]
+}
 proc generate {type args} {
     global generated
     set key [list $type {*}$args]
@@ -277,11 +325,15 @@ proc generate {type args} {
     return [dict get $generated $key]
 }
 
-# terminals: net -> list of {channel x y kind}; kind m1 is a device's Metal1, m4 a capacitor's or resistor's Metal4
+# terminals: channel -> list of {net x y kind}; kind m1 is a device's Metal1, m4 a capacitor's or resistor's Metal4
 set terminals [dict create]
 proc terminal {channel net x y kind} {
     global terminals
-    dict lappend terminals $net [list $channel [snap $x] [snap [fy $y]] $kind]
+    dict lappend terminals $channel [list $net [snap $x] [snap [fy $y]] $kind]
+}
+proc hterminal {channel net x h kind} {
+    global terminals
+    dict lappend terminals $channel [list $net [snap $x] [snap [hy $h]] $kind]
 }
 
 # MOS ROWS
@@ -295,10 +347,9 @@ proc mos_size {path} {
     return [list $model $width $length $fingers [expr {$fingers * ($length + 0.38) / 2.0}]]
 }
 
-proc draw_row {row prefix side start top channel {pairs {}}} {
+proc draw_row {row prefix side start top channel} {
     global schematic
     set distance $start
-    set index 0
     foreach section $row {
         lassign $section kind bulk items
         set bulk_net [expr {$kind eq "n" ? "vss" : [local_net $prefix$bulk]}]
@@ -316,7 +367,6 @@ proc draw_row {row prefix side start top channel {pairs {}}} {
                 lappend ::contacts [list ${diffusion}cont [expr {$x - 0.43}] [fy [expr {$low + 0.07}]] [expr {$x + 0.43}] [fy [expr {$high - 0.07}]]]
                 terminal $channel $bulk_net $x [expr {$top - 0.59}] m1
                 set distance [expr {$distance + 1.0 + 0.8}]
-                incr index
                 continue
             }
             set path $prefix$item
@@ -324,33 +374,20 @@ proc draw_row {row prefix side start top channel {pairs {}}} {
             lassign [lindex $schematic($path) 1] drain gate source body
             if {$body ne $bulk_net} {fail "$path has its body on $body, but is drawn over $bulk_net"}
             set pitch [expr {2 * $half + 1.08}]
-            if {$index < [llength $pairs]} {set pitch [expr {max($pitch, [lindex $pairs $index])}]}
             set centre [expr {$distance + 0.13 + $half}]
-            # A mirror pair shares one slot width, and both gates sit at its far end.
-            if {$index < [llength $pairs]} {set centre [expr {$distance + $pitch - 0.95 - $half}]}
             set x [expr {$side * $centre}]
             set y [expr {$top - ($width / 2.0 + 0.275)}]
-            # The second half keeps an empty slot for a device drawn once, and straps the mirror image of
-            # its strips on Metal2 alone, so that both of its nets see the same wiring.
-            set strap m1
-            if {$path in $::drawn} {
-                set strap m2
-                lassign [list [mirror_net $drain] [mirror_net $source]] drain source
-            } else {
-                place [generate $model w $width l $length nf $fingers conn_gates 1 botc 0 viasrc 0 viadrn 0 viagate 0] $x $y
-                lappend ::drawn $path
-            }
+            place [generate $model w $width l $length nf $fingers conn_gates 1 botc 0 viasrc 0 viadrn 0 viagate 0] $x $y
             set deepest [expr {max($deepest, $width + 0.6)}]
             for {set strip 0} {$strip <= $fingers} {incr strip} {
                 set net [expr {$strip % 2 ? $source : $drain}]
-                terminal $channel $net [expr {$x + $side * ($strip - $fingers / 2.0) * ($length + 0.38)}] [expr {$top - 0.59}] $strap
+                terminal $channel $net [expr {$x + $side * ($strip - $fingers / 2.0) * ($length + 0.38)}] [expr {$top - 0.59}] m1
             }
             rect metal1 [expr {$x + $side * ($half - 0.2)}] [expr {$top - 0.23}] [expr {$x + $side * ($half + 0.65)}] [expr {$top - 0.07}]
             rect metal1 [expr {$x + $side * ($half + 0.35)}] [expr {$top - 0.4}] [expr {$x + $side * ($half + 0.65)}] $top
             terminal $channel $gate [expr {$x + $side * ($half + 0.5)}] [expr {$top - 0.2}] m1
-            set ::gate_at($path) [snap [expr {$x + $side * ($half + 0.5)}]]
+            set ::gate_at($path) [list [snap [expr {$x + $side * ($half + 0.5)}]] [snap [fy $top]]]
             set distance [expr {$distance + $pitch}]
-            incr index
         }
         if {$kind eq "p"} {
             rect nwell [expr {$side * ($first - 0.4)}] [expr {$top - $deepest - 0.3}] [expr {$side * ($distance - 0.2)}] [expr {$top - 0.06}]
@@ -360,46 +397,42 @@ proc draw_row {row prefix side start top channel {pairs {}}} {
 }
 
 # CAPACITORS AND RESISTORS
-# Plates are taken out by tabs beside the plate: the top plate (TopMetal1) through TopVia1 on the side nearer
-# the axis, the bottom plate (Metal5) on the far side. Level 1 tabs reach further, so that two rows of units
-# can pass their straps down one gap.
-proc draw_cap {path dx y side direction level channel} {
+# A generator capacitor's top plate (TopMetal1) is taken out through TopVia1 on the side nearer x = 0,
+# its bottom plate (Metal5) on the far side.
+proc draw_cap {path dx y side channel} {
     global schematic
     lassign $schematic($path) model nets values
     lassign $nets top_net bottom_net
     set size [snap [microns [dict get $values w]]]
     set x [expr {$side * $dx}]
     place [generate cap_cmim w $size l $size] $x $y
-    cap_tabs $x $y $size $side $direction $level $channel $top_net $bottom_net
-}
-
-proc cap_tabs {x y size side direction level channel top_net bottom_net} {
     set plate [expr {$size / 2.0 + 0.6}]
-    set edge [expr {$y + $direction * ($size / 2.0 - 0.2)}]
-    set near [expr {$x - $side * ($plate + 1.98 + 0.8 * $level)}]
-    rect metal6 [expr {$near - $side * 0.82}] $edge [expr {$x - $side * ($size / 2.0 - 0.2 - 0.5)}] [expr {$edge - $direction * 1.64}]
-    set via_y [expr {$edge - $direction * 0.82}]
+    set edge [expr {$y + ($size / 2.0 - 0.2)}]
+    set near [expr {$x - $side * ($plate + 1.98)}]
+    rect metal6 [expr {$near - $side * 0.82}] $edge [expr {$x - $side * ($size / 2.0 - 0.7)}] [expr {$edge - 1.64}]
+    set via_y [expr {$edge - 0.82}]
     pad metal5 $near $via_y 0.4
     pad metal4 $near $via_y 0.2
     cut via5 $near $via_y 0.31
     cut via4 $near $via_y
     terminal $channel $top_net $near $via_y m4
-    set far [expr {$x + $side * ($plate + 0.8 + 0.8 * $level)}]
-    set bottom_y [expr {$y + $direction * ($plate - 0.4)}]
+    set far [expr {$x + $side * ($plate + 0.8)}]
+    set bottom_y [expr {$y + ($plate - 0.4)}]
     rect metal5 [expr {$x + $side * ($plate - 0.5)}] [expr {$bottom_y - 0.4}] [expr {$far + $side * 0.3}] [expr {$bottom_y + 0.4}]
     pad metal4 $far $bottom_y 0.2
     cut via4 $far $bottom_y
     terminal $channel $bottom_net $far $bottom_y m4
-    return [list $near $far]
 }
 
-# A dummy unit has both plates joined by TopVia1 and floats, so LVS drops it.
+# A dummy unit has both plates joined by TopVia1 and tied to vss through a tab on its right, so LVS drops it.
 proc draw_dummy {x y size} {
     place [generate cap_cmim w $size l $size] $x $y
     set plate [expr {$size / 2.0 + 0.6}]
     rect metal5 [expr {$x + $plate - 0.5}] [expr {$y - 0.82}] [expr {$x + $plate + 1.2}] [expr {$y + 0.82}]
     rect metal6 [expr {$x + $size / 2.0 - 0.7}] [expr {$y - 0.82}] [expr {$x + $plate + 1.2}] [expr {$y + 0.82}]
     cut via5 [expr {$x + $plate + 0.5}] $y 0.31
+    pad metal4 [expr {$x + $plate + 0.5}] $y
+    cut via4 [expr {$x + $plate + 0.5}] $y
 }
 
 proc draw_resistor {path dx y side channel} {
@@ -419,321 +452,481 @@ proc draw_resistor {path dx y side channel} {
     lappend ::resistors [list [expr {$x - $length / 2.0 - 0.61}] [lindex $ends 0] [expr {$x + $length / 2.0 + 0.61}] [lindex $ends 1]]
 }
 
-# FLOORPLAN
-# tracks kept free in each channel of a half: generator band, then switch row
-set reserved {19 47}
-set shielded {sum_p sum_n}
-set unit [snap [microns [dict get [lindex $schematic(xcaps_p/XCu0) 2] w]]]
-set unit_pitch [expr {$unit + 1.2 + 6.0}]
-set generator_top 34.0
-set switch_top [expr {$generator_top + 0.8 + 0.7 * [lindex $reserved 0] + 2.0 + 11.0}]
-set array_bottom [expr {$switch_top + 0.8 + 0.7 * [lindex $reserved 1] + 4.0}]
-set axis [snap [expr {$array_bottom + $unit_pitch * $rows / 2}]]
-set pair_pitches {}
-foreach row [list $mdac_row $comparator_row] {
-    set items [lrange [lindex $row 0 2] 0 [expr {$mirrored_count - 1}]]
-    lappend pair_pitches [lmap path $items {expr {2 * [lindex [mos_size $path] 4] + 1.08}}]
+# Axis device: gate contacts at both ends of the fingers, centred at (x, h), strips listed left to right.
+proc axis_device {path x h} {
+    lassign [mos_size $path] model width length fingers half
+    hplace [generate $model w $width l $length nf $fingers conn_gates 1 topc 1 botc 1 viasrc 0 viadrn 0 viagate 0] $x $h
+    return [lmap strip [lsearch -all [lrepeat [expr {$fingers + 1}] 0] 0] {
+        expr {$x + ($strip - $fingers / 2.0) * ($length + 0.38)}
+    }]
 }
-set pairs [lmap left [lindex $pair_pitches 0] right [lindex $pair_pitches 1] {expr {max($left, $right)}}]
+# Metal1 pad beside a gate bar, with a via to Metal2
+proc gate_pad {x h} {
+    hrect metal1 [expr {$x - 0.15}] [expr {$h - 0.25}] [expr {$x + 0.15}] [expr {$h + 0.25}]
+    hcut via1 $x $h
+    hpad metal2 $x $h 0.15
+}
 
 load sampling_front_parts
 set contacts {}
 set resistors {}
-set drawn {}
-set array_straps {}
-set unit_nets {}
-set channels {}
-foreach half $halves {
-    lassign $half flip band mdac comparator caps array_rows
+
+# CHANNELS
+# Every channel lists its tracks by slot, nearest the row first. Nets whose tracks never overlap share
+# a slot, and both generators of a half use the same slots. The boosted gate takes the innermost track,
+# beside vin, and no clock runs within ten tracks of it.
+set generator_tracks {
+    phi2_t 0 phi2_n 1 phi1_t 2 vdd 3 ck 4 ckb 5 ckd 6 release_top 7 off_on 8 track_on 9 pulse_mid 9 gate_mid 10
+    bot_on 11 pgate_top 11 pgate 12 boot_top 13 kick_on 13 release_mid 13 off_top 13 boot_bot 14 kick_top 14
+    vss 15 vin 16 gate 17
+}
+set unit_tracks {top 0 vin 1 gate 2 vss 3 vdd 4 vrefp 5 vcm 6 vrefn 7 hi 8 hi_n 9 mid 10 mid_n 11 lo 12 lo_n 13}
+set feedback_tracks {top 0 vin 1 gate 2 vss 3 vdd 4 res 5 phi2_t 6 phi2_n 7}
+set comparator_tracks {plate 0 vin 1 gate 2 vss 3 vtap 4 phi2_t 5 phi2_n 6}
+
+# channel -> {base flip slots}, slots by net
+set channels [dict create]
+proc channel {name base flip table} {
+    global channels
+    set slots [dict create]
+    foreach {net slot} $table {dict set slots $net $slot}
+    dict set channels $name [list $base $flip $slots]
+}
+proc track_y {name net} {
+    global channels axis
+    lassign [dict get $channels $name] base direction slots
+    if {![dict exists $slots $net]} {fail "$net has no track in channel $name"}
+    return [snap [expr {$direction * ($axis - ($base + 0.35 + 0.7 * [dict get $slots $net]))}]]
+}
+
+# net and device of the half being drawn, given by their p names
+proc side_net {net} {expr {$::image ? [mirror_net $net] : $net}}
+proc side_device {path} {expr {$::image ? [mirror_device $path] : $path}}
+
+foreach half {p n} direction {1 -1} {
+    set flip $direction
+    set image [expr {$half eq "n"}]
 
     # GENERATOR BAND
-    set channel [llength $channels]
-    foreach {prefix side} $band {
+    # Both generators of a half are mirror images about x = 0: the MDAC's at x < 0, the sub-ADC's at x > 0.
+    set table {}
+    foreach {net slot} $generator_tracks {
+        switch -- $net {
+            gate {lappend table [side_net gmdac_p] $slot [side_net gsub_p] $slot}
+            vin {lappend table [side_net vin_p] $slot}
+            phi2_t - phi2_n - phi1_t - vdd - vss {lappend table $net $slot}
+            default {lappend table xboot_mdac_$half/$net $slot xboot_sub_$half/$net $slot}
+        }
+    }
+    channel generator_$half [expr {$generator_top + 0.8}] $direction $table
+    foreach {prefix side} [list xboot_mdac_$half/ -1 xboot_sub_$half/ 1] {
         set distance 3.0
         foreach name $generator_caps {
             set path $prefix$name
             if {[string match XR* $name]} {
                 set length [microns [dict get [lindex $schematic($path) 2] l]]
-                draw_resistor $path [expr {$distance + $length / 2.0 + 1.0}] 1.0 $side $channel
+                draw_resistor $path [expr {$distance + $length / 2.0 + 1.0}] 1.0 $side generator_$half
                 set distance [expr {$distance + $length + 4.0}]
             } else {
                 set size [microns [dict get [lindex $schematic($path) 2] w]]
                 set dx [expr {$distance + 3.6 + $size / 2.0 + 0.6}]
-                draw_cap $path $dx [expr {26.0 - $size / 2.0 - 0.6}] $side 1 0 $channel
+                draw_cap $path $dx [expr {26.0 - $size / 2.0 - 0.6}] $side generator_$half
                 set distance [expr {$dx + $size / 2.0 + 0.6 + 2.0}]
             }
         }
-        draw_row $generator_row $prefix $side 3.0 $generator_top $channel
+        draw_row $generator_row $prefix $side 3.0 $generator_top generator_$half
     }
-    lappend channels [list [expr {$generator_top + 0.8}] $flip]
 
-    # SWITCH ROW
-    set channel [llength $channels]
-    draw_row $mdac "" -1 2.0 $switch_top $channel $pairs
-    draw_row $comparator "" 1 2.0 $switch_top $channel $pairs
-    lappend channels [list [expr {$switch_top + 0.8}] $flip]
-
-    # UNIT ARRAY AND COMPARATOR CAPACITORS
-    set array_right -2.0
-    foreach row $array_rows level {-1 0} {
-        foreach item [lindex $unit_array $row] column [lsearch -all [lindex $unit_array $row] *] {
-            set x [expr {$array_right - $unit_pitch * ($columns - 1 - $column) - $unit_pitch / 2.0}]
-            set cy [expr {$array_bottom + $unit_pitch * ($level + 1) + $unit_pitch / 2.0}]
-            if {$item eq "dummy"} {
-                draw_dummy $x $cy $unit
-            } else {
-                lassign [lindex $schematic($item) 1] top_net bottom_net
-                place [generate cap_cmim w $unit l $unit] $x $cy
-                lappend array_straps {*}[cap_tabs $x $cy $unit -1 -1 $level $channel $top_net $bottom_net]
-                lappend unit_nets $bottom_net
+    # UNIT ROWS
+    # Row j's line sits 1 um above unit j's centre, so that its devices stand beside the unit and its
+    # tracks run below, the top-plate track first at the height of the unit's tab.
+    foreach j {0 1 2 3} {
+        set row [lindex $unit_rows $j]
+        if {$image} {set row [mirror_list $row]}
+        set top [expr {$axis - $unit_y($j) - 1.0}]
+        set table {}
+        foreach {net slot} [expr {$j == 0 ? $feedback_tracks : $unit_tracks}] {
+            switch -- $net {
+                top {lappend table xcaps_$half/top$j $slot}
+                vin {lappend table vin_$half $slot}
+                gate {lappend table gmdac_$half $slot}
+                res {lappend table res_$half $slot}
+                vrefp - vrefn {lappend table [side_net $net] $slot}
+                hi - mid - lo {lappend table $net$j $slot}
+                hi_n - mid_n - lo_n {lappend table [string range $net 0 end-2]${j}_n $slot}
+                default {lappend table $net $slot}
             }
         }
+        channel unit${j}_$half [expr {$top + 0.8}] $direction $table
+        draw_row $row "" -1 $row_start $top unit${j}_$half
     }
 
-    # A vss strap runs down every gap of the array between the summing-node strap of one column and the
-    # unit strap of the next, so that each unit sees the same wiring whatever its neighbours.
-    set plate [expr {$unit / 2.0 + 0.6}]
-    set shield_y [expr {$array_bottom + $unit_pitch * 1.5}]
-    for {set column 0} {$column < $columns - 1} {incr column} {
-        set x [expr {$array_right - $unit_pitch * ($columns - 1 - $column) - $unit_pitch / 2.0}]
-        set near [expr {$x + $plate + 1.98}]
-        set far [expr {$x + $unit_pitch - $plate - 0.8}]
-        terminal $channel vss [expr {($near + $far) / 2.0}] $shield_y m4
+    # COMPARATOR ROW
+    set row $comparator_row
+    if {$image} {set row [mirror_list $row]}
+    set top [expr {$axis - $unit_y(0) - 1.0}]
+    set table {}
+    foreach {net slot} $comparator_tracks {
+        switch -- $net {
+            plate {lappend table xcmp4/plate_$half $slot}
+            vin {lappend table vin_$half $slot}
+            gate {lappend table gsub_$half $slot}
+            vtap {lappend table [side_net vtap9] $slot}
+            default {lappend table $net $slot}
+        }
     }
-    set distance 6.0
-    foreach path $caps {
-        set size [microns [dict get [lindex $schematic($path) 2] w]]
-        set dx [expr {$distance + 2.8 + $size / 2.0 + 0.6}]
-        draw_cap $path $dx [expr {$array_bottom + 2.0 + $size / 2.0 + 0.6}] 1 -1 0 $channel
-        set distance [expr {$dx + $size / 2.0 + 0.6 + 3.0}]
+    channel comparator_$half [expr {$top + 0.8}] $direction $table
+    draw_row $row "" 1 $row_start $top comparator_$half
+
+    # UNIT COLUMN
+    # Each unit's Metal5 plate (its top plate) is taken out by a tab on the side of its switch row,
+    # straight onto the first track. The TopMetal1 plates (the summing node) are joined down the column.
+    # The units are drawn where the centroid check found them.
+    foreach item $array {
+        lassign $item path x y
+        if {$y * $direction < 0} continue
+        set j [string index $path end]
+        set top_net [lindex $schematic($path) 1 1]
+        set h [expr {abs($y)}]
+        hplace [generate cap_cmim w $unit l $unit] $x $h
+        set tab_x [expr {$x - $unit / 2.0 - 0.6 - 0.7}]
+        set tab_h [expr {$h + 1.0 - 0.8 - 0.35}]
+        hrect metal5 [expr {$tab_x - 0.4}] [expr {$tab_h - 0.4}] [expr {$x - $unit / 2.0 - 0.3}] [expr {$tab_h + 0.4}]
+        hpad metal4 $tab_x $tab_h
+        hcut via4 $tab_x $tab_h
+        if {[track_y unit${j}_$half $top_net] != [snap [hy $tab_h]]} {fail "the tab of $path is off its track"}
+        hterminal unit${j}_$half $top_net $tab_x $tab_h m4
+    }
+    # The bar runs on past unit 3 as far as it does between units, so that every unit sees the same bar.
+    hrect metal6 [expr {$column_x - 0.82}] 3.0 [expr {$column_x + 0.82}] [expr {$unit_y(3) + $unit_pitch / 2.0 - 1.0}]
+
+    # COMPARATOR CAPACITORS
+    # Csig sits just above the axis, its TopMetal1 plate (the bottom node) dropping straight onto its
+    # switch, and reaches Coff's Metal5 plate through TopVia1 below Coff. Coff's Metal5 plate is the
+    # bottom node too: a Metal4 plane on Csig's plate net lies under it, so that its substrate
+    # capacitance becomes coupling to the sampled plate (22 fF, in parallel with Csig) instead of
+    # load on the bottom node, which would lower k.
+    set signal_x [expr {-$column_x}]
+    foreach name {XCsig_p XCoff_p} {
+        set size_of($name) [snap [microns [dict get [lindex $schematic(xcmp4/$name) 2] w]]]
+    }
+    set signal_plate [expr {$size_of(XCsig_p) / 2.0 + 0.6}]
+    set offset_plate [expr {$size_of(XCoff_p) / 2.0 + 0.6}]
+    set signal_h [expr {3.5 + 0.85 + $signal_plate}]
+    set offset_h [expr {$signal_h + $signal_plate + 3.6 + $offset_plate}]
+    hplace [generate cap_cmim w $size_of(XCsig_p) l $size_of(XCsig_p)] $signal_x $signal_h
+    hplace [generate cap_cmim w $size_of(XCoff_p) l $size_of(XCoff_p)] $signal_x $offset_h
+    set offset_bottom [expr {$offset_h - $offset_plate}]
+    set link_h [expr {$offset_bottom - 2.2}]
+    hrect metal5 [expr {$signal_x - 0.5}] [expr {$link_h - 0.5}] [expr {$signal_x + 0.5}] [expr {$offset_bottom + 0.3}]
+    hcut via5 $signal_x $link_h 0.31
+    hrect metal6 [expr {$signal_x - 0.82}] [expr {$signal_h + $size_of(XCsig_p) / 2.0 - 1.0}] [expr {$signal_x + 0.82}] [expr {$link_h + 0.82}]
+    set label_at(g4_$half) [list metal6 $signal_x [hy $offset_h]]
+
+    set shield_x [expr {$signal_x + $offset_plate + 1.0}]
+    hrect metal4 [expr {$signal_x - $offset_plate - 1.0}] [expr {$offset_bottom - 1.0}] $shield_x [expr {$offset_h + $offset_plate + 1.0}]
+    set tab_x [expr {$signal_x + $signal_plate + 1.25}]
+    set tab_h [expr {$signal_h + $signal_plate - 0.4}]
+    hrect metal4 [expr {$tab_x - 0.7}] [expr {$tab_h - 0.5}] $shield_x [expr {$offset_bottom - 1.0}]
+    hrect metal5 [expr {$signal_x + $size_of(XCsig_p) / 2.0 + 0.3}] [expr {$tab_h - 0.4}] [expr {$tab_x + 0.4}] [expr {$tab_h + 0.4}]
+    hpad metal4 $tab_x $tab_h
+    hcut via4 $tab_x $tab_h
+    set plate_h [expr {$unit_y(0) + 1.0 - 0.8 - 0.35}]
+    hpad metal4 [expr {$shield_x - 0.25}] $plate_h
+    hterminal comparator_$half xcmp4/plate_$half [expr {$shield_x - 0.25}] $plate_h m4
+
+    # AXIS DEVICES BESIDE THE SWITCHES
+    # Heights of the clock and vcmi wires that run along the axis to the centre
+    set phi1a_h 10.9
+    set phi1e_n_h 11.6
+    set vcmi_h 12.3
+    set sum_net [side_net sum_p]
+    # The dummy's strips end 5.23 um short of the column, and the common-mode switch sits 2.23 um
+    # beyond its far end.
+    lassign [mos_size [side_device xcaps_p/XMdummy]] - dummy_width - - dummy_half
+    set dummy_x [expr {$column_x - 5.23 - $dummy_half}]
+    set cm_x [expr {$dummy_x - $dummy_half - 2.23}]
+    set dummy_h [expr {3.18 + $dummy_width / 2.0}]
+    set stack_x $column_x
+    set phi1e_n_x [expr {$column_x - 4.3}]
+
+    # summing-node bar: every strip of the dummy, the drain of the common-mode switch
+    set strips [axis_device [side_device xcaps_p/XMdummy] $dummy_x $dummy_h]
+    foreach x $strips {hcut via1 $x 3.5}
+    set strips [axis_device [side_device xcaps_p/XMcm] $cm_x 4.0]
+    hcut via1 [lindex $strips 0] 3.5
+    hrect metal2 [expr {[lindex $strips 0] - 0.15}] 3.35 [expr {$column_x + 3.0}] 3.65
+    htop_stack $stack_x 3.5
+    set label_at($sum_net) [list metal2 [expr {$column_x + 2.0}] [hy 3.5]]
+
+    # common-mode switch: vcmi and phi1a_t up to their wires
+    hcut via1 [lindex $strips 1] 5.3
+    hrect metal2 [expr {[lindex $strips 1] - 0.13}] 5.15 [expr {[lindex $strips 1] + 0.13}] [expr {$vcmi_h + 0.15}]
+    hcut via2 [lindex $strips 1] $vcmi_h
+    set gate_h [expr {4.0 + 2.0 + 0.22}]
+    hrect metal1 [expr {$cm_x - 1.15}] 6.14 [expr {$cm_x - 0.1}] 6.3
+    gate_pad [expr {$cm_x - 1.0}] $gate_h
+    hrect metal2 [expr {$cm_x - 1.13}] $gate_h [expr {$cm_x - 0.87}] [expr {$phi1a_h + 0.15}]
+    hcut via2 [expr {$cm_x - 1.0}] $phi1a_h
+    set gate_at([side_device xcaps_p/XMcm]) [list [expr {$cm_x - 1.0}] [snap [hy $gate_h]]]
+    hrect metal1 [expr {$cm_x - 0.7}] [expr {4.0 - 2.3}] [expr {$cm_x + 0.7}] [expr {4.0 - 2.14}]
+
+    # dummy: phi1e_n from its upper gate bar
+    set gate_h [expr {$dummy_h + $dummy_width / 2.0 + 0.22}]
+    if {$gate_h > $phi1a_h - 0.8} {fail "the dummy's gate bar at $gate_h runs into the axis wires"}
+    hrect metal1 [expr {$dummy_x + $dummy_half - 0.3}] [expr {$gate_h - 0.08}] [expr {$phi1e_n_x + 0.15}] [expr {$gate_h + 0.08}]
+    gate_pad $phi1e_n_x $gate_h
+    hrect metal2 [expr {$phi1e_n_x - 0.13}] $gate_h [expr {$phi1e_n_x + 0.13}] [expr {$phi1e_n_h + 0.15}]
+    hcut via2 $phi1e_n_x $phi1e_n_h
+    hrect metal3 [expr {$phi1e_n_x - 0.25}] [expr {$phi1e_n_h - 0.15}] -2.25 [expr {$phi1e_n_h + 0.15}]
+    hcut via3 -2.4 $phi1e_n_h
+
+    # comparator's common-mode switch, the mirror image of the MDAC's: its gate bar sits at the same
+    # height, so that both phi1a_t wires are equally long
+    set cm_x [expr {-$cm_x}]
+    set stack_x [expr {-$column_x + 2.5}]
+    set half_width [expr {[lindex [mos_size [side_device xcmp4/XMcm_p]] 1] / 2.0}]
+    set cm_h [expr {6.0 - $half_width}]
+    set strips [axis_device [side_device xcmp4/XMcm_p] $cm_x $cm_h]
+    hcut via1 [lindex $strips 0] $cm_h
+    hrect metal2 [expr {[lindex $strips 0] - 0.13}] 3.35 [expr {[lindex $strips 0] + 0.13}] [expr {$cm_h + 0.15}]
+    hrect metal2 [expr {$stack_x - 0.2}] 3.35 [expr {[lindex $strips 0] + 0.13}] 3.65
+    hcut via1 [lindex $strips 1] $cm_h
+    hrect metal2 [expr {[lindex $strips 1] - 0.13}] [expr {$cm_h - 0.15}] [expr {[lindex $strips 1] + 0.13}] [expr {$vcmi_h + 0.15}]
+    hcut via2 [lindex $strips 1] $vcmi_h
+    set gate_h [expr {$cm_h + $half_width + 0.22}]
+    hrect metal1 [expr {$cm_x + 0.1}] [expr {$gate_h - 0.08}] [expr {$cm_x + 1.15}] [expr {$gate_h + 0.08}]
+    gate_pad [expr {$cm_x + 1.0}] $gate_h
+    hrect metal2 [expr {$cm_x + 0.87}] $gate_h [expr {$cm_x + 1.13}] [expr {$phi1a_h + 0.15}]
+    hcut via2 [expr {$cm_x + 1.0}] $phi1a_h
+    set gate_at([side_device xcmp4/XMcm_p]) [list [expr {$cm_x + 1.0}] [snap [hy $gate_h]]]
+    set low_bar [expr {$cm_h - $half_width - 0.22}]
+    hrect metal1 [expr {$cm_x - 0.7}] [expr {$low_bar - 0.08}] [expr {$cm_x + 0.7}] [expr {$low_bar + 0.08}]
+    htop_stack $stack_x 3.5
+    hrect metal2 [expr {$stack_x - 0.13}] 1.85 [expr {$stack_x + 0.13}] 3.5
+    hrect metal6 [expr {$stack_x - 0.82}] 3.0 [expr {$stack_x + 0.82}] [expr {$signal_h - $size_of(XCsig_p) / 2.0 + 1.0}]
+
+    # wires along the axis to the centre
+    set mdac_cm [expr {-$cm_x}]
+    hrect metal3 [expr {$mdac_cm - 1.25}] [expr {$phi1a_h - 0.15}] [expr {-$mdac_cm + 1.25}] [expr {$phi1a_h + 0.15}]
+    hrect metal3 [expr {$mdac_cm + 0.255 - 0.25}] [expr {$vcmi_h - 0.15}] [expr {-$mdac_cm + 0.255 + 0.25}] [expr {$vcmi_h + 0.15}]
+    hcut via3 -0.8 $phi1a_h
+    hcut via3 0.8 $vcmi_h
+
+    # DUMMIES
+    foreach dummy $dummies {
+        lassign $dummy x y
+        if {$y * $direction > 0} {draw_dummy $x [expr {$axis - abs($y)}] $unit}
     }
 }
 set flip 0
+unset image
 
-# SPINES
-# A net met in more than one channel is joined by a Metal4 spine beyond the content, on each side where it has
-# terminals. The two nets of a pair share one spine place when each stays in its own half. A pair that crosses
-# the axis gets two adjacent spines of equal length, and vss spines on both sides of them.
-select top cell
-lassign [box values] left bottom right top
-set margin [expr {max(-$left, $right) + 3.0}]
-proc partner {net} {
-    return [string map {xboot_mdac_ xboot_sub_ xboot_sub_ xboot_mdac_ gmdac_ gsub_ gsub_ gmdac_} $net]
+# BOTTOM-PLATE SWITCHES ON THE AXIS
+# Each is drawn across the axis: the strips of the p node are joined above it, those of the n node below,
+# and phi1e_t reaches both gate bars from the side facing x = 0.
+proc across_axis {paths x_list pad_x clock_h} {
+    global schematic
+    set ends {}
+    foreach path $paths x $x_list {
+        lassign [mos_size $path] model width length fingers half
+        lassign [lindex $schematic($path) 1] drain gate source
+        set strips [axis_device $path $x 0.0]
+        # Short fingers are joined beyond the gate bars, so that neither node's bar crosses the other's strips.
+        foreach strip $strips index [lsearch -all $strips *] {
+            set sign [expr {$index % 2 ? -1 : 1}]
+            if {$width > 4} {
+                hcut via1 $strip [expr {$sign * 3.5}]
+            } else {
+                hcut via1 $strip [expr {$sign * ($width / 2.0 - 0.4)}]
+                hrect metal2 [expr {$strip - 0.13}] [expr {$sign * ($width / 2.0 - 0.55)}] [expr {$strip + 0.13}] [expr {$sign * ($width / 2.0 + 0.85)}]
+            }
+        }
+        lappend ends [expr {$x - $half - 0.13}] [expr {$x + $half + 0.13}]
+        set gate_h [expr {$width / 2.0 + 0.22}]
+    }
+    set low [tcl::mathfunc::min {*}$ends]
+    set high [tcl::mathfunc::max {*}$ends]
+    foreach sign {1 -1} {
+        hrect metal1 [expr {min($low, $pad_x)}] [expr {$sign * ($gate_h - 0.08)}] [expr {max($high, $pad_x)}] [expr {$sign * ($gate_h + 0.08)}]
+        gate_pad $pad_x [expr {$sign * $gate_h}]
+    }
+    hrect metal2 [expr {$pad_x - 0.13}] [expr {-$clock_h}] [expr {$pad_x + 0.13}] $clock_h
+    hcut via2 $pad_x 0.0
+    return [list $low $high]
 }
-proc spine_key {net} {
-    return [string map {xboot_sub_ xboot_mdac_ gsub_ gmdac_} $net]
+# The comparator's clock wire runs as far along the axis as the MDAC's, past its shorter fingers.
+# The MDAC's phi1e_t riser sits 4.4 um from the column, where the summing nodes' unequal coupling to it
+# cancels their unequal coupling to phi1e_n. At 3.6 um the two edges left 0.11 fC on the summing nodes,
+# a 0.11 mV input offset in the stage bench.
+set mdac_pad [expr {$column_x + 4.4}]
+set clock_h [expr {[lindex [mos_size xcaps_p/XMdiff] 1] / 2.0 + 0.22}]
+lassign [across_axis {xcaps_p/XMdiff xcaps_n/XMdiff} [list [expr {$column_x - 1.6}] [expr {$column_x + 1.6}]] $mdac_pad $clock_h] low high
+foreach sign {1 -1} {hrect metal2 $low [expr {$sign * 3.5 - 0.15}] $high [expr {$sign * 3.5 + 0.15}]}
+set comparator_pad [expr {-$mdac_pad}]
+lassign [across_axis {xcmp4/XMdiff} [list [expr {-$column_x}]] $comparator_pad $clock_h] low high
+foreach sign {1 -1} {hrect metal2 $low [expr {$sign * 1.85 - 0.15}] [expr {-$column_x + 2.5 + 0.13}] [expr {$sign * 1.85 + 0.15}]}
+hrect metal3 [expr {$mdac_pad - 0.25}] -0.15 [expr {$comparator_pad + 0.25}] 0.15
+set label_at(phi1e_t) {metal3 0.0 0.0}
+
+# Substrate ties within reach of the axis devices, on a vss line down the centre
+set tie_x [expr {$column_x + 6.0}]
+foreach sign {1 -1} {
+    foreach x [list $tie_x [expr {-$tie_x}]] {
+        hrect psubdiff [expr {$x - 0.5}] [expr {$sign * 1.5 - 0.5}] [expr {$x + 0.5}] [expr {$sign * 1.5 + 0.5}]
+        hrect metal1 [expr {$x - 0.5}] [expr {$sign * 1.5 - 0.5}] [expr {$x + 0.5}] [expr {$sign * 1.5 + 0.5}]
+        lappend contacts [list psubdiffcont [expr {$x - 0.43}] [expr {$sign * 1.5 - 0.43}] [expr {$x + 0.43}] [expr {$sign * 1.5 + 0.43}]]
+        hcut via1 $x [expr {$sign * 1.5}]
+    }
+    hrect metal2 [expr {$tie_x - 0.15}] [expr {$sign * 1.5 - 0.15}] [expr {-$tie_x + 0.15}] [expr {$sign * 1.5 + 0.15}]
+    hpad metal3 1.6 [expr {$sign * 1.5}]
+    hcut via2 1.6 [expr {$sign * 1.5}]
+    hcut via3 1.6 [expr {$sign * 1.5}]
 }
-set shared {}
-set crossing {}
-dict for {net list} $terminals {
-    set used [lsort -unique [lmap one $list {lindex $one 0}]]
-    if {[llength $used] < 2} continue
-    set halves_used [lsort -unique [lmap channel $used {expr {$channel / 2}}]]
-    if {[llength $halves_used] > 1 && [mirror_net $net] ne $net} {
-        if {[string match *_p* $net] || $net eq "vrefp"} {lappend crossing [spine_key $net]}
-    } else {
-        lappend shared [lindex [lsort [list [spine_key $net] [spine_key [mirror_net $net]]]] 0]
+
+# VERTICAL LINES
+# Each line joins the tracks of one net in the channels listed, on Metal4, at a fixed x. The lines at
+# the far left carry the DAC selects, references and supplies to both halves; the boosted gate and vin
+# run from the generator channel down past the input switches; phi1_t crosses at x = 0.
+set gate_x [expr {[lindex $gate_at(xcaps_p/XMin0) 0] - 0.4}]
+set vin_x [expr {-$row_start + 0.6}]
+set lines {}
+foreach half {p n} {
+    lappend lines [list gmdac_$half $gate_x [lmap j {generator 0 1 2 3} {expr {$j eq "generator" ? "generator_$half" : "unit${j}_$half"}}]]
+    lappend lines [list vin_$half $vin_x [lmap j {generator 0 1 2 3} {expr {$j eq "generator" ? "generator_$half" : "unit${j}_$half"}}]]
+    lappend lines [list gsub_$half [expr {-$gate_x}] [list generator_$half comparator_$half]]
+    lappend lines [list vin_$half [expr {-$vin_x}] [list generator_$half comparator_$half]]
+}
+set both {}
+foreach j {0 1 2 3} {lappend both unit${j}_p unit${j}_n}
+set left -84.0
+set index 0
+foreach net {vss vdd phi2_t phi2_n} {
+    set reach [concat generator_p generator_n [expr {$net in {phi2_t phi2_n} ? {unit0_p unit0_n} : $both}]]
+    lappend lines [list $net [expr {$left - 0.8 * $index}] $reach]
+    incr index
+}
+foreach net {vrefp vcm vrefn} {
+    lappend lines [list $net [expr {$left - 0.8 * $index}] [lrange $both 2 end]]
+    incr index
+}
+foreach j {1 2 3} {
+    foreach net {hi mid lo} {
+        foreach suffix {"" _n} {
+            lappend lines [list $net$j$suffix [expr {$left - 0.8 * $index}] [list unit${j}_p unit${j}_n]]
+            incr index
+        }
     }
 }
-set order {}
-foreach net [lsort -unique $crossing] {
-    if {$net in $shielded} {lappend order vss $net vss [spine_key [mirror_net $net]]} else {lappend order vss $net [spine_key [mirror_net $net]]}
+foreach net {vss phi2_t phi2_n} {
+    set index [lsearch {vss phi2_t phi2_n} $net]
+    lappend lines [list $net [expr {-$left + 0.8 * $index}] {generator_p generator_n comparator_p comparator_n}]
 }
-lappend order vss {*}[lsort -unique $shared]
-set spines [dict create]
-dict for {net list} $terminals {
-    set indices [lsearch -all -exact $order [spine_key $net]]
-    if {$indices eq ""} {set indices [lsearch -all -exact $order [spine_key [mirror_net $net]]]}
-    foreach side {-1 1} {
-        if {$net ne "vss" && [lsearch -exact [lmap one $list {expr {[lindex $one 1] * $side > 0}}] 1] < 0} continue
-        foreach index $indices {dict lappend spines $net [snap [expr {$side * ($margin + 0.8 * $index)}]]}
-    }
+lappend lines [list phi1_t 0.0 {generator_p generator_n}]
+lappend lines [list vss 1.6 {generator_p generator_n}]
+set tab [expr {$unit / 2.0 + 0.6 + 0.5}]
+foreach dx [list -$dummy_pitch $dummy_pitch] {
+    lappend lines [list vss [expr {$column_x + $dx + $tab}] {generator_p generator_n}]
 }
+lappend lines [list vss [expr {$column_x + $tab}] {generator_p} $unit_y(4)] [list vss [expr {$column_x + $tab}] {generator_n} -$unit_y(4)]
 
 # TRACKS
-# Tracks are given out in the p half's channels and copied to the mirrored channel of the n half. A shielded
-# net gets two tracks in a channel, one next to the switch row for its device strips and one next to the
-# array for its capacitor straps, joined by its spine. Its straps then stay short and never run along
-# another net's strap.
-proc track_of {net kind} {
-    if {$net in $::shielded && $kind eq "m4"} {return $net:array}
-    return $net
+# A track spans its terminals and the lines that reach it; tracks that share a slot must not overlap.
+set spans [dict create]
+dict for {channel list} $terminals {
+    foreach one $list {dict lappend spans $channel,[lindex $one 0] [lindex $one 1]}
 }
-proc mirror_track {name} {
-    lassign [split $name :] net place
-    return [join [concat [list [mirror_net $net]] $place] :]
+foreach line $lines {
+    lassign $line net x reach
+    foreach channel $reach {dict lappend spans $channel,$net $x}
 }
-proc track_keys {net} {
-    global tracks
-    return [concat [dict keys $tracks *,$net] [dict keys $tracks *,$net:array]]
-}
-set span_of [dict create]
-set spans {}
-dict for {net list} $terminals {
-    foreach one $list {
-        lassign $one channel x y kind
-        dict lappend track_xs $channel,[track_of $net $kind] $x
-    }
-}
-dict for {key xs} $track_xs {
-    set net [lindex [split [lindex [split $key ,] 1] :] 0]
-    if {[dict exists $spines $net]} {lappend xs {*}[dict get $spines $net]}
+set tracks [dict create]
+set used [dict create]
+dict for {key xs} $spans {
+    lassign [split $key ,] channel net
+    set y [track_y $channel $net]
     set low [tcl::mathfunc::min {*}$xs]
     set high [tcl::mathfunc::max {*}$xs]
     if {$high - $low < 1.0} {set low [expr {($low + $high) / 2.0 - 0.5}]; set high [expr {$low + 1.0}]}
-    dict set span_of $key [list $low $high]
+    foreach other [expr {[dict exists $used $channel,$y] ? [dict get $used $channel,$y] : {}}] {
+        lassign $other other_net other_low other_high
+        if {$low < $other_high + 0.8 && $other_low < $high + 0.8} {fail "$net and $other_net overlap on one track of $channel"}
+    }
+    dict lappend used $channel,$y [list $net $low $high]
+    dict set tracks $channel,$net [list $y $low $high]
+    box values [snap [expr {$low - 0.25}]] [snap [expr {$y - 0.15}]] [snap [expr {$high + 0.25}]] [snap [expr {$y + 0.15}]]
+    paint metal3
+    if {![info exists label_at($net)]} {set label_at($net) [list metal3 [expr {($low + $high) / 2.0}] $y]}
 }
 
-# Every unit's track spans the whole array and the two summing-node tracks span the same length, so that
-# each unit strap crosses both summing nodes alike.
-set array_low [tcl::mathfunc::min {*}$array_straps]
-set array_high [tcl::mathfunc::max {*}$array_straps]
-dict for {key span} $span_of {
-    lassign [split $key ,] channel name
-    lassign $span low high
-    if {$name in $unit_nets} {
-        set low [expr {min($low, $array_low)}]
-        set high [expr {max($high, $array_high)}]
-    }
-    if {[dict exists $span_of $channel,[mirror_track $name]]} {
-        if {[lindex [split $name :] 0] in $shielded} {
-            lassign [dict get $span_of $channel,[mirror_track $name]] other_low other_high
-            set low [expr {min($low, $other_low)}]
-            set high [expr {max($high, $other_high)}]
-        }
-    }
-    lappend spans [list $channel $low $high $name]
-}
-set tracks [dict create]
-set slots [dict create]
-set rails [dict create]
-proc track_free {used slot low high {rail 0}} {
-    if {![dict exists $used $slot]} {return 1}
-    foreach interval [dict get $used $slot] {
-        lassign $interval other_low other_high other_rail
-        if {$rail && $other_rail} continue
-        if {$low < $other_high + 0.8 && $other_low < $high + 0.8} {return 0}
-    }
-    return 1
-}
-proc track_y {channel slot} {
-    lassign [lindex $::channels $channel] base direction
-    return [snap [expr {$direction * ($::axis - ($base + 0.35 + 0.7 * $slot))}]]
-}
-foreach channel [lsearch -all $channels *] {
-    set limit [lindex $reserved [expr {$channel % 2}]]
-    set used [dict create]
-    set own [lmap span $spans {expr {[lindex $span 0] == $channel ? $span : [continue]}}]
-    set first [lmap span $own {expr {[lindex $span 3] in $shielded ? $span : [continue]}}]
-    set last [lmap span $own {expr {[string match *:array [lindex $span 3]] ? $span : [continue]}}]
-    set rest [lmap span $own {expr {$span in $first || $span in $last ? [continue] : $span}}]
-    foreach span [concat [lsort -real -index 1 $first] [lsort -real -index 1 $rest] [lsort -real -index 1 $last]] {
-        lassign $span channel low high net
-        set shield [expr {[lindex [split $net :] 0] in $shielded}]
-        set rail_low [expr {$low - 0.8}]
-        set rail_high [expr {$high + 0.8}]
-        if {$channel >= 2} {
-            if {![dict exists $slots [expr {$channel - 2}],[mirror_track $net]]} {fail "$net in channel $channel has no mirror image"}
-            set slot [dict get $slots [expr {$channel - 2}],[mirror_track $net]]
-            if {![track_free $used $slot $low $high]} {fail "$net overlaps another net on track $slot of channel $channel"}
-        } elseif {$shield} {
-            set slot 1
-            while {![track_free $used $slot $low $high] || ![track_free $used [expr {$slot - 1}] $rail_low $rail_high 1]
-                   || ![track_free $used [expr {$slot + 1}] $rail_low $rail_high 1]} {incr slot}
+# STRAPS
+dict for {channel list} $terminals {
+    foreach one $list {
+        lassign $one net x y kind
+        set track_y [lindex [dict get $tracks $channel,$net] 0]
+        box values [snap [expr {$x - ($kind eq "m1" ? 0.13 : 0.15)}]] [snap [expr {min($y, $track_y) - 0.15}]] \
+            [snap [expr {$x + ($kind eq "m1" ? 0.13 : 0.15)}]] [snap [expr {max($y, $track_y) + 0.15}]]
+        if {$kind eq "m1"} {
+            paint metal2
+            lappend vias [list via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]]
+            lappend vias [list via2 [expr {$x - 0.1}] [expr {$track_y - 0.1}] [expr {$x + 0.1}] [expr {$track_y + 0.1}]]
         } else {
-            set slot 0
-            while {![track_free $used $slot $low $high]} {incr slot}
-            if {[dict exists $slots $channel,[partner $net]]} {
-                set wanted [dict get $slots $channel,[partner $net]]
-                if {[track_free $used $wanted $low $high]} {set slot $wanted}
-            }
+            paint metal4
+            lappend vias [list via3 [expr {$x - 0.1}] [expr {$track_y - 0.1}] [expr {$x + 0.1}] [expr {$track_y + 0.1}]]
         }
-        if {$shield} {
-            foreach rail_slot [list [expr {$slot - 1}] [expr {$slot + 1}]] {
-                if {![track_free $used $rail_slot $rail_low $rail_high 1]} {fail "shield of $net overlaps track $rail_slot of channel $channel"}
-                dict lappend used $rail_slot [list $rail_low $rail_high 1]
-                dict lappend rails $channel [list [track_y $channel $rail_slot] $rail_low $rail_high]
-                if {$rail_slot >= $limit} {fail "channel $channel needs more than $limit tracks"}
-            }
-        }
-        dict lappend used $slot [list $low $high 0]
-        dict set slots $channel,$net $slot
-        if {$slot >= $limit} {fail "channel $channel needs more than $limit tracks"}
-        set track_y [track_y $channel $slot]
-        dict set tracks $channel,$net [list $track_y $low $high]
-        rect metal3 [expr {$low - 0.25}] [expr {$track_y - 0.15}] [expr {$high + 0.25}] [expr {$track_y + 0.15}]
     }
-    puts "sampling_front.tcl: channel $channel uses [expr {[tcl::mathfunc::max -1 {*}[dict keys $used]] + 1}] tracks"
+}
+foreach line $lines {
+    lassign $line net x reach end
+    set ys [concat [lmap channel $reach {lindex [dict get $tracks $channel,$net] 0}] $end]
+    box values [snap [expr {$x - 0.15}]] [snap [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]] \
+        [snap [expr {$x + 0.15}]] [snap [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]]
+    paint metal4
+    foreach y [lrange $ys 0 [llength $reach]-1] {lappend vias [list via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]]}
 }
 
-# SHIELD RAILS
-# A vss rail runs on each side of a shielded track and is held by every vss spine it crosses.
-set vss_spines [dict get $spines vss]
-dict for {channel list} $rails {
-    foreach rail $list {
-        lassign $rail rail_y low high
-        rect metal3 [expr {$low - 0.25}] [expr {$rail_y - 0.15}] [expr {$high + 0.25}] [expr {$rail_y + 0.15}]
-        set held 0
-        foreach x $vss_spines {
-            if {$x >= $low && $x <= $high} {cut via3 $x $rail_y; incr held}
-        }
-        if {!$held} {fail "shield rail at $rail_y in channel $channel reaches no vss spine"}
-    }
+# Crossings of the axis at the centre: phi1a_t, vcmi and phi1e_n
+foreach {net x h} [list phi1a_t -0.8 $phi1a_h vcmi 0.8 $vcmi_h phi1e_n -2.4 $phi1e_n_h] {
+    box values [snap [expr {$x - 0.15}]] [snap [expr {-$h - 0.15}]] [snap [expr {$x + 0.15}]] [snap [expr {$h + 0.15}]]
+    paint metal4
+    set label_at($net) [list metal4 $x 0.0]
 }
 
 # MIRROR CHECK
-# Every wire of the MDAC generators must have its mirror image on the sub-ADC side, on a track of the same height.
+# The MDAC path and the drawn sub-ADC path are mirror images about x = 0: every generator terminal, the
+# input and common-mode switches' gates, the bottom-plate switches' clock pads and the gate and vin lines.
 set mirrored 0
-dict for {net list} $terminals {
-    if {[partner $net] eq $net || ![string match xboot_mdac_* $net]} continue
-    foreach one $list {
-        lassign $one channel x y kind
-        set image [list $channel [snap [expr {-$x}]] $y $kind]
-        if {[lsearch -exact [dict get $terminals [partner $net]] $image] < 0} {fail "$net at ($x, $y) has no mirror image"}
-        if {[lindex [dict get $tracks $channel,$net] 0] != [lindex [dict get $tracks $channel,[partner $net]] 0]} {
-            fail "$net and [partner $net] run on tracks of different heights"
-        }
+foreach half {p n} {
+    set mdac [dict get $terminals generator_$half]
+    foreach one $mdac {
+        lassign $one net x y kind
+        if {![string match xboot_mdac_* $net] && $net ni [list gmdac_$half]} continue
+        set partner [string map {xboot_mdac_ xboot_sub_ gmdac_ gsub_} $net]
+        if {[lsearch -exact $mdac [list $partner [snap [expr {-$x}]] $y $kind]] < 0} {fail "$net at ($x, $y) has no mirror image"}
+        incr mirrored
+    }
+    foreach {left right} [list xcaps_$half/XMin0 xcmp4/XMin_$half xcaps_$half/XMcm xcmp4/XMcm_$half] {
+        lassign $gate_at($left) left_x left_y
+        lassign $gate_at($right) right_x right_y
+        if {abs($left_x + $right_x) > 0.01 || abs($left_y - $right_y) > 0.01} {fail "the gates of $left and $right are not mirror images"}
+        incr mirrored
+    }
+    foreach net [list gmdac_$half vin_$half] partner [list gsub_$half vin_$half] {
+        set left [lsearch -inline -index 0 $lines $net]
+        set right [lsearch -inline -index 1 [lsearch -all -inline -index 0 $lines $partner] [expr {-[lindex $left 1]}]]
+        if {$right eq ""} {fail "the $net line has no mirror image"}
+        set left_ys [lmap channel [lrange [lindex $left 2] 0 1] {lindex [dict get $tracks $channel,$net] 0}]
+        set right_ys [lmap channel [lindex $right 2] {lindex [dict get $tracks $channel,$partner] 0}]
+        if {$left_ys ne $right_ys} {fail "the $net and $partner lines differ in length"}
         incr mirrored
     }
 }
-foreach half $halves {
-    lassign $half direction band mdac comparator
-    set count [expr {$mirrored_count - 1}]
-    foreach left [lrange [lindex $mdac 0 2] 0 $count] right [lrange [lindex $comparator 0 2] 0 $count] {
-        if {$gate_at($left) != -$gate_at($right)} {fail "the gates of $left and $right are not mirror images"}
-        incr mirrored
-    }
-}
-puts "sampling_front.tcl: $mirrored generator wires and switch gates checked as mirror images"
+puts "sampling_front.tcl: $mirrored generator terminals, gates and lines checked as mirror images"
 
-# STRAPS
-dict for {net list} $terminals {
-    foreach one $list {
-        lassign $one channel x y kind
-        set track_y [lindex [dict get $tracks $channel,[track_of $net $kind]] 0]
-        if {$kind in {m1 m2}} {
-            rect metal2 [expr {$x - 0.13}] [expr {min($y, $track_y) - 0.15}] [expr {$x + 0.13}] [expr {max($y, $track_y) + 0.15}]
-            if {$kind eq "m1"} {cut via1 $x $y}
-            cut via2 $x $track_y
-        } else {
-            set low [expr {min($y, $track_y) - 0.15}]
-            set high [expr {max($y, $track_y) + 0.15}]
-            rect metal4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
-            cut via3 $x $track_y
-        }
-    }
-}
-dict for {net xs} $spines {
-    set ys [lmap key [track_keys $net] {lindex [dict get $tracks $key] 0}]
-    set reach [concat $ys [lmap key [track_keys [mirror_net $net]] {expr {-[lindex [dict get $tracks $key] 0]}}]]
-    foreach x $xs {
-        rect metal4 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$reach] - 0.15}] [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$reach] + 0.15}]
-        foreach track_y $ys {cut via3 $x $track_y}
-    }
-}
 foreach contact [concat $contacts $vias] {
     lassign $contact layer x1 y1 x2 y2
-    rect $layer $x1 $y1 $x2 $y2
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
 }
 
 # FLAT CELL
@@ -742,21 +935,23 @@ load sampling_front
 cellname delete sampling_front_parts
 
 # PORTS
-# Each port is labelled on a Metal3 track of its net; the input pins sit on the axis.
+select top cell
+lassign [box values] left bottom right top
 set stub_y [expr {$top + 2.0}]
 foreach port $top_ports {
-    set keys [lsort [dict keys $tracks *,$port]]
-    if {$keys eq ""} {
-        rect metal3 [expr {-$margin}] $stub_y [expr {-$margin + 1.0}] [expr {$stub_y + 0.3}]
-        set x [expr {-$margin + 0.5}]
-        set y [expr {$stub_y + 0.15}]
-        set stub_y [expr {$stub_y + 1.0}]
+    if {[info exists label_at($port)]} {
+        lassign $label_at($port) layer x y
     } else {
-        lassign [dict get $tracks [lindex $keys end]] y low high
-        set x [expr {$low <= 0 && $high >= 0 ? 0.0 : ($low + $high) / 2.0}]
+        # a port that no device uses (phi1_n, phi1a_n) gets a stub of its own
+        set layer metal3
+        set x [expr {$left + 0.5}]
+        set y [expr {$stub_y + 0.15}]
+        box values [snap $left] [snap $stub_y] [snap [expr {$left + 1.0}]] [snap [expr {$stub_y + 0.3}]]
+        paint metal3
+        set stub_y [expr {$stub_y + 1.0}]
     }
-    box [snap $x] [snap $y] [snap $x] [snap $y]
-    label $port c metal3
+    box values [snap $x] [snap $y] [snap $x] [snap $y]
+    label $port c $layer
     port make
 }
 

@@ -1,3 +1,5 @@
+.include cmp_wire_loads.spice
+
 .subckt sub_adc vin_p vin_n gate_p gate_n g4_p g4_n vtap9 vtap7
 + t1 t2 t3 t4 t5 t6 ready1 ready2 ready3 ready4 ready5 ready6
 + vrefp vrefn vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n phil_t phil_n vbn_cmp vdd vss
@@ -28,6 +30,25 @@ xsampling2 vin_p vin_n gate_p gate_n tap5 tap11 g2_p g2_n bottom2_p bottom2_n vc
 xsampling3 vin_p vin_n gate_p gate_n tap7 tap9 g3_p g3_n bottom3_p bottom3_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
 xsampling5 vin_p vin_n gate_p gate_n tap11 tap5 g5_p g5_n bottom5_p bottom5_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
 xsampling6 vin_p vin_n gate_p gate_n tap13 tap3 g6_p g6_n bottom6_p bottom6_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
+
+* BOTTOM-NODE WIRING
+* The drawn network's bottom-node wiring on each network, from the front's extraction. The rest of
+* each node's wiring, to clocks, taps and plates, is lumped to vss.
+Cbottom1 bottom1_p bottom1_n {cmp_wire_pn}
+Cbottom1_p bottom1_p vss {cmp_wire_p}
+Cbottom1_n bottom1_n vss {cmp_wire_n}
+Cbottom2 bottom2_p bottom2_n {cmp_wire_pn}
+Cbottom2_p bottom2_p vss {cmp_wire_p}
+Cbottom2_n bottom2_n vss {cmp_wire_n}
+Cbottom3 bottom3_p bottom3_n {cmp_wire_pn}
+Cbottom3_p bottom3_p vss {cmp_wire_p}
+Cbottom3_n bottom3_n vss {cmp_wire_n}
+Cbottom5 bottom5_p bottom5_n {cmp_wire_pn}
+Cbottom5_p bottom5_p vss {cmp_wire_p}
+Cbottom5_n bottom5_n vss {cmp_wire_n}
+Cbottom6 bottom6_p bottom6_n {cmp_wire_pn}
+Cbottom6_p bottom6_p vss {cmp_wire_p}
+Cbottom6_n bottom6_n vss {cmp_wire_n}
 
 * WIRES FROM THE FRONT
 * The input and boosted-gate wires leave the front at comparator 4 and run along the row on

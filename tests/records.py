@@ -46,3 +46,13 @@ def write_table(path, levels, residue_shift=0.0, residue_sign=1.0, power=None, v
         for row in rows:
             handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
     return path
+
+
+def write_columns(path, columns):
+    """A table as ngspice's wrdata writes it with wr_singlescale and wr_vecnames: time, then v(NET)."""
+    names = ["time"] + [f"v({name})" for name in columns if name != "time"]
+    values = [columns["time"]] + [columns[name] for name in columns if name != "time"]
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack(values), fmt="%.10e")
+    return path

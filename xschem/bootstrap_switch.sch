@@ -11,10 +11,10 @@ C {devices/ipin.sym} 100 120 0 0 {name=p4 lab=phi1_n}
 C {devices/iopin.sym} 100 160 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 100 200 0 0 {name=p6 lab=vss}
 T {BOOT CAPACITOR} 360 -90 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=Cboot model=cap_cmim w=24.5u l=24.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=Cboot model=cap_cmim w=27u l=27u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l1 sig_type=std_logic lab=boot_top}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l2 sig_type=std_logic lab=boot_bot}
-T {900 fF, ten times the gate load of six 4u or four 10u switches} 420 40 0 0 0.2 0.2 {}
+T {1.1 pF, sized to the drawn gate load: with 24.5u the extracted gate sat 23 mV lower than the schematic one at 0.85 V and slow_cold} 420 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 0 0 0 {name=Mcharge l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 760 -30 0 1 {name=l3 sig_type=std_logic lab=boot_top}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l4 sig_type=std_logic lab=gate}

@@ -88,12 +88,12 @@ C {devices/lab_pin.sym} 380 440 0 0 {name=l26 sig_type=std_logic lab=phi1e_t}
 C {devices/lab_pin.sym} 420 470 0 1 {name=l27 sig_type=std_logic lab=sum_x}
 C {devices/lab_pin.sym} 420 440 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {half of the switch between the summing nodes; the other side holds the other half, 20 ohm together at slow_cold, 10 ps with 0.5 pF} 440 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=Mdummy l=0.39u w=16.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 440 0 0 {name=Mdummy l=0.39u w=16.6u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 410 0 1 {name=ld1 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 760 440 0 0 {name=ld2 sig_type=std_logic lab=phi1e_n}
 C {devices/lab_pin.sym} 800 470 0 1 {name=ld3 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 800 440 0 1 {name=ld4 sig_type=std_logic lab=vss}
-T {gate area of one Mdiff half, shorted, on the complement: takes back the half of the channel charge that each node gets, which holds the hold common mode at vcmi and cancels the part of the split that follows the input. Three times the length, because the kit's 2 nm length mismatch on a 0.13u dummy is stored as 0.5 mV of offset} 820 480 0 0 0.2 0.2 {}
+T {gate area of one Mdiff half, shorted, on the complement: takes back the half of the channel charge that each node gets, which holds the hold common mode at vcmi and cancels the part of the split that follows the input. Three times the length and sixteen fingers, because the kit draws its 2 nm length mismatch for each finger whatever its width: on a 0.13u dummy it was stored as 0.5 mV of offset, and with two fingers the dummy pair still gave 0.65 of the 0.82 mV offset of the worst of 30 draws} 820 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 440 0 0 {name=Mcm l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1140 410 0 1 {name=l115 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 1100 440 0 0 {name=l116 sig_type=std_logic lab=phi1a_t}

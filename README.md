@@ -62,14 +62,17 @@ Rows not yet met and parts not yet built are listed in `signoff/pending`, which 
 
 ## Layout
 
-The sampling front is drawn by one Magic script, `layout/sampling_front.tcl`, as one flat cell of 318.7 x 280.5 um with 225 devices (189 MOS, 32 cap_cmim and 4 rppd) and 44 ports. The script reads the leaf netlists, takes every size from them and refuses to draw when its device list differs from the schematic's. The GDS is built into build/layout/ by `make layout` and is never committed. `doc/sampling_front_layout.png` shows it; it is rendered from the GDS by `layout/picture.py` (`make layout-picture`).
+The sampling front is drawn by one Magic script, `layout/sampling_front.tcl`, as one flat cell of 195.6 x 339.7 um with 225 devices (189 MOS, 32 cap_cmim and 4 rppd) and 44 ports. The script reads the leaf netlists and takes every size from them. It places each device and writes each route out by coordinates or short loops over a row, and it assigns no tracks and searches no paths. It refuses to draw when its device list differs from the schematic's, when a mirror pair or the unit array's point symmetry is broken, or when a tab leaves its listed track. The GDS is built into build/layout/ by `make layout` and is never committed. `doc/sampling_front_layout.png` shows it; it is rendered from the GDS by `layout/picture.py` (`make layout-picture`).
 
-- The MDAC path is drawn left of the input pins and the sub-ADC path right of them as its mirror image. The script checks 152 generator wires and switch gates as mirror pairs.
-- The n half is drawn below a horizontal axis as the exact mirror image of the p half, with every device and net exchanged for its partner, so each p net couples to the same aggressors as its n partner. `make balance` extracts the cell and checks this with `layout/balance.py`.
-- The eight MDAC units sit in the middle of a 6 x 4 array of cap_cmim with floating dummies around them, p and n units alternating, and the script checks that both sides share the array's centroid. Every unit carries the same wiring capacitance to the summing nodes within 0.1 fF.
-- The summing-node tracks are shielded by vss rails, so sum_p and sum_n couple 23 fF to each other and 0.27 fF to the references.
+- The p half lies above a horizontal axis and the n half below it as its exact mirror image, with every device and net exchanged for its partner. The MDAC path lies left of the input pins and comparator 4's path right of them as its mirror image. The script checks 166 generator terminals, gates and lines as mirror pairs.
+- The generators sit at the outer edges, each with its boot capacitor and the devices on the boosted gate at the end nearest the input switches, so the boosted gate runs 21 um and passes no clock, DAC select or plate of the other side.
+- Cf and the three DAC units of each side are stacked in one column, each n unit at the point image of its p partner about the column's centre on the axis, with vss-tied dummies between and around them. Each unit's input switch and select switches sit in one row beside it, so each top plate has one short tab.
+- The two MDAC bottom-plate switches and comparator 4's differential switch straddle the axis, so the summing nodes and the comparator's bottom nodes stay beside their capacitors. The summing-node dummies and the common-mode switches sit beside them.
+- Comparator 4's C_S sits next to the axis and C_off beyond it, over a Metal4 plane on the sampled plate's net, so that C_off's bottom plate couples to the plate instead of loading the bottom node.
 
-The wires from the front to the five comparators that are not drawn carry per-length estimates (0.12 fF/um, one 40 um pitch per comparator) in the sampling_row level of `spice/sub_adc.spice`. The drawn leaves carry no wire estimates. In `signoff/stage.toml` the front is listed with its layout, so every stage bench that instantiates it simulates its extraction. `signoff/front.toml` holds the drawn cell to zero DRC errors, an LVS match and the locked sampled-difference row on its extraction, with the stage's sampling deck (`benches/sampling.sp`, 3 + 13 conversions).
+`make balance` extracts the cell and checks it with `layout/balance.py`: each p net against its n partner (0.5 fF, 1 fF on the generator, residue, input and top-plate pairs), the spread of the units' wiring to the summing nodes (0.1 fF), and for each sensitive pair its coupling to each other and each net's total wiring. On the drawn front the bottom nodes couple 2.6 fF to each other and carry 10.0 fF of other wiring (49 and 34 fF on the first drawing), the summing nodes 16.1 and 38.7 fF, the boosted gates 40.5 fF (MDAC) and 35.3 fF (comparator), and each top plate 24 to 26 fF.
+
+The wires from the front to the five comparators that are not drawn carry per-length estimates (0.12 fF/um, one 40 um pitch per comparator) in the sampling_row level of `spice/sub_adc.spice`, and each of the five networks carries the bottom-node wiring of the drawn network, taken from its extraction by `layout/wire_loads.py` into `spice/cmp_wire_loads.spice` (`make wire-loads`); the offset bench's network carries the same. The leaves carry no wire estimates. In `signoff/stage.toml` the front is listed with its layout, so every stage bench that instantiates it simulates its extraction. `signoff/front.toml` holds the drawn cell to zero DRC errors, an LVS match, the locked sampled-difference and SFDR rows and the project row drawn_k (0.7) on its extraction, with the stage on the tone (`benches/sampling.sp`, 3 + 13 conversions).
 
 ## Interface
 

@@ -20,4 +20,6 @@ The top plates carry 110 to 158 fF of wiring each. On top plates 0 and 2 about 3
 
 ## Fix
 
-Not made yet. The same extraction with all four boot capacitors of twice the area (34.65 um square) gave 137.3 and 104.0 ps and 1.70 mV; with the p-to-n top-plate couplings also removed, 133.8 and 101.0 ps and 1.64 mV. The next drawing needs shorter top-plate straps kept away from the reference and vcm wiring, less wiring on the boosted gates, and a larger boot capacitor, which the generator band has no room for today.
+The front was redrawn with local nets (revision after becf87a). Each top plate now carries 24 to 26 fF of wiring, the MDAC boosted gate 40.5 fF, and the boot capacitor is 27 um square, which restores the schematic's boost on the extraction (0.951 V above a 0.85 V input at slow_cold, against 0.952 V on the schematic with 24.5 um and 0.912 V on the first redrawing). The MDAC path then gives 87.8 ps at typ, 113.8 ps at slow_hot and 108.5 ps at slow_cold, and the two paths lie within 15 to 19 ps of each other, so the 30 ps between them is met and the 100 ps at the slow corners is still missed. The schematic itself gives 96.9 ps at slow_cold and 101.8 ps at slow_hot with a 27.5 um boot capacitor, and the extraction with all its top-plate wiring removed gives 103.0 ps, so the remaining miss is the switches' own resistance and junctions: a 27.5 um boot capacitor saved 3 ps and a 42 um shorter gate track 1.6 ps. The next step is a wider input or bottom-plate switch, which the summing-node dummy must then follow. The first estimate below, from the earlier drawing, is kept for the record.
+
+Earlier estimate: the same extraction with all four boot capacitors of twice the area (34.65 um square) gave 137.3 and 104.0 ps and 1.70 mV; with the p-to-n top-plate couplings also removed, 133.8 and 101.0 ps and 1.64 mV. The next drawing needs shorter top-plate straps kept away from the reference and vcm wiring, less wiring on the boosted gates, and a larger boot capacitor, which the generator band has no room for today.
