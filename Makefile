@@ -91,7 +91,7 @@ FRONT_RUN ?= build/signoff/front
 plots: setup
 	$(PYTHON) measure/plots.py --run $(RUN) --label "$(LABEL)" --out doc $(if $(OVERRANGE),--overrange $(OVERRANGE))
 	$(PYTHON) measure/datasheet_table.py --values $(RUN)/spec/values.csv $(FRONT_RUN)/spec/values.csv \
-	  --limits signoff/stage.limits.toml signoff/stage.toml signoff/front.limits.toml --label "$(LABEL)" \
+	  --limits signoff/stage.limits.toml signoff/stage.toml signoff/front.limits.toml signoff/front.toml --label "$(LABEL)" \
 	  --out doc/datasheet_table.rst
 
 # terminal voltages of the bootstrap generators at fast_cold, outside CI

@@ -166,34 +166,36 @@ listed below at the four sign-off corners: typ (tt, 1.2 V, 27 C), slow_hot
 (ss, 1.08 V, 105 C), slow_cold (ss, 1.08 V, -40 C) and fast_cold (ff,
 1.32 V, -40 C), with the passives at their worst case beside slow
 transistors and their best case beside fast ones. All figures come from
-the CI run of 9694e7c (``.ci/run`` on a fresh clone with an empty HOME,
+the CI run of 5ecca46 (``.ci/run`` on a fresh clone with an empty HOME,
 8 cores). Mismatch rows give the statistic named in the limit. Rows still
 missed are listed in ``signoff/pending`` with their reasons.
 
 .. include:: datasheet_table.rst
 
-Two rows are missed. The stretch row model_sndr gives 57.3 to 60.2 dB
-against 60 dB, and a stretch row gates nothing. An ideal stage with the same
-back end gives about 61.6 dB on this tone. The amplifier's noise estimate in
-hold (0.58 to 0.67 mV rms at the output, beside 1.13 mV of quantisation
-noise there) and the stage's gain errors (0.17 to 0.46 %) take the rest; how
-they split was not run. The project row model_midhold
-misses at slow_cold (13.15 mV against 5 mV), where the transistors ring
-after a large step and the model's two poles with a slew limit do not
-follow them (``doc/failure-model-midhold-slow-cold.md``). The model still
-agrees within 0.76 mV rms at the end of the hold there.
+One row is missed. The stretch row model_sndr gives 58.6 to 60.3 dB against
+60 dB, and a stretch row gates nothing. An ideal stage with the same back
+end gives about 61.6 dB on this tone. The amplifier's noise estimate in hold
+(0.67 to 0.77 mV rms at the output, beside 1.13 mV of quantisation noise
+there) and the stage's gain errors take the rest; how they split was not
+run. The project row model_midhold, which missed at slow_cold on the first
+drawing of the front (13.15 mV), is met at every corner on the redrawn one
+(0.43 to 3.91 mV rms).
 
-The sampled-difference and SFDR rows are judged on the extracted front,
-with every other block of the stage as a schematic. The offset and
-stability benches contain no front and are schematic only. The tone of the
-sampled-difference record is at 4.62 MHz (3 cycles in 13 conversions), whose
-slope is 6 % below that of a 4.9 MHz tone.
+The sampled-difference, SFDR and drawn_k rows are judged on the extracted
+front, with every other block of the stage as a schematic, and the front's
+bench is the stage on the tone with its own comparators deciding. The
+sampled difference is read as the charge held on each isolated summing or
+bottom node over the sampling capacitance. The offset and stability benches
+contain no front. The offset bench's network carries the drawn network's
+bottom-node wiring, so its k is 0.72 at typ against the drawn 0.757. The
+tone of the sampled-difference record is at 4.62 MHz (3 cycles in 13
+conversions), whose slope is 6 % below that of a 4.9 MHz tone.
 
 Main curves
 -----------
 
 Each plot is drawn by ``make plots`` (``measure/plots.py``) from the output
-folders of the CI run of 9694e7c, and its footnote names that run and the
+folders of the CI run of 5ecca46, and its footnote names that run and the
 netlists. The layout picture is rendered from the GDS by ``make
 layout-picture``.
 
@@ -220,7 +222,10 @@ layout-picture``.
 
 .. figure:: sampling_front_layout.png
 
-   The drawn sampling front, 318.7 x 280.5 um.
+   The drawn sampling front, 195.6 x 339.7 um: generators at the outer
+   edges, the unit column on the left with Cf and the DAC units point-symmetric
+   about the axis, comparator 4's network on the right, and the differential
+   switches across the axis between them.
 
 Input beyond full scale
 -----------------------
@@ -230,8 +235,7 @@ An input beyond the +-0.5 V full scale is sampled and decided as usual. Above
 clear (D = -3), so the residue keeps following 4 vin - D Vref until the
 residue amplifier clips. The figures below come from ``make overrange``, the
 stage bench at typ with the front extracted and the other blocks as
-schematics, run on the circuit of de7178d (no leaf, level or stage deck has
-changed since).
+schematics, run on the circuit of 5ecca46.
 
 .. list-table::
    :header-rows: 1
@@ -242,12 +246,12 @@ changed since).
      - Rebuilt input error
    * - +0.6 V
      - 111111 (D = +3)
-     - +900.4 mV
-     - -0.53 mV
+     - +900.2 mV
+     - -0.58 mV
    * - -0.6 V
      - 000000 (D = -3)
-     - -900.6 mV
-     - +0.49 mV
+     - -901.0 mV
+     - +0.39 mV
    * - +0.9 V
      - 111111 (D = +3)
      - +1181 mV, clipped (2100 mV ideal)
@@ -258,13 +262,13 @@ changed since).
      - +230 mV
    * - +0.325 V, next after -0.9 V
      - 111111 (D = +3)
-     - -196.9 mV
-     - +0.14 mV
+     - -197.4 mV
+     - +0.02 mV
 
 Up to +-0.6 V the stage itself stays linear, but the residue leaves the back
 end's +-0.5 V range, so the converter saturates there. At +-0.9 V the
 amplifier clips at about +-1.18 V. The conversion after either one rebuilds
-as well as any other (0.14 mV), because phi1r clears the outputs and the
+as well as any other (0.02 mV), because phi1r clears the outputs and the
 Miller capacitors at the start of every phi1. The stage recovers within one
 conversion.
 
@@ -292,7 +296,7 @@ hold from ``.noise``, drawn with a fixed seed), because ngspice devices are
 silent in transient. The model runs without noise when it is compared with
 the transistors.
 
-Fitted at each corner by the model bench of the CI run of 9694e7c (hold
+Fitted at each corner by the model bench of the CI run of 5ecca46 (hold
 block on the extracted front with the other blocks as schematics, noise from
 ``.noise`` on the schematic):
 
@@ -305,55 +309,60 @@ block on the extracted front with the other blocks as schematics, noise from
      - slow_cold
      - fast_cold
    * - dominant time constant tau (ns)
-     - 2.38
-     - 3.01
-     - 1.76
-     - 1.94
+     - 2.12
+     - 2.73
+     - 1.72
+     - 1.78
    * - second time constant (ns)
-     - 1.09
-     - 1.58
-     - 1.64
-     - 0.84
+     - 0.96
+     - 1.44
+     - 1.08
+     - 0.83
    * - slew rate (V/ns)
-     - 0.21
-     - 0.18
-     - 0.17
-     - 0.51
-   * - gain error of 4 vin (%)
-     - 0.210
-     - 0.427
-     - 0.186
-     - 0.169
-   * - gain error of D Vref (%)
-     - 0.237
-     - 0.462
-     - 0.172
-     - 0.222
-   * - output offset (mV)
-     - 0.03
-     - 0.16
-     - 0.55
-     - 0.01
-   * - comparators against the MDAC, sampled gain (%)
-     - -0.54
-     - -0.51
-     - -0.60
-     - -0.63
-   * - noise at the output, estimate (uV rms)
-     - 719
-     - 775
-     - 727
-     - 672
-   * - model against transistors, end of hold, worst level (mV)
-     - 0.14
-     - 1.18
-     - 1.54
+     - 0.26
+     - 0.23
      - 0.19
+     - 0.86
+   * - gain error of 4 vin (%)
+     - 0.154
+     - 0.269
+     - -0.055
+     - 0.110
+   * - gain error of D Vref (%)
+     - 0.155
+     - 0.273
+     - -0.045
+     - 0.130
+   * - output offset (mV)
+     - -0.28
+     - -0.19
+     - -0.43
+     - -0.30
+   * - comparator 4 against the MDAC, sampled gain (%)
+     - -0.17
+     - -0.13
+     - -0.12
+     - -0.24
+   * - noise at the output, estimate (uV rms)
+     - 718
+     - 775
+     - 742
+     - 671
+   * - model against transistors, end of hold, worst level (mV)
+     - 0.04
+     - 0.89
+     - 1.06
+     - 0.02
    * - model against transistors, 12 ns into the hold, worst level (mV)
-     - 5.01
-     - 6.75
-     - 19.15
-     - 2.26
+     - 3.97
+     - 4.01
+     - 6.21
+     - 0.76
+
+The model's fit to the hold block is still loose at slow_cold (35 mV rms
+from 1 ns after the select, 4 to 7 mV elsewhere), where the transistors
+ring after a large step, but 12 ns into the hold the model now agrees within
+3.9 mV rms there.
 
 With the first-stage tail of the residue amplifier halved (the planted fault
 amp_tail_halved), the model bench at typ on a patched copy fitted a gain

@@ -5,13 +5,181 @@ The sampling front is drawn and extracted. Every stage bench that
 instantiates it simulates its extraction, and every other block is a
 schematic netlist: xschem leaves with the kit's junction areas and
 hand-written SPICE above them. The five comparator sampling networks outside
-the front carry per-length estimates of the wires from the front. The model
+the front carry per-length estimates of the wires from the front and the
+drawn network's bottom-node wiring. The model
 bench compares the real-number model with the transistors, and its figures
 say so. Runs named after a revision were made on that revision and are kept
 as its records.
 
 Whole CI run
 ------------
+
+``.ci/run`` on a fresh clone of commit 5ecca46 with ../shared beside it and
+an empty HOME took 1,858 s (31 minutes) on 8 cores and 12,405 core-seconds
+(user 12,365 s, system 40 s), as ``.ci/run`` printed and ``/usr/bin/time``
+around it recorded. pytest passed 219 tests and ``make balance`` passed.
+``signoff run signoff/front.toml`` took 495 s and ended SIGNOFF PASS: lock,
+DRC, LVS, pex, the three spec rows on the extracted front and the planted
+layout fault. ``signoff run signoff/stage.toml`` took 1,829 s: lock and the
+three planted faults passed and every row was met, but the spec check
+failed on its 21st item because the pending row model_midhold had no miss
+under it (3.91 mV at slow_cold against 5 mV), so the run ended SIGNOFF FAIL
+and ``.ci/run`` exited 2. The row was removed, with the cpu_budget row,
+which 12,405 core-seconds meets.
+
+.. list-table:: Figures of that run that moved, per corner
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - sampling.difference_mv, front, held charge, stage on the tone
+     - 6
+     - 1.25
+     - 1.02
+     - 0.93
+     - 1.73
+   * - sampling.sfdr_db, front
+     - 66 min
+     - 93.2
+     - 92.5
+     - 96.3
+     - 93.7
+   * - sampling.k_min, front (drawn_k)
+     - 0.7 min (own row)
+     - 0.757
+     - 0.772
+     - 0.770
+     - 0.733
+   * - sampling.tau_mdac_ps, tau_sub_ps (drawn comparator)
+     - 100, within 30 (listed)
+     - 88.0, 87.0
+     - 114.1, 112.5
+     - 109.4, 110.0
+     - 73.5, 72.9
+   * - stage.error_mv
+     - 1 at typ, 1.5
+     - 0.275
+     - 0.377
+     - 0.311
+     - 0.207
+   * - settling.error_mv
+     - 2
+     - 0.010
+     - 0.208
+     - 0.013
+     - 0.004
+   * - offset.after_mv, sigma of 30
+     - 3
+     - 2.17
+     - 2.26
+     - 1.81
+     - 2.25
+   * - offset.before_mv, sigma of 30
+     - reported
+     - 9.06
+     - 8.63
+     - 8.40
+     - 9.14
+   * - model.residue_rms_mv
+     - 1
+     - 0.025
+     - 0.494
+     - 0.519
+     - 0.014
+   * - model.midhold_rms_mv
+     - 5 (own row)
+     - 2.14
+     - 2.36
+     - 3.91
+     - 0.43
+   * - model.sndr_db (stretch)
+     - 60 min
+     - 60.11
+     - 58.63
+     - 60.11
+     - 60.34
+   * - stability.loop_gain_check_db
+     - 1 (own row)
+     - 0.0001
+     - 0.0002
+     - 0.0002
+     - 0.0001
+
+The mismatch row's eight samples gave 0.33 to 0.75 mV (seed 7). The
+stability margins moved by at most 0.2 deg and the crossover by 0.1 MHz from
+the run of 9694e7c, power is 2.08 mW (2.10 mW before), and startup, logic
+and flow figures are unchanged.
+
+.. list-table:: Summed run time per bench, that run
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Wall time, summed (s)
+     - Longest run (s)
+     - Before (9694e7c)
+   * - offset
+     - 120
+     - 6,298
+     - 83
+     - 13,841
+   * - sampling (front)
+     - 4
+     - 1,875
+     - 489
+     -
+   * - settling
+     - 4
+     - 1,252
+     - 325
+     -
+   * - mismatch
+     - 8
+     - 1,232
+     - 158
+     -
+   * - stage
+     - 4
+     - 1,197
+     - 304
+     -
+   * - startup
+     - 4
+     - 886
+     - 229
+     -
+   * - model
+     - 4
+     - 873
+     - 233
+     -
+   * - faults (stability at four corners, stage at typ, LVS, logic)
+     -
+     - 461
+     -
+     -
+   * - stability
+     - 4
+     - 143
+     - 40
+     -
+   * - flow, logic
+     - 2
+     - 41
+     - 41
+     -
+
+Each run's wall time runs from its deck to its last file, and runs waited
+for cores while up to twelve shared 8, so the sums (14,260 s in all) exceed
+the run's 12,405 core-seconds. The offset bench is half of what it was, and
+the other benches split the rest as before.
+
+Whole CI run of 9694e7c
+-----------------------
 
 ``.ci/run`` on a fresh clone of commit 9694e7c with ../shared beside it and
 an empty HOME, under ``/usr/bin/time``, took 3,412 s (57 minutes) on

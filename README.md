@@ -20,43 +20,45 @@ In both paths one switch between the p and n bottom plates sets the sampling ins
 
 ## Results
 
-All figures come from one whole CI run (`.ci/run` on a fresh clone of 9694e7c with an empty HOME, 3,412 s on 8 cores, 23,639 core-seconds), which runs `signoff run` on `signoff/front.toml` and `signoff/stage.toml` side by side. The sampling front is simulated from its extraction in every bench that instantiates it, and every other block from its schematic. The offset and stability benches contain no front, so their figures are schematic only. The datasheet (`doc/datasheet.rst`) gives every row at every corner, and `doc/runs.rst` the core-seconds of each bench. Only a run whose last line is `SIGNOFF PASS` is signed off. The front's configuration ended `SIGNOFF PASS`, with its rows judged on the extraction. The stage's ended `SIGNOFF OPEN`, because the project row model_midhold misses at slow_cold (`signoff/pending`).
+All figures come from one whole CI run (`.ci/run` on a fresh clone of 5ecca46 with an empty HOME, 1,858 s on 8 cores, 12,405 core-seconds), which runs `signoff run` on `signoff/front.toml` and `signoff/stage.toml` side by side. The sampling front is simulated from its extraction in every bench that instantiates it, and every other block from its schematic. The offset and stability benches contain no front, so their figures are schematic only; the offset bench's network carries the drawn network's bottom-node wiring. The datasheet (`doc/datasheet.rst`) gives every row at every corner, and `doc/runs.rst` the core-seconds of each bench. Only a run whose last line is `SIGNOFF PASS` is signed off. The front's configuration ended `SIGNOFF PASS`, with its rows judged on the extraction. The stage's met every row, but failed because the pending row model_midhold no longer had a miss under it; that row is removed.
 
 | row | figure | limit | worst corner | value | from |
 |---|---|---|---|---|---|
-| rebuilt_error_typ | stage.error_mv | 1.0 mV at typ | typ | 0.174 mV | extracted front, other blocks schematic |
-| rebuilt_error | stage.error_mv | 1.5 mV | slow_hot | 0.350 mV | extracted front, other blocks schematic |
-| power | stage.power_mw | 3.5 mW at typ | typ | 2.10 mW | extracted front, other blocks schematic |
-| settling_error | settling.error_mv | 2 mV | slow_hot | 0.607 mV | extracted front, other blocks schematic |
-| sampled_difference (front.toml) | sampling.difference_mv, 3 + 13 conversions | 6 mV | fast_cold | 4.92 mV | extracted front, other blocks schematic |
-| sampled_sfdr (front.toml) | sampling.sfdr_db | 66 dB min | slow_cold | 91.4 dB | extracted front, other blocks schematic |
-| comparator_offset | offset.after_mv, sigma of 30 seeded samples | 3 mV | slow_hot | 2.13 mV | schematic |
-| comparator_offset_raw | offset.before_mv, sigma of 30 seeded samples | reported | | 7.64 to 8.35 mV | schematic |
+| rebuilt_error_typ | stage.error_mv | 1.0 mV at typ | typ | 0.275 mV | extracted front, other blocks schematic |
+| rebuilt_error | stage.error_mv | 1.5 mV | slow_hot | 0.377 mV | extracted front, other blocks schematic |
+| power | stage.power_mw | 3.5 mW at typ | typ | 2.08 mW | extracted front, other blocks schematic |
+| settling_error | settling.error_mv | 2 mV | slow_hot | 0.208 mV | extracted front, other blocks schematic |
+| sampled_difference (front.toml) | sampling.difference_mv, held charge, 3 + 13 conversions | 6 mV | fast_cold | 1.73 mV | extracted front, other blocks schematic |
+| sampled_sfdr (front.toml) | sampling.sfdr_db | 66 dB min | slow_hot | 92.5 dB | extracted front, other blocks schematic |
+| drawn_k (front.toml, project row) | sampling.k_min | 0.7 min | fast_cold | 0.733 | extracted front |
+| comparator_offset | offset.after_mv, sigma of 30 seeded samples | 3 mV | slow_hot | 2.26 mV | schematic with the drawn bottom-node wiring |
+| comparator_offset_raw | offset.before_mv, sigma of 30 seeded samples | reported | | 8.40 to 9.14 mV | schematic with the drawn bottom-node wiring |
 | amp_phase_margin | stability.amp_pm_deg | 60 deg min | slow_hot | 65.0 deg | schematic |
-| cmfb_phase_margin | stability.cmfb_pm_deg | 45 deg min | slow_hot | 57.6 deg | schematic |
+| cmfb_phase_margin | stability.cmfb_pm_deg | 45 deg min | slow_hot | 57.7 deg | schematic |
 | preamp_phase_margin | stability.preamp_pm_deg | 60 deg min | slow_cold | 99.4 deg | schematic |
 | startup_conversions | startup.conversions | 10 max | slow_cold | 2 | extracted front, other blocks schematic |
-| model_agreement | model.residue_rms_mv, 3 + 8 conversions | 1 mV rms | slow_cold | 0.758 mV | model against transistors (extracted front, other blocks schematic) |
-| model_sndr (stretch) | model.sndr_db, 4096-point tone, ideal 8-bit back end | 60 dB min | slow_hot | 57.3 dB, missed | model with .noise estimates |
+| model_agreement | model.residue_rms_mv, 3 + 8 conversions | 1 mV rms | slow_cold | 0.519 mV | model against transistors (extracted front, other blocks schematic) |
+| model_sndr (stretch) | model.sndr_db, 4096-point tone, ideal 8-bit back end | 60 dB min | slow_hot | 58.6 dB, missed | model with .noise estimates |
 | logic_bench | logic.failures, 64 codes three times | 0 | | 0 | RTL with the model in Icarus |
 | logic_reset | logic.unknown_outputs | 0 | | 0 | RTL in Icarus |
 | logic_setup_slack | flow.setup_slack_ns, 20 MHz, 5 % derate | 0 ns min | slow | 20.13 ns | routed layout, kit Liberty |
 | logic_hold_slack | flow.hold_slack_ns, 5 % derate | 0 ns min | fast | 0.159 ns | routed layout, kit Liberty |
 | logic_route_violations | flow.route_violations | 0 | | 0 | routed layout |
-| null_phase_margin (project row) | stability.null_pm_deg | 60 deg min | slow_cold | 63.7 deg | schematic |
-| amp_crossover (project row) | stability.amp_crossover_mhz | 65 MHz min | slow_hot | 67.1 MHz | schematic |
-| mismatch_error (project row) | mismatch.error_mv, 8 seeded samples at typ | 1.0 mV every sample | typ, seed 1 | 0.55 mV | extracted front, other blocks schematic |
-| model_midhold (project row) | model.midhold_rms_mv, 12 ns into every hold | 5 mV rms | slow_cold | 13.15 mV, missed | model against transistors (extracted front, other blocks schematic) |
+| null_phase_margin (project row) | stability.null_pm_deg | 60 deg min | slow_cold | 63.5 deg | schematic |
+| amp_crossover (project row) | stability.amp_crossover_mhz | 65 MHz min | slow_hot | 67.2 MHz | schematic |
+| amp_loop_gain_check (project row) | stability.loop_gain_check_db, at 100 kHz | 1 dB max | slow_hot | 0.0002 dB | schematic |
+| mismatch_error (project row) | mismatch.error_mv, 8 seeded samples at typ | 1.0 mV every sample | typ, seed 7 | 0.748 mV | extracted front, other blocks schematic |
+| model_midhold (project row) | model.midhold_rms_mv, 12 ns into every hold | 5 mV rms | slow_cold | 3.91 mV | model against transistors (extracted front, other blocks schematic) |
 
-The front's rows come from its own configuration, which lists the drawn cell alone and runs the stage's sampling deck: 3.68, 2.76, 3.07 and 4.92 mV at typ, slow_hot, slow_cold and fast_cold. Most of it is a gain difference of 0.5 to 0.6 % between the MDAC's held values and the comparators', whose cause is not traced yet. The MDAC path's sampling time constant is 154 ps at slow_hot on the extraction, above the plan's 100 ps (listed); `doc/failure-layout-sampling-tau.md` splits it by net class.
+The front's bench is the stage on the tone, with its own six comparators deciding, and reads the charge held on each isolated summing or bottom node over the sampling capacitance: 1.25, 1.02, 0.93 and 1.73 mV at typ, slow_hot, slow_cold and fast_cold. The drawn comparator's network keeps k at 0.733 to 0.772 (0.36 on the first drawing). The MDAC path's sampling time constant is 88 ps at typ and 114 ps at slow_hot on the extraction, above the plan's 100 ps at the slow corners (listed), and the two paths lie within 2 ps of each other.
 
-The model agrees with the transistors within 0.09 to 0.76 mV rms at the end of the hold. Halfway through the hold it agrees within 1.4 to 3.6 mV except at slow_cold, where the amplifier rings after a large step and the model's two poles with a slew limit do not follow it (13.15 mV, `doc/failure-model-midhold-slow-cold.md`). Its stretch SNDR of 57.3 to 60.2 dB is set by the noise estimate of the amplifier in hold.
+The model agrees with the transistors within 0.01 to 0.52 mV rms at the end of the hold and within 0.43 to 3.91 mV rms halfway through it. Its stretch SNDR of 58.6 to 60.3 dB is set by the noise estimate of the amplifier in hold.
 
-The mismatch bench runs the whole stage with the kit's mismatch libraries, fixed seeds 1 to 8, three warm-up conversions and the levels -0.05, +0.05, -0.3 and +0.3 V, each behind a full-scale level of the other sign. Every sample stays within 0.55 mV (0.13 to 0.55 mV). Most of what is left follows the input, as the unit capacitors' ratio mismatch does, and the amplifier's offset is held by the null loop. The first cut, which had no null loop, gave 2.96 and 4.53 mV on the same bench.
+The mismatch bench runs the whole stage with the kit's mismatch libraries, fixed seeds 1 to 8, three warm-up conversions and the levels -0.05, +0.05, -0.3 and +0.3 V, each behind a full-scale level of the other sign. Every sample stays within 0.75 mV (0.33 to 0.75 mV). Thirty samples at typ outside CI gave 0.16 to 0.75 mV, 25 % margin on the worst against the 30 % aimed at (listed). The largest part of the worst draws' offset is the summing-node dummies', which are drawn in sixteen fingers a side (`doc/failure-mdac-dummy-fingers.md`).
 
-The offset bench loads each bootstrap generator with the five other comparator sampling networks and their preamps, as the sub-ADC does. The comparator offset after auto-zero is 1.65 to 2.13 mV over the four corners (30 seeded samples each).
+The offset bench loads each bootstrap generator with the five other comparator sampling networks and their preamps, as the sub-ADC does. The comparator offset after auto-zero is 1.81 to 2.26 mV over the four corners (30 seeded samples each).
 
-The whole CI took 23,639 core-seconds of CPU (user and system time of `.ci/run` under `/usr/bin/time`) against the plan's 13,500, and 57 minutes on 8 cores. The offset bench's 120 runs are more than half of it. The model bench added about 1,770 core-seconds, the logic, flow and the two new faults about 430, and the tone record now runs once, in the front's configuration. A 2-core machine would need more than CI's 120 minutes, so `cpu_budget` stays listed (`doc/runs.rst`).
+The whole CI took 12,405 core-seconds of CPU (user and system time of `.ci/run` under GNU time), inside the plan's 13,500, and 31 minutes on 8 cores. The offset bench's 120 runs now run trapezoidal steps up to 250 ps, paired at four corners with every search result the same, and take about 6,300 s of summed run time (13,800 before). The front's tone record runs once, in the front's configuration.
 
 Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
 
@@ -109,7 +111,7 @@ Two commands do all the set-up on a fresh machine:
 | `make stage-typ` | netlists the leaves, draws the front and runs the stage bench at the typical corner on its extraction |
 | `make test` | netlists the leaves, runs the pytest tests, draws the front and checks its coupling balance (`make balance`), runs `signoff run` whole on every configuration in `signoff/`, side by side, prints each one's output after both end, and prints `signoff/pending` |
 
-CI runs `.ci/run`, which calls `make test` under GNU time and prints the core-seconds of the whole run at its end. The whole CI needs a machine with 8 cores until it comes near the plan's 13,500 core-seconds: on 2 cores it would take longer than CI's 120 minutes. The following targets are recorded runs outside CI. The latch-alone bench and the crossing corners are in `offline/offline.toml`, which includes `signoff/stage.toml`, and the front's bench at the crossings runs from `offline/front.toml`.
+CI runs `.ci/run`, which calls `make test` under GNU time and prints the core-seconds of the whole run at its end. The whole CI takes about 12,400 core-seconds, inside the plan's 13,500: 31 minutes on 8 cores, and by its CPU time alone about 104 minutes on 2 cores, close to CI's 120, so a machine with 8 cores is the one to use. The following targets are recorded runs outside CI. The latch-alone bench and the crossing corners are in `offline/offline.toml`, which includes `signoff/stage.toml`, and the front's bench at the crossings runs from `offline/front.toml`.
 
 | command | what it does |
 |---|---|

@@ -11,3 +11,7 @@ At slow_cold the residue amplifier slews and then rings on a large step. In the 
 ## Fix
 
 Not fixed. The row stays in `signoff/pending` with its figure. The model needs a large-signal hold response that carries the amplifier's slewing into the second stage's ringing, rather than a slew limit ahead of a linear two-pole settling.
+
+## Outcome on the redrawn front
+
+On the redrawn front (CI run of 5ecca46) the row is met at every corner: 2.14, 2.36, 3.91 and 0.43 mV rms at typ, slow_hot, slow_cold and fast_cold, worst level 6.21 mV at slow_cold. The model's fit to the hold block at slow_cold is still 35 mV rms from 1 ns after the select, so the model itself did not change; the transistor hold that it is compared with did, with the front's summing nodes and top plates carrying a fifth of their former wiring. Why the mid-hold residue at slow_cold now falls within the model's reach was not traced.
