@@ -448,9 +448,10 @@ not built yet, the row says so and the item stands in ``signoff/pending``.
      - The offset bench runs trapezoidal steps up to 250 ps, paired at four
        corners with every search the same (36 % fewer core-seconds). The
        tone record runs once, in the front's configuration. ``.ci/run``
-       prints its core-seconds. The CI run of 5ecca46 took 12,405
-       core-seconds, 31 minutes on 8 cores.
-     - Core-seconds of each whole run in ``doc/runs.rst``.
+       prints its core-seconds. The CI runs of 5ecca46 and 4babb72 took
+       12,405 and 14,073 core-seconds, 31 and 36 minutes on 8 cores.
+     - Core-seconds of each whole run in ``doc/runs.rst``; ``cpu_budget`` in
+       ``signoff/pending`` until every run meets 13,500.
    * - 42
      - The schematic networks of the sub-ADC and of the offset bench carried
        no wiring, so the offset row was judged on a network with k = 0.79

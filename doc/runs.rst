@@ -24,8 +24,13 @@ layout fault. ``signoff run signoff/stage.toml`` took 1,829 s: lock and the
 three planted faults passed and every row was met, but the spec check
 failed on its 21st item because the pending row model_midhold had no miss
 under it (3.91 mV at slow_cold against 5 mV), so the run ended SIGNOFF FAIL
-and ``.ci/run`` exited 2. The row was removed, with the cpu_budget row,
-which 12,405 core-seconds meets.
+and ``.ci/run`` exited 2. The row was removed. The next whole run, on
+4babb72, which changes only documents and the pending list, exited 0 with
+both configurations at SIGNOFF PASS (front 526 s, stage 2,107 s), but took
+14,073 core-seconds (user 14,022 s, system 51 s) in 2,137 s. Every bench's
+summed run time was 10 to 40 % longer than in the run of 5ecca46 (offset
+6,483 against 6,298 s, mismatch 1,724 against 1,232 s), so the machine's
+speed moved between the runs, and ``cpu_budget`` stays listed.
 
 .. list-table:: Figures of that run that moved, per corner
    :header-rows: 1

@@ -58,7 +58,7 @@ The mismatch bench runs the whole stage with the kit's mismatch libraries, fixed
 
 The offset bench loads each bootstrap generator with the five other comparator sampling networks and their preamps, as the sub-ADC does. The comparator offset after auto-zero is 1.81 to 2.26 mV over the four corners (30 seeded samples each).
 
-The whole CI took 12,405 core-seconds of CPU (user and system time of `.ci/run` under GNU time), inside the plan's 13,500, and 31 minutes on 8 cores. The offset bench's 120 runs now run trapezoidal steps up to 250 ps, paired at four corners with every search result the same, and take about 6,300 s of summed run time (13,800 before). The front's tone record runs once, in the front's configuration.
+The whole CI took 12,405 core-seconds of CPU (user and system time of `.ci/run` under GNU time), inside the plan's 13,500, and 31 minutes on 8 cores. The next run, of 4babb72 with the same benches, took 14,073 core-seconds and 36 minutes, every bench 10 to 40 % slower, so `cpu_budget` stays listed. The offset bench's 120 runs now run trapezoidal steps up to 250 ps, paired at four corners with every search result the same, and take about 6,300 s of summed run time (13,800 before). The front's tone record runs once, in the front's configuration.
 
 Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
 
@@ -111,7 +111,7 @@ Two commands do all the set-up on a fresh machine:
 | `make stage-typ` | netlists the leaves, draws the front and runs the stage bench at the typical corner on its extraction |
 | `make test` | netlists the leaves, runs the pytest tests, draws the front and checks its coupling balance (`make balance`), runs `signoff run` whole on every configuration in `signoff/`, side by side, prints each one's output after both end, and prints `signoff/pending` |
 
-CI runs `.ci/run`, which calls `make test` under GNU time and prints the core-seconds of the whole run at its end. The whole CI takes about 12,400 core-seconds, inside the plan's 13,500: 31 minutes on 8 cores, and by its CPU time alone about 104 minutes on 2 cores, close to CI's 120, so a machine with 8 cores is the one to use. The following targets are recorded runs outside CI. The latch-alone bench and the crossing corners are in `offline/offline.toml`, which includes `signoff/stage.toml`, and the front's bench at the crossings runs from `offline/front.toml`.
+CI runs `.ci/run`, which calls `make test` under GNU time and prints the core-seconds of the whole run at its end. The whole CI takes 12,400 to 14,100 core-seconds, around the plan's 13,500: 31 to 36 minutes on 8 cores, and by its CPU time alone 104 to 118 minutes on 2 cores, at CI's 120, so it needs a machine with 8 cores. The following targets are recorded runs outside CI. The latch-alone bench and the crossing corners are in `offline/offline.toml`, which includes `signoff/stage.toml`, and the front's bench at the crossings runs from `offline/front.toml`.
 
 | command | what it does |
 |---|---|
