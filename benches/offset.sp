@@ -4,7 +4,6 @@ Comparator 4 offset with and without auto-zero, binary search of the threshold
 .include $ROOT/benches/clocks.spice
 .include $ROOT/spice/comparator.spice
 .include $ROOT/spice/sub_adc.spice
-.include $ROOT/spice/cmp_wire_loads.spice
 
 * CLOCKS
 Xclocks phi1 phi1a phi1e phi2 phil phi1_t phi1_n phi1a_t phi1a_n phi1e_t phi1e_n
@@ -26,8 +25,10 @@ xbootn vin_n gate_n phi1_t phi1_n vdd vss bootstrap_switch
 xsampling vin_p vin_n gate_p gate_n tap9 tap7 g_p g_n bottom_p bottom_n vcmi phi1a_t phi1a_n phi1e_t phi1e_n phi2_t phi2_n vdd vss cmp_sampling
 
 * BOTTOM-NODE WIRING
-* The drawn network's bottom-node wiring, from the front's extraction, as on the sub-ADC's five
-* networks. The rest of each node's wiring, to clocks, taps and plates, is lumped to vss.
+* The drawn network's bottom-node wiring, from the front's extraction (spice/cmp_wire_loads.spice,
+* which spice/sub_adc.spice includes), as on the sub-ADC's five networks. The rest of each node's
+* wiring, to clocks, taps and the other side's plate, is lumped to vss; that to its own plate lies
+* across C_S inside the leaf and is left out.
 Cbottom bottom_p bottom_n {cmp_wire_pn}
 Cbottom_p bottom_p vss {cmp_wire_p}
 Cbottom_n bottom_n vss {cmp_wire_n}

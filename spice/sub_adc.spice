@@ -33,7 +33,8 @@ xsampling6 vin_p vin_n gate_p gate_n tap13 tap3 g6_p g6_n bottom6_p bottom6_n vc
 
 * BOTTOM-NODE WIRING
 * The drawn network's bottom-node wiring on each network, from the front's extraction. The rest of
-* each node's wiring, to clocks, taps and plates, is lumped to vss.
+* each node's wiring, to clocks, taps and the other side's plate, is lumped to vss; that to its own
+* plate lies across C_S inside the leaf and is left out.
 Cbottom1 bottom1_p bottom1_n {cmp_wire_pn}
 Cbottom1_p bottom1_p vss {cmp_wire_p}
 Cbottom1_n bottom1_n vss {cmp_wire_n}
