@@ -478,3 +478,10 @@ not built yet, the row says so and the item stands in ``signoff/pending``.
        30 % asked for.
      - ``make mismatch-corners`` (typ run recorded in ``doc/runs.rst``);
        mismatch_error in CI; ``mismatch_margin`` in ``signoff/pending``.
+   * - 44
+     - The documents gave comparator 4's offset, on a bench without the MDAC,
+       as the stage's.
+     - moderate
+     - README and datasheet table name comparator 4 and the offset bench and
+       say the stage's offsets are not measured.
+     - ``tests/test_datasheet_table.py`` for the table.

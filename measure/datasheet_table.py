@@ -12,7 +12,8 @@ SOURCES = {
     "settling": "transistors, extracted front, other blocks schematic",
     "startup": "transistors, extracted front, other blocks schematic",
     "mismatch": "transistors with seeded mismatch, extracted front, other blocks schematic",
-    "offset": "transistors with seeded mismatch, schematic with the drawn bottom-node wiring",
+    "offset": "comparator 4 on the offset bench, transistors with seeded mismatch, "
+              "schematic with the drawn bottom-node wiring",
     "stability": "transistors, schematic",
     "sampling": "transistors, extracted front, other blocks schematic",
     "model": "model against transistors, extracted front, other blocks schematic",

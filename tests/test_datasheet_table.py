@@ -69,6 +69,7 @@ def test_values_land_under_their_corners(tmp_path):
     offset = next(row for row in rows if row.startswith("offset"))
     cells = [cell.strip() for cell in offset.split("\n     -")[1:]]
     assert cells[:3] == ["3 mV max, sigma of 30", "", "2.127"]
+    assert cells[5].startswith("comparator 4 on the offset bench")
 
 
 def test_row_without_value_fails(tmp_path):

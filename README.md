@@ -31,8 +31,8 @@ All figures come from one whole CI run (`.ci/run` on a fresh clone of 5ecca46 wi
 | sampled_difference (front.toml) | sampling.difference_mv, held charge, 3 + 13 conversions | 6 mV | fast_cold | 1.73 mV | extracted front, other blocks schematic |
 | sampled_sfdr (front.toml) | sampling.sfdr_db | 66 dB min | slow_hot | 92.5 dB | extracted front, other blocks schematic |
 | drawn_k (front.toml, project row) | sampling.k_min | 0.7 min | fast_cold | 0.733 | extracted front |
-| comparator_offset | offset.after_mv, sigma of 30 seeded samples | 3 mV | slow_hot | 2.26 mV | schematic with the drawn bottom-node wiring |
-| comparator_offset_raw | offset.before_mv, sigma of 30 seeded samples | reported | | 8.40 to 9.14 mV | schematic with the drawn bottom-node wiring |
+| comparator_offset | offset.after_mv, comparator 4 on the offset bench, sigma of 30 seeded samples | 3 mV | slow_hot | 2.26 mV | schematic with the drawn bottom-node wiring |
+| comparator_offset_raw | offset.before_mv, comparator 4 on the offset bench, sigma of 30 seeded samples | reported | | 8.40 to 9.14 mV | schematic with the drawn bottom-node wiring |
 | amp_phase_margin | stability.amp_pm_deg | 60 deg min | slow_hot | 65.0 deg | schematic |
 | cmfb_phase_margin | stability.cmfb_pm_deg | 45 deg min | slow_hot | 57.7 deg | schematic |
 | preamp_phase_margin | stability.preamp_pm_deg | 60 deg min | slow_cold | 99.4 deg | schematic |
@@ -56,7 +56,7 @@ The model agrees with the transistors within 0.01 to 0.52 mV rms at the end of t
 
 The mismatch bench runs the whole stage with the kit's mismatch libraries, fixed seeds 1 to 8, three warm-up conversions and the levels -0.05, +0.05, -0.3 and +0.3 V, each behind a full-scale level of the other sign. Every sample stays within 0.75 mV (0.33 to 0.75 mV). Thirty samples at typ outside CI gave 0.16 to 0.75 mV, 25 % margin on the worst against the 30 % aimed at (listed). The largest part of the worst draws' offset is the summing-node dummies', which are drawn in sixteen fingers a side (`doc/failure-mdac-dummy-fingers.md`).
 
-The offset bench loads each bootstrap generator with the five other comparator sampling networks and their preamps, as the sub-ADC does. The comparator offset after auto-zero is 1.81 to 2.26 mV over the four corners (30 seeded samples each).
+The offset bench loads each bootstrap generator with the five other comparator sampling networks and their preamps, as the sub-ADC does. On the offset bench, which holds the sub-ADC but not the MDAC or the rest of the stage, comparator 4's offset after auto-zero is 1.81 to 2.26 mV over the four corners (30 seeded samples each). The other five comparators, and the offsets within the whole stage, are not measured.
 
 The whole CI took 12,405 core-seconds of CPU (user and system time of `.ci/run` under GNU time), inside the plan's 13,500, and 31 minutes on 8 cores. The next run, of 4babb72 with the same benches, took 14,073 core-seconds and 36 minutes, every bench 10 to 40 % slower, so `cpu_budget` stays listed. The offset bench's 120 runs now run trapezoidal steps up to 250 ps, paired at four corners with every search result the same, and take about 6,300 s of summed run time (13,800 before). The front's tone record runs once, in the front's configuration.
 
