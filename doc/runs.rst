@@ -183,6 +183,20 @@ for cores while up to twelve shared 8, so the sums (14,260 s in all) exceed
 the run's 12,405 core-seconds. The offset bench is half of what it was, and
 the other benches split the rest as before.
 
+The whole CI run of 8670140, which changes documents and one test
+assertion only, on a fresh clone with ../shared beside it and an empty HOME,
+exited 0 with both configurations at SIGNOFF PASS (front 597 s, stage
+2,297 s). pytest passed 219 tests and ``make balance`` passed. Every row's
+figure equals that of the run of 5ecca46 to the four digits of
+``doc/datasheet_table.rst``, which ``measure/datasheet_table.py`` rewrites
+unchanged from this run's values. It took 15,940 core-seconds (user 15,898 s,
+system 43 s) in 2,328 s on 8 cores. Summed run time per bench, with runs and
+longest run: offset 7,570 s (120, 97 s), sampling 2,303 s (4, 590 s),
+settling 1,752 s (4, 454 s), mismatch 1,678 s (8, 216 s), stage 1,640 s (4,
+436 s), model 1,263 s (4, 327 s), startup 1,254 s (4, 328 s), stability
+206 s (4, 56 s); flow, logic and the faults were not split out. Every bench
+took 20 to 45 % longer than in the run of 5ecca46 for the same work.
+
 Whole CI run of 9694e7c
 -----------------------
 
