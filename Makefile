@@ -29,6 +29,8 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 # LAYOUT
 # The front's configuration takes its schematic as one file, the level with its three leaves.
+# The GDS is kept only when every part of its N+ active outside NWell lies within 20 um of a substrate
+# tie (LU.b read part by part: the kit's deck passes a region with any part within reach).
 layout: build/layout/sampling_front.gds build/sampling_front.spice
 
 build/sampling_front.spice: spice/sampling_front.spice $(LAYOUT_LEAVES)
@@ -40,6 +42,7 @@ build/layout/sampling_front.gds: layout/sampling_front.tcl spice/sampling_front.
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sampling_front.tcl > build/layout/sampling_front.log 2>&1 \
 	  || { grep 'sampling_front.tcl:' build/layout/sampling_front.log; exit 1; }
 	@grep 'sampling_front.tcl:' build/layout/sampling_front.log
+	$(PYTHON) layout/latchup.py $@ || { rm -f $@; exit 1; }
 
 layout-picture: build/layout/sampling_front.gds
 	$(PYTHON_EXE) layout/picture.py $< doc/sampling_front_layout.png

@@ -6,7 +6,9 @@ only. A second reading of the plan later added two cases (R1 and R2). The
 first cut was then reviewed as a design, with small runs of single leaves,
 and the revised plan read again; rows 13 to 26 come from that. Rows 27 to 31
 were met while the front was drawn and its benches mended, and rows 32 to 43
-come from the review of the drawn front and of the plan revised after it. Each
+come from the review of the drawn front and of the plan revised after it.
+Row 44 comes from a reading of the documents, and row 45 from the kit's
+latch-up rule read part by part on the drawn cell. Each
 case below held for the plan or the design of its time. We give the fix that
 the design carries now and the test or run that covers it. Where the cover is
 not built yet, the row says so and the item stands in ``signoff/pending``.
@@ -373,7 +375,7 @@ not built yet, the row says so and the item stands in ``signoff/pending``.
      - serious
      - The front is redrawn with the differential switch across the axis and
        C_S beside it, and C_off over a plane on the sampled plate's net. The
-       bottom nodes now couple 2.6 fF to each other and carry 10 fF of other
+       bottom nodes now couple 2.5 fF to each other and carry 10 fF of other
        wiring. The balance check bounds each sensitive pair's coupling to
        each other and each net's total wiring.
      - Project row drawn_k of ``signoff/front.toml`` (0.7 at every corner on
@@ -485,3 +487,13 @@ not built yet, the row says so and the item stands in ``signoff/pending``.
      - README and datasheet table name comparator 4 and the offset bench and
        say the stage's offsets are not measured.
      - ``tests/test_datasheet_table.py`` for the table.
+   * - 45
+     - The summing-node dummies and both common-mode switches on the axis had
+       parts 21.7 to 24.3 um from the nearest substrate tie, against LU.b's
+       20 um. The kit's deck passed the cell, because it flags an N+ region
+       only when no part of it is within reach.
+     - moderate
+     - A tie on the axis at the dummies' centre and one at its mirror image,
+       each joined by Metal2 along the axis to the vss line at the cell's
+       edge (``doc/failure-layout-latchup-ties.md``).
+     - ``layout/latchup.py`` in every ``make layout``, with its tests.

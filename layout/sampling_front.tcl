@@ -769,7 +769,7 @@ foreach sign {1 -1} {hrect metal2 $low [expr {$sign * 1.85 - 0.15}] [expr {-$col
 hrect metal3 [expr {$mdac_pad - 0.25}] -0.15 [expr {$comparator_pad + 0.25}] 0.15
 set label_at(phi1e_t) {metal3 0.0 0.0}
 
-# Substrate ties within reach of the axis devices, on a vss line down the centre
+# Substrate ties beside the bottom-plate switches on the axis, joined by Metal2 to the vss line at x = 1.6
 set tie_x [expr {$column_x + 6.0}]
 foreach sign {1 -1} {
     foreach x [list $tie_x [expr {-$tie_x}]] {
@@ -829,6 +829,21 @@ foreach dx [list -$dummy_pitch $dummy_pitch] {
     lappend lines [list vss [expr {$column_x + $dx + $tab}] {generator_p generator_n}]
 }
 lappend lines [list vss [expr {$column_x + $tab}] {generator_p} $unit_y(4)] [list vss [expr {$column_x + $tab}] {generator_n} -$unit_y(4)]
+
+# Substrate ties on the axis at the centre of the summing-node dummies and at its mirror image, so that
+# every part of the dummies and of both common-mode switches lies within 20 um of a tie (LU.b), which
+# the ties beside the bottom-plate switches do not give. Each is joined by Metal2 along the axis to the
+# vss line at the cell's edge on its own side.
+foreach x [list $dummy_x [expr {-$dummy_x}]] line_x [list $left [expr {-$left}]] {
+    hrect psubdiff [expr {$x - 0.5}] -0.5 [expr {$x + 0.5}] 0.5
+    hrect metal1 [expr {$x - 0.5}] -0.5 [expr {$x + 0.5}] 0.5
+    lappend contacts [list psubdiffcont [expr {$x - 0.43}] -0.43 [expr {$x + 0.43}] 0.43]
+    hcut via1 $x 0.0
+    hrect metal2 $x -0.15 $line_x 0.15
+    hpad metal2 $x 0.0
+    foreach layer {metal2 metal3} {hpad $layer $line_x 0.0}
+    foreach level {2 3} {hcut via$level $line_x 0.0}
+}
 
 # TRACKS
 # A track spans its terminals and the lines that reach it; tracks that share a slot must not overlap.

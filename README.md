@@ -71,8 +71,9 @@ The sampling front is drawn by one Magic script, `layout/sampling_front.tcl`, as
 - Cf and the three DAC units of each side are stacked in one column, each n unit at the point image of its p partner about the column's centre on the axis, with vss-tied dummies between and around them. Each unit's input switch and select switches sit in one row beside it, so each top plate has one short tab.
 - The two MDAC bottom-plate switches and comparator 4's differential switch straddle the axis, so the summing nodes and the comparator's bottom nodes stay beside their capacitors. The summing-node dummies and the common-mode switches sit beside them.
 - Comparator 4's C_S sits next to the axis and C_off beyond it, over a Metal4 plane on the sampled plate's net, so that C_off's bottom plate couples to the plate instead of loading the bottom node.
+- Substrate ties sit in every nmos row and on the axis: beside the bottom-plate switches of both paths, joined to the vss line at x = 1.6, and at the centre of the MDAC's summing-node dummies and its mirror image on the comparator's side, each joined by Metal2 along the axis to the vss line at the cell's edge. `layout/latchup.py` reads the kit's rule LU.b part by part, as the kit's deck does not (it passes an N+ region when any part of it is within reach): every part of the 113 N+ active regions outside NWell lies within 20 um of one of the 32 ties, and `make layout` keeps no GDS otherwise.
 
-`make balance` extracts the cell and checks it with `layout/balance.py`: each p net against its n partner (0.5 fF, 1 fF on the generator, residue, input and top-plate pairs), the spread of the units' wiring to the summing nodes (0.1 fF), and for each sensitive pair its coupling to each other and each net's total wiring. On the drawn front the bottom nodes couple 2.6 fF to each other and carry 10.0 fF of other wiring (49 and 34 fF on the first drawing), the summing nodes 16.1 and 38.7 fF, the boosted gates 40.5 fF (MDAC) and 35.3 fF (comparator), and each top plate 24 to 26 fF.
+`make balance` extracts the cell and checks it with `layout/balance.py`: each p net against its n partner (0.5 fF, 1 fF on the generator, residue, input and top-plate pairs), the spread of the units' wiring to the summing nodes (0.1 fF), and for each sensitive pair its coupling to each other and each net's total wiring. On the drawn front the bottom nodes couple 2.5 fF to each other and carry 10.0 fF of other wiring (49 and 34 fF on the first drawing), the summing nodes 16.1 and 38.7 fF, the boosted gates 40.5 fF (MDAC) and 35.3 fF (comparator), and each top plate 24 to 26 fF.
 
 The wires from the front to the five comparators that are not drawn carry per-length estimates (0.12 fF/um, one 40 um pitch per comparator) in the sampling_row level of `spice/sub_adc.spice`, and each of the five networks carries the bottom-node wiring of the drawn network, taken from its extraction by `layout/wire_loads.py` into `spice/cmp_wire_loads.spice` (`make wire-loads`); the offset bench's network carries the same. The leaves carry no wire estimates. In `signoff/stage.toml` the front is listed with its layout, so every stage bench that instantiates it simulates its extraction. `signoff/front.toml` holds the drawn cell to zero DRC errors, an LVS match, the locked sampled-difference and SFDR rows and the project row drawn_k (0.7) on its extraction, with the stage on the tone (`benches/sampling.sp`, 3 + 13 conversions).
 
@@ -102,7 +103,7 @@ phi1r is made inside clock_buffers from phi1 and a delayed copy. It is high for 
 
 ## Tools
 
-The project needs ngspice 45 with the kit's OSDI models, xschem, Magic 8.3 with the kit's Magic set-up, KLayout's Python module for the layout picture, Icarus Verilog for the model and the logic benches, Yosys and OpenROAD with the stock OpenROAD flow (ORFS, `FLOW_HOME`, /opt/orfs/flow by default) for the logic, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with NumPy, Matplotlib and pytest (`requirements.txt`). The output logic goes through the flow by `python3 flow/flow.py`, which writes into its run folder and times the routed layout at the kit's slow and fast Liberty corners, one at a time, with a 5 % derate. Sign-off is done by `signoff`, the sign-off command installed on the design machines. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` a run ends with `SIGNOFF OPEN` at best.
+The project needs ngspice 45 with the kit's OSDI models, xschem, Magic 8.3 with the kit's Magic set-up, KLayout's Python module for the latch-up check and the layout picture, Icarus Verilog for the model and the logic benches, Yosys and OpenROAD with the stock OpenROAD flow (ORFS, `FLOW_HOME`, /opt/orfs/flow by default) for the logic, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and Python 3 with NumPy, Matplotlib and pytest (`requirements.txt`). The output logic goes through the flow by `python3 flow/flow.py`, which writes into its run folder and times the routed layout at the kit's slow and fast Liberty corners, one at a time, with a 5 % derate. Sign-off is done by `signoff`, the sign-off command installed on the design machines. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` a run ends with `SIGNOFF OPEN` at best.
 
 Two commands do all the set-up on a fresh machine:
 
@@ -122,7 +123,7 @@ CI runs `.ci/run`, which calls `make test` under GNU time and prints the core-se
 | `make latch-offset` | the latch alone, 30 seeded samples at the four corners |
 | `make stress` | the worst gate-source, gate-drain and drain-source voltage over the bootstrap generators' devices at fast_cold |
 | `make -k -j8 crossings` | the stability, offset, sampling and stage benches once at slow_cold, at ff 1.08 V 105 C, and with the passives' corner opposite to the transistors' |
-| `make layout` | draws the sampling front into build/layout/sampling_front.gds |
+| `make layout` | draws the sampling front into build/layout/sampling_front.gds, and keeps it only when `layout/latchup.py` finds every part of its N+ active outside NWell within 20 um of a substrate tie |
 | `make layout-picture` | renders doc/sampling_front_layout.png from that GDS with KLayout's Python module (`$PYTHON_EXE`) |
 | `make balance` | part of `make test`: extracts the drawn front and fails when the p and n nets of a differential pair differ in coupling to an aggressor by more than 0.5 fF (1 fF on the generator, residue, input and top-plate pairs) or in charge from moving nets by more than 0.5 fC, or when the MDAC units' wiring capacitance to the summing nodes spreads by more than 0.1 fF |
 
@@ -132,7 +133,7 @@ CI runs `.ci/run`, which calls `make test` under GNU time and prints the core-se
 |---|---|
 | xschem/ | leaf cells (schematic and symbol), netlisted into build/xschem/ |
 | spice/ | hand-written levels: sampling_front, comparator, sub_adc with the sampling row, stage |
-| layout/ | the Magic script of the sampling front, its picture script and the coupling balance check |
+| layout/ | the Magic script of the sampling front, its latch-up check, its picture script and the coupling balance check |
 | benches/ | ngspice decks: sampling, offset, settling, stage, mismatch, startup, stability, the model's block and stage decks, and the offline stress and latch_offset decks, with shared bench sources, levels, clocks and the next-stage load; the SystemVerilog testbenches of the output logic (logic_tb.sv around the model, logic_reset_tb.sv) |
 | model/ | the real-number SystemVerilog model of the stage and its Icarus bench |
 | rtl/ | the output logic, synthesisable SystemVerilog |
