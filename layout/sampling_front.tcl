@@ -467,6 +467,16 @@ proc gate_pad {x h} {
     hpad metal2 $x $h 0.15
 }
 
+# 1 um substrate tie centred at (x, h), under Metal1 with a via to Metal2
+proc substrate_tie {x h} {
+    global contacts
+    hrect psubdiff [expr {$x - 0.5}] [expr {$h - 0.5}] [expr {$x + 0.5}] [expr {$h + 0.5}]
+    hrect metal1 [expr {$x - 0.5}] [expr {$h - 0.5}] [expr {$x + 0.5}] [expr {$h + 0.5}]
+    set y [hy $h]
+    lappend contacts [list psubdiffcont [expr {$x - 0.43}] [expr {$y - 0.43}] [expr {$x + 0.43}] [expr {$y + 0.43}]]
+    hcut via1 $x $h
+}
+
 load sampling_front_parts
 set contacts {}
 set resistors {}
@@ -772,12 +782,7 @@ set label_at(phi1e_t) {metal3 0.0 0.0}
 # Substrate ties beside the bottom-plate switches on the axis, joined by Metal2 to the vss line at x = 1.6
 set tie_x [expr {$column_x + 6.0}]
 foreach sign {1 -1} {
-    foreach x [list $tie_x [expr {-$tie_x}]] {
-        hrect psubdiff [expr {$x - 0.5}] [expr {$sign * 1.5 - 0.5}] [expr {$x + 0.5}] [expr {$sign * 1.5 + 0.5}]
-        hrect metal1 [expr {$x - 0.5}] [expr {$sign * 1.5 - 0.5}] [expr {$x + 0.5}] [expr {$sign * 1.5 + 0.5}]
-        lappend contacts [list psubdiffcont [expr {$x - 0.43}] [expr {$sign * 1.5 - 0.43}] [expr {$x + 0.43}] [expr {$sign * 1.5 + 0.43}]]
-        hcut via1 $x [expr {$sign * 1.5}]
-    }
+    foreach x [list $tie_x [expr {-$tie_x}]] {substrate_tie $x [expr {$sign * 1.5}]}
     hrect metal2 [expr {$tie_x - 0.15}] [expr {$sign * 1.5 - 0.15}] [expr {-$tie_x + 0.15}] [expr {$sign * 1.5 + 0.15}]
     hpad metal3 1.6 [expr {$sign * 1.5}]
     hcut via2 1.6 [expr {$sign * 1.5}]
@@ -835,10 +840,7 @@ lappend lines [list vss [expr {$column_x + $tab}] {generator_p} $unit_y(4)] [lis
 # the ties beside the bottom-plate switches do not give. Each is joined by Metal2 along the axis to the
 # vss line at the cell's edge on its own side.
 foreach x [list $dummy_x [expr {-$dummy_x}]] line_x [list $left [expr {-$left}]] {
-    hrect psubdiff [expr {$x - 0.5}] -0.5 [expr {$x + 0.5}] 0.5
-    hrect metal1 [expr {$x - 0.5}] -0.5 [expr {$x + 0.5}] 0.5
-    lappend contacts [list psubdiffcont [expr {$x - 0.43}] -0.43 [expr {$x + 0.43}] 0.43]
-    hcut via1 $x 0.0
+    substrate_tie $x 0.0
     hrect metal2 $x -0.15 $line_x 0.15
     hpad metal2 $x 0.0
     foreach layer {metal2 metal3} {hpad $layer $line_x 0.0}
