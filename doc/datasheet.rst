@@ -166,7 +166,7 @@ listed below at the four sign-off corners: typ (tt, 1.2 V, 27 C), slow_hot
 (ss, 1.08 V, 105 C), slow_cold (ss, 1.08 V, -40 C) and fast_cold (ff,
 1.32 V, -40 C), with the passives at their worst case beside slow
 transistors and their best case beside fast ones. All figures come from
-the CI run of 5ecca46 (``.ci/run`` on a fresh clone with an empty HOME,
+the CI run of 3b7d9ea (``.ci/run`` on a fresh clone with an empty HOME,
 8 cores). Mismatch rows give the statistic named in the limit. Rows still
 missed are listed in ``signoff/pending`` with their reasons.
 
@@ -179,7 +179,7 @@ end gives about 61.6 dB on this tone. The amplifier's noise estimate in hold
 there) and the stage's gain errors take the rest; how they split was not
 run. The project row model_midhold, which missed at slow_cold on the first
 drawing of the front (13.15 mV), is met at every corner on the redrawn one
-(0.43 to 3.91 mV rms).
+(0.43 to 3.89 mV rms).
 
 The sampled-difference, SFDR and drawn_k rows are judged on the extracted
 front, with every other block of the stage as a schematic, and the front's
@@ -195,7 +195,7 @@ Main curves
 -----------
 
 Each plot is drawn by ``make plots`` (``measure/plots.py``) from the output
-folders of the CI run of 5ecca46, and its footnote names that run and the
+folders of the CI run of 3b7d9ea, and its footnote names that run and the
 netlists. The layout picture is rendered from the GDS by ``make
 layout-picture``.
 
@@ -235,7 +235,7 @@ An input beyond the +-0.5 V full scale is sampled and decided as usual. Above
 clear (D = -3), so the residue keeps following 4 vin - D Vref until the
 residue amplifier clips. The figures below come from ``make overrange``, the
 stage bench at typ with the front extracted and the other blocks as
-schematics, run on the circuit of 5ecca46.
+schematics, run on the circuit of c738e4a.
 
 .. list-table::
    :header-rows: 1
@@ -296,7 +296,7 @@ hold from ``.noise``, drawn with a fixed seed), because ngspice devices are
 silent in transient. The model runs without noise when it is compared with
 the transistors.
 
-Fitted at each corner by the model bench of the CI run of 5ecca46 (hold
+Fitted at each corner by the model bench of the CI run of 3b7d9ea (hold
 block on the extracted front with the other blocks as schematics, noise from
 ``.noise`` on the schematic):
 
@@ -351,11 +351,11 @@ block on the extracted front with the other blocks as schematics, noise from
    * - model against transistors, end of hold, worst level (mV)
      - 0.04
      - 0.89
-     - 1.06
+     - 1.07
      - 0.02
    * - model against transistors, 12 ns into the hold, worst level (mV)
      - 3.97
-     - 4.01
+     - 4.00
      - 6.21
      - 0.76
 

@@ -11,8 +11,87 @@ bench compares the real-number model with the transistors, and its figures
 say so. Runs named after a revision were made on that revision and are kept
 as its records.
 
-Whole CI run
-------------
+Whole CI run of 3b7d9ea
+-----------------------
+
+``.ci/run`` on a fresh clone of commit 3b7d9ea, which adds two substrate ties
+on the axis of the drawn front (``doc/failure-layout-latchup-ties.md``) and
+regenerates ``spice/cmp_wire_loads.spice`` from its extraction, with
+../shared beside it and an empty HOME, exited 0 with both configurations at
+SIGNOFF PASS (front 678 s, stage 2,359 s). pytest passed 224 tests and
+``make balance`` passed. It took 16,347 core-seconds (user 16,288 s, system
+59 s) in 2,394 s on 8 cores. The README, the datasheet, its table and its
+plots give this run's figures; ``make overrange`` was run again on c738e4a,
+whose GDS has the same shapes, and gave the figures of the datasheet's
+overrange table as before.
+
+.. list-table:: Figures of that run that moved from the run of 5ecca46, per corner
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+   * - sampling.difference_mv, front
+     - 1.252
+     - 1.022
+     - 0.930
+     - 1.731
+   * - sampling.sfdr_db, front
+     - 93.1
+     - 92.1
+     - 96.2
+     - 94.1
+   * - sampling.k_min, front (drawn_k)
+     - 0.7573
+     - 0.7725
+     - 0.7701
+     - 0.7334
+   * - stage.error_mv
+     - 0.275
+     - 0.378
+     - 0.311
+     - 0.208
+   * - settling.error_mv
+     - 0.009
+     - 0.207
+     - 0.012
+     - 0.004
+   * - offset.after_mv, sigma of 30
+     - 2.17
+     - 2.27
+     - 1.82
+     - 2.25
+   * - model.residue_rms_mv
+     - 0.025
+     - 0.497
+     - 0.520
+     - 0.013
+   * - model.midhold_rms_mv
+     - 2.13
+     - 2.35
+     - 3.89
+     - 0.43
+   * - model.sndr_db (stretch)
+     - 60.11
+     - 58.62
+     - 60.11
+     - 60.33
+
+The sampling time constants, the offset bench's offsets before auto-zero,
+the mismatch samples (0.33 to 0.75 mV, seed 7), power, the stability
+margins, startup, logic and flow figures are as in the run of 5ecca46 to the
+digits given there. Summed run time per bench, with runs and longest run:
+offset 8,483 s (120, 103 s), sampling 2,509 s (4, 670 s), settling 1,758 s
+(4, 447 s), stage 1,626 s (4, 421 s), mismatch 1,564 s (8, 206 s), startup
+1,092 s (4, 282 s), model 1,063 s (4, 273 s), stability 157 s (4, 43 s);
+flow, logic and the faults were not split out. Against the run of 5ecca46
+every bench took 10 to 40 % longer for the same work, and against the run
+of 8670140 between 24 % less (stability) and 12 % more (offset).
+
+Whole CI run of 5ecca46
+-----------------------
 
 ``.ci/run`` on a fresh clone of commit 5ecca46 with ../shared beside it and
 an empty HOME took 1,858 s (31 minutes) on 8 cores and 12,405 core-seconds

@@ -20,24 +20,24 @@ In both paths one switch between the p and n bottom plates sets the sampling ins
 
 ## Results
 
-All figures come from one whole CI run (`.ci/run` on a fresh clone of 5ecca46 with an empty HOME, 1,858 s on 8 cores, 12,405 core-seconds), which runs `signoff run` on `signoff/front.toml` and `signoff/stage.toml` side by side. The sampling front is simulated from its extraction in every bench that instantiates it, and every other block from its schematic. The offset and stability benches contain no front, so their figures are schematic only; the offset bench's network carries the drawn network's bottom-node wiring. The datasheet (`doc/datasheet.rst`) gives every row at every corner, and `doc/runs.rst` the core-seconds of each bench. Only a run whose last line is `SIGNOFF PASS` is signed off. The front's configuration ended `SIGNOFF PASS`, with its rows judged on the extraction. The stage's met every row, but failed because the pending row model_midhold no longer had a miss under it; that row is removed.
+All figures come from one whole CI run (`.ci/run` on a fresh clone of 3b7d9ea with an empty HOME, 2,394 s on 8 cores, 16,347 core-seconds), which runs `signoff run` on `signoff/front.toml` and `signoff/stage.toml` side by side. The sampling front is simulated from its extraction in every bench that instantiates it, and every other block from its schematic. The offset and stability benches contain no front, so their figures are schematic only; the offset bench's network carries the drawn network's bottom-node wiring. The datasheet (`doc/datasheet.rst`) gives every row at every corner, and `doc/runs.rst` the core-seconds of each bench. Only a run whose last line is `SIGNOFF PASS` is signed off. Both configurations ended `SIGNOFF PASS`, the front's with its rows judged on the extraction.
 
 | row | figure | limit | worst corner | value | from |
 |---|---|---|---|---|---|
 | rebuilt_error_typ | stage.error_mv | 1.0 mV at typ | typ | 0.275 mV | extracted front, other blocks schematic |
-| rebuilt_error | stage.error_mv | 1.5 mV | slow_hot | 0.377 mV | extracted front, other blocks schematic |
+| rebuilt_error | stage.error_mv | 1.5 mV | slow_hot | 0.378 mV | extracted front, other blocks schematic |
 | power | stage.power_mw | 3.5 mW at typ | typ | 2.08 mW | extracted front, other blocks schematic |
-| settling_error | settling.error_mv | 2 mV | slow_hot | 0.208 mV | extracted front, other blocks schematic |
+| settling_error | settling.error_mv | 2 mV | slow_hot | 0.207 mV | extracted front, other blocks schematic |
 | sampled_difference (front.toml) | sampling.difference_mv, held charge, 3 + 13 conversions | 6 mV | fast_cold | 1.73 mV | extracted front, other blocks schematic |
-| sampled_sfdr (front.toml) | sampling.sfdr_db | 66 dB min | slow_hot | 92.5 dB | extracted front, other blocks schematic |
+| sampled_sfdr (front.toml) | sampling.sfdr_db | 66 dB min | slow_hot | 92.1 dB | extracted front, other blocks schematic |
 | drawn_k (front.toml, project row) | sampling.k_min | 0.7 min | fast_cold | 0.733 | extracted front |
-| comparator_offset | offset.after_mv, comparator 4 on the offset bench, sigma of 30 seeded samples | 3 mV | slow_hot | 2.26 mV | schematic with the drawn bottom-node wiring |
+| comparator_offset | offset.after_mv, comparator 4 on the offset bench, sigma of 30 seeded samples | 3 mV | slow_hot | 2.27 mV | schematic with the drawn bottom-node wiring |
 | comparator_offset_raw | offset.before_mv, comparator 4 on the offset bench, sigma of 30 seeded samples | reported | | 8.40 to 9.14 mV | schematic with the drawn bottom-node wiring |
 | amp_phase_margin | stability.amp_pm_deg | 60 deg min | slow_hot | 65.0 deg | schematic |
 | cmfb_phase_margin | stability.cmfb_pm_deg | 45 deg min | slow_hot | 57.7 deg | schematic |
 | preamp_phase_margin | stability.preamp_pm_deg | 60 deg min | slow_cold | 99.4 deg | schematic |
 | startup_conversions | startup.conversions | 10 max | slow_cold | 2 | extracted front, other blocks schematic |
-| model_agreement | model.residue_rms_mv, 3 + 8 conversions | 1 mV rms | slow_cold | 0.519 mV | model against transistors (extracted front, other blocks schematic) |
+| model_agreement | model.residue_rms_mv, 3 + 8 conversions | 1 mV rms | slow_cold | 0.520 mV | model against transistors (extracted front, other blocks schematic) |
 | model_sndr (stretch) | model.sndr_db, 4096-point tone, ideal 8-bit back end | 60 dB min | slow_hot | 58.6 dB, missed | model with .noise estimates |
 | logic_bench | logic.failures, 64 codes three times | 0 | | 0 | RTL with the model in Icarus |
 | logic_reset | logic.unknown_outputs | 0 | | 0 | RTL in Icarus |
@@ -48,17 +48,17 @@ All figures come from one whole CI run (`.ci/run` on a fresh clone of 5ecca46 wi
 | amp_crossover (project row) | stability.amp_crossover_mhz | 65 MHz min | slow_hot | 67.2 MHz | schematic |
 | amp_loop_gain_check (project row) | stability.loop_gain_check_db, at 100 kHz | 1 dB max | slow_hot | 0.0002 dB | schematic |
 | mismatch_error (project row) | mismatch.error_mv, 8 seeded samples at typ | 1.0 mV every sample | typ, seed 7 | 0.748 mV | extracted front, other blocks schematic |
-| model_midhold (project row) | model.midhold_rms_mv, 12 ns into every hold | 5 mV rms | slow_cold | 3.91 mV | model against transistors (extracted front, other blocks schematic) |
+| model_midhold (project row) | model.midhold_rms_mv, 12 ns into every hold | 5 mV rms | slow_cold | 3.89 mV | model against transistors (extracted front, other blocks schematic) |
 
-The front's bench is the stage on the tone, with its own six comparators deciding, and reads the charge held on each isolated summing or bottom node over the sampling capacitance: 1.25, 1.02, 0.93 and 1.73 mV at typ, slow_hot, slow_cold and fast_cold. The drawn comparator's network keeps k at 0.733 to 0.772 (0.36 on the first drawing). The MDAC path's sampling time constant is 88 ps at typ and 114 ps at slow_hot on the extraction, above the plan's 100 ps at the slow corners (listed), and the two paths lie within 2 ps of each other.
+The front's bench is the stage on the tone, with its own six comparators deciding, and reads the charge held on each isolated summing or bottom node over the sampling capacitance: 1.25, 1.02, 0.93 and 1.73 mV at typ, slow_hot, slow_cold and fast_cold. The drawn comparator's network keeps k at 0.7334 to 0.7725 (0.36 on the first drawing). The MDAC path's sampling time constant is 88 ps at typ and 114 ps at slow_hot on the extraction, above the plan's 100 ps at the slow corners (listed), and the two paths lie within 2 ps of each other.
 
-The model agrees with the transistors within 0.01 to 0.52 mV rms at the end of the hold and within 0.43 to 3.91 mV rms halfway through it. Its stretch SNDR of 58.6 to 60.3 dB is set by the noise estimate of the amplifier in hold.
+The model agrees with the transistors within 0.01 to 0.52 mV rms at the end of the hold and within 0.43 to 3.89 mV rms halfway through it. Its stretch SNDR of 58.6 to 60.3 dB is set by the noise estimate of the amplifier in hold.
 
 The mismatch bench runs the whole stage with the kit's mismatch libraries, fixed seeds 1 to 8, three warm-up conversions and the levels -0.05, +0.05, -0.3 and +0.3 V, each behind a full-scale level of the other sign. Every sample stays within 0.75 mV (0.33 to 0.75 mV). Thirty samples at typ outside CI gave 0.16 to 0.75 mV, 25 % margin on the worst against the 30 % aimed at (listed). The largest part of the worst draws' offset is the summing-node dummies', which are drawn in sixteen fingers a side (`doc/failure-mdac-dummy-fingers.md`).
 
-The offset bench loads each bootstrap generator with the five other comparator sampling networks and their preamps, as the sub-ADC does. On the offset bench, which holds the sub-ADC but not the MDAC or the rest of the stage, comparator 4's offset after auto-zero is 1.81 to 2.26 mV over the four corners (30 seeded samples each). The other five comparators, and the offsets within the whole stage, are not measured.
+The offset bench loads each bootstrap generator with the five other comparator sampling networks and their preamps, as the sub-ADC does. On the offset bench, which holds the sub-ADC but not the MDAC or the rest of the stage, comparator 4's offset after auto-zero is 1.82 to 2.27 mV over the four corners (30 seeded samples each). The other five comparators, and the offsets within the whole stage, are not measured.
 
-The whole CI took 12,405 core-seconds of CPU (user and system time of `.ci/run` under GNU time), inside the plan's 13,500, and 31 minutes on 8 cores. The next run, of 4babb72 with the same benches, took 14,073 core-seconds and 36 minutes, every bench 10 to 40 % slower, so `cpu_budget` stays listed. The offset bench's 120 runs now run trapezoidal steps up to 250 ps, paired at four corners with every search result the same, and take about 6,300 s of summed run time (13,800 before). The front's tone record runs once, in the front's configuration.
+Five whole CI runs of the same benches took 12,405 core-seconds of CPU (user and system time of `.ci/run` under GNU time; 5ecca46, 31 minutes on 8 cores), then 14,073, 15,924, 15,940 and 16,347 (3b7d9ea, 40 minutes), against the plan's 13,500, so `cpu_budget` stays listed; each bench's summed run time moved by up to 45 % between runs of the same decks. The offset bench's 120 runs now run trapezoidal steps up to 250 ps, paired at four corners with every search result the same, and take 6,300 to 8,500 s of summed run time (13,800 before). The front's tone record runs once, in the front's configuration.
 
 Rows not yet met and parts not yet built are listed in `signoff/pending`, which CI prints.
 
@@ -112,7 +112,7 @@ Two commands do all the set-up on a fresh machine:
 | `make stage-typ` | netlists the leaves, draws the front and runs the stage bench at the typical corner on its extraction |
 | `make test` | netlists the leaves, runs the pytest tests, draws the front and checks its coupling balance (`make balance`), runs `signoff run` whole on every configuration in `signoff/`, side by side, prints each one's output after both end, and prints `signoff/pending` |
 
-CI runs `.ci/run`, which calls `make test` under GNU time and prints the core-seconds of the whole run at its end. The whole CI takes 12,400 to 14,100 core-seconds, around the plan's 13,500: 31 to 36 minutes on 8 cores, and by its CPU time alone 104 to 118 minutes on 2 cores, at CI's 120, so it needs a machine with 8 cores. The following targets are recorded runs outside CI. The latch-alone bench and the crossing corners are in `offline/offline.toml`, which includes `signoff/stage.toml`, and the front's bench at the crossings runs from `offline/front.toml`.
+CI runs `.ci/run`, which calls `make test` under GNU time and prints the core-seconds of the whole run at its end. The whole CI takes 12,400 to 16,400 core-seconds, against the plan's 13,500: 31 to 40 minutes on 8 cores, and by its CPU time alone 104 to 137 minutes on 2 cores, beyond CI's 120, so it needs a machine with 8 cores. The following targets are recorded runs outside CI. The latch-alone bench and the crossing corners are in `offline/offline.toml`, which includes `signoff/stage.toml`, and the front's bench at the crossings runs from `offline/front.toml`.
 
 | command | what it does |
 |---|---|
