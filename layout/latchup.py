@@ -42,7 +42,7 @@ def uncovered(path, reach_um=REACH_UM):
     radius = reach_um / layout.dbu
     circle = db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / SIDES)),
                                   round(radius * math.sin(2 * math.pi * k / SIDES))) for k in range(SIDES)])
-    reach = ties.minkowski_sum(circle).merged() if not ties.is_empty() else db.Region()
+    reach = ties.minkowski_sum(circle).merged()
     parts = [(p.bbox().center().x * layout.dbu, p.bbox().center().y * layout.dbu, p.area() * layout.dbu ** 2)
              for p in (n_active - reach).merged().each()]
     return sorted(parts), ties.count(), n_active.count()
